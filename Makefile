@@ -1,0 +1,80 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+SIGNOFF ?= signoff
+CONFIG := signoff/addqfe.toml
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
+CELLS := addqfe_preamp addqfe_pz addqfe_shaper addqfe_buffer addqfe_tpgen
+BENCHES := power pulse noise stability tail linearity tpcharge startup function
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_integrator.spice \
+	build/loops/addqfe_shaper_biquad.spice build/loops/addqfe_buffer_dm.spice build/loops/addqfe_buffer_cm.spice
+
+.PHONY: all venv netlists lvs rtl loops test tt signoff clean
+.DELETE_ON_ERROR:
+
+all: venv netlists lvs rtl loops
+
+# measurement scripts and their test tools
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+netlists: $(NETLISTS)
+lvs: $(LVS_NETLISTS)
+rtl: build/rtl/addqfe_tpseq.vvp
+loops: $(LOOPS)
+
+# xschem exits 0 on a missing symbol, so each netlist is checked for its subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_TCL)' -o $(abspath $(@D)) -N $(@F) $<
+	grep -q '^\.subckt $* ' $@
+	! grep -qi 'symbol not found\|\*\*\*\*\*' $@
+
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_TCL); set lvs_netlist 1' -o $(abspath $(@D)) -N $(@F) $<
+	grep -q '^\.subckt $* ' $@
+
+build/rtl/addqfe_tpseq.vvp: rtl/addqfe_tpseq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# loop-gain copies for the stability bench
+build/loops/addqfe_preamp_loop.spice: build/xschem/addqfe_preamp.spice tools/loopbreak.py
+	python3 tools/loopbreak.py $< addqfe_preamp loop XM1:2 -o $@
+
+build/loops/addqfe_shaper_integrator.spice: build/xschem/addqfe_shaper.spice tools/loopbreak.py
+	python3 tools/loopbreak.py $< addqfe_shaper integrator XMI1:2 -o $@
+
+build/loops/addqfe_shaper_biquad.spice: build/xschem/addqfe_shaper.spice tools/loopbreak.py
+	python3 tools/loopbreak.py $< addqfe_shaper biquad XMBP1:2 -o $@
+
+build/loops/addqfe_buffer_dm.spice: build/xschem/addqfe_buffer.spice tools/loopbreak.py
+	python3 tools/loopbreak.py $< addqfe_buffer dm XM1S:2:+ XM1M:2:- -o $@
+
+build/loops/addqfe_buffer_cm.spice: build/xschem/addqfe_buffer.spice tools/loopbreak.py
+	python3 tools/loopbreak.py $< addqfe_buffer cm XME1:2 -o $@
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+# the channel's benches at the typical corner
+tt: all
+	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A record that cannot give the figure asked of it."""

@@ -1,0 +1,41 @@
+* channel testbench fixture: bias currents, discriminator load, idle tester pins
+
+.param ipre=10u ifb=15n ish=10u ibuf=10u ical=10u
+
+* each bias current follows the supply, so a power-up ramp starts it too
+.subckt addqfe_bias ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss
+bpre vdd ib_pre i={ipre}
+bfb vdd ib_fb i={ifb}
+bsh vdd ib_sh i={ish}
+bbuf vdd ib_buf i={ibuf}
+bcal vdd ib_cal i={ical}
+.ends addqfe_bias
+
+* discriminator input: 1 pF on each side, 40 kOhm across
+.subckt addqfe_discriminator outp outn vss
+xcp outp vss cap_cmim w=25.82e-6 l=25.82e-6 m=1
+xcn outn vss cap_cmim w=25.82e-6 l=25.82e-6 m=1
+xr outp outn vss rppd w=1e-6 l=153.5e-6 m=1 b=0
+.ends addqfe_discriminator
+
+* test-pulse pins held low through the tester's 1 kOhm
+.subckt addqfe_idle code5 code4 code3 code2 code1 code0 pol pre fire sel vss
+r5 code5 vss 1k
+r4 code4 vss 1k
+r3 code3 vss 1k
+r2 code2 vss 1k
+r1 code1 vss 1k
+r0 code0 vss 1k
+rpol pol vss 1k
+rpre pre vss 1k
+rfire fire vss 1k
+rsel sel vss 1k
+.ends addqfe_idle
+
+* a channel with its bias, load and idle injector
+.subckt addqfe_testbench in outp outn vdd vss
+xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss addqfe_channel
+xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss addqfe_bias
+xload outp outn vss addqfe_discriminator
+xidle code5 code4 code3 code2 code1 code0 pol pre fire sel vss addqfe_idle
+.ends addqfe_testbench

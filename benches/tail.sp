@@ -1,0 +1,34 @@
+addqfe tail: undershoot and recovery after 63 fC of each polarity
+
+.include ../spice/addqfe_channel.spice
+.include fixture.spice
+
+.param qin=63f
+vdd vdd 0 {vdd}
+xtb in outp outn vdd 0 addqfe_testbench
+cdet in 0 10p
+iin 0 in pwl(0 0 100n 0 101n {qin/1n} 102n 0)
+
+.options method=gear reltol=1e-4
+
+.control
+save v(outp) v(outn) @iin[current]
+set wr_singlescale
+set wr_vecnames
+
+tran 1n 5u 0 2n
+linearize
+let vdiff = v(outp) - v(outn)
+let iin = @iin[current]
+wrdata tail_holes.txt vdiff iin
+
+alterparam qin=-63f
+reset
+save v(outp) v(outn) @iin[current]
+tran 1n 5u 0 2n
+linearize
+let vdiff = v(outp) - v(outn)
+let iin = @iin[current]
+wrdata tail_electrons.txt vdiff iin
+.endc
+.end

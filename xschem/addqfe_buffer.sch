@@ -1,0 +1,201 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=sh}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=vmid}
+C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
+C {opin.sym} -300 120 0 0 {name=p4 lab=outn}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=ib_buf}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib_buf}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_buf}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {mirror unit, long for matching} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MT1 l=2u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=tail}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ib_buf}
+C {lab_pin.sym} 340 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
+T {five units, low vdsat for input headroom} 360 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M1S l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=st_p}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=in_sh}
+C {lab_pin.sym} 660 30 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
+T {wide for low vgs at ss cold} 680 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M1M l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=st_n}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=in_mid}
+C {lab_pin.sym} 980 30 0 1 {name=l15 lab=tail}
+C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
+T {matched to M1S} 1000 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=ML1 l=0.5u w=5.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=st_p}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=pcm}
+C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
+T {whole load under cmfb} 1320 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML2 l=0.5u w=5.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=st_n}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pcm}
+C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
+T {whole load under cmfb} 1640 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MK1 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l25 lab=st_p}
+C {lab_pin.sym} -20 260 0 0 {name=l26 lab=ib_buf}
+C {lab_pin.sym} 20 290 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
+T {quarter unit, start-up pull-down} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=MK2 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 230 0 1 {name=l29 lab=st_n}
+C {lab_pin.sym} 300 260 0 0 {name=l30 lab=ib_buf}
+C {lab_pin.sym} 340 290 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 340 260 0 1 {name=l32 lab=vss}
+T {quarter unit, start-up pull-down} 360 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=MOP l=0.3u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 290 0 1 {name=l33 lab=outp}
+C {lab_pin.sym} 620 260 0 0 {name=l34 lab=st_p}
+C {lab_pin.sym} 660 230 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 660 260 0 1 {name=l36 lab=vdd}
+T {gm for the second pole} 680 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MON l=0.3u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 290 0 1 {name=l37 lab=outn}
+C {lab_pin.sym} 940 260 0 0 {name=l38 lab=st_n}
+C {lab_pin.sym} 980 230 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 980 260 0 1 {name=l40 lab=vdd}
+T {gm for the second pole} 1000 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=MSP l=2u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 230 0 1 {name=l41 lab=outp}
+C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=ib_buf}
+C {lab_pin.sym} 1300 290 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1300 260 0 1 {name=l44 lab=vss}
+T {sink units set the output current} 1320 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=MSN l=2u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=outn}
+C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=ib_buf}
+C {lab_pin.sym} 1620 290 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1620 260 0 1 {name=l48 lab=vss}
+T {sink units set the output current} 1640 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RZP w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 490 0 1 {name=l49 lab=st_p}
+C {lab_pin.sym} 0 550 0 1 {name=l50 lab=zp}
+T {zero resistor} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=RZN w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 490 0 1 {name=l51 lab=st_n}
+C {lab_pin.sym} 320 550 0 1 {name=l52 lab=zn}
+T {zero resistor} 360 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=CCP model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 490 0 1 {name=l53 lab=zp}
+C {lab_pin.sym} 640 550 0 1 {name=l54 lab=outp}
+T {miller cap} 680 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 520 0 0 {name=CCN model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 490 0 1 {name=l55 lab=zn}
+C {lab_pin.sym} 960 550 0 1 {name=l56 lab=outn}
+T {miller cap} 1000 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=RIS w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 490 0 1 {name=l57 lab=sh}
+C {lab_pin.sym} 1280 550 0 1 {name=l58 lab=in_sh}
+T {20k unit, sets input resistance} 1320 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=RFS1 w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 490 0 1 {name=l59 lab=outn}
+C {lab_pin.sym} 1600 550 0 1 {name=l60 lab=fs}
+T {two units for gain 2} 1640 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RFS2 w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 750 0 1 {name=l61 lab=fs}
+C {lab_pin.sym} 0 810 0 1 {name=l62 lab=in_sh}
+T {two units for gain 2} 40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RIM1 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 750 0 1 {name=l63 lab=vmid}
+C {lab_pin.sym} 320 810 0 1 {name=l64 lab=im}
+T {50k unit, keeps vmid current low} 360 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RIM2 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 750 0 1 {name=l65 lab=im}
+C {lab_pin.sym} 640 810 0 1 {name=l66 lab=in_mid}
+T {50k unit} 680 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 780 0 0 {name=RFM1 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 750 0 1 {name=l67 lab=outp}
+C {lab_pin.sym} 960 810 0 1 {name=l68 lab=fm1}
+T {four units for gain 2} 1000 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 780 0 0 {name=RFM2 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 750 0 1 {name=l69 lab=fm1}
+C {lab_pin.sym} 1280 810 0 1 {name=l70 lab=fm2}
+T {four units for gain 2} 1320 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 780 0 0 {name=RFM3 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 750 0 1 {name=l71 lab=fm2}
+C {lab_pin.sym} 1600 810 0 1 {name=l72 lab=fm3}
+T {four units for gain 2} 1640 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RFM4 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1010 0 1 {name=l73 lab=fm3}
+C {lab_pin.sym} 0 1070 0 1 {name=l74 lab=in_mid}
+T {four units for gain 2} 40 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1040 0 0 {name=CIM model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1010 0 1 {name=l75 lab=vmid}
+C {lab_pin.sym} 320 1070 0 1 {name=l76 lab=in_mid}
+T {twice CFM less the gate capacitance} 360 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=CFM model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1010 0 1 {name=l77 lab=outp}
+C {lab_pin.sym} 640 1070 0 1 {name=l78 lab=in_mid}
+T {swamps the gate capacitance} 680 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 1040 0 0 {name=RCP w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 1010 0 1 {name=l79 lab=outp}
+C {lab_pin.sym} 960 1070 0 1 {name=l80 lab=vcm}
+T {cm sense, light load} 1000 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1040 0 0 {name=RCN w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1010 0 1 {name=l81 lab=outn}
+C {lab_pin.sym} 1280 1070 0 1 {name=l82 lab=vcm}
+T {cm sense, light load} 1320 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CSP model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1010 0 1 {name=l83 lab=outp}
+C {lab_pin.sym} 1600 1070 0 1 {name=l84 lab=vcm}
+T {speeds up cm sense} 1640 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CSN model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 1 {name=l85 lab=outn}
+C {lab_pin.sym} 0 1330 0 1 {name=l86 lab=vcm}
+T {speeds up cm sense} 40 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1300 0 0 {name=ME1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1270 0 1 {name=l87 lab=pcm}
+C {lab_pin.sym} 300 1300 0 0 {name=l88 lab=vcm}
+C {lab_pin.sym} 340 1330 0 1 {name=l89 lab=es1}
+C {lab_pin.sym} 340 1300 0 1 {name=l90 lab=vss}
+T {error pair} 360 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=ME2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1270 0 1 {name=l91 lab=pmd}
+C {lab_pin.sym} 620 1300 0 0 {name=l92 lab=vmid}
+C {lab_pin.sym} 660 1330 0 1 {name=l93 lab=es2}
+C {lab_pin.sym} 660 1300 0 1 {name=l94 lab=vss}
+T {error pair} 680 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 1300 0 0 {name=RED w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 1270 0 1 {name=l95 lab=es1}
+C {lab_pin.sym} 960 1330 0 1 {name=l96 lab=es2}
+T {degeneration, lowers cm loop gain} 1000 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1300 0 0 {name=ME3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1330 0 1 {name=l97 lab=pcm}
+C {lab_pin.sym} 1260 1300 0 0 {name=l98 lab=pcm}
+C {lab_pin.sym} 1300 1270 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1300 1300 0 1 {name=l100 lab=vdd}
+T {diode, mirrors into ML1 ML2} 1320 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=ME4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1330 0 1 {name=l101 lab=pmd}
+C {lab_pin.sym} 1580 1300 0 0 {name=l102 lab=pmd}
+C {lab_pin.sym} 1620 1270 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 1620 1300 0 1 {name=l104 lab=vdd}
+T {balances ME3} 1640 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=ME5 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l105 lab=es1}
+C {lab_pin.sym} -20 1560 0 0 {name=l106 lab=ib_buf}
+C {lab_pin.sym} 20 1590 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 20 1560 0 1 {name=l108 lab=vss}
+T {one unit per side} 40 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=ME6 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1530 0 1 {name=l109 lab=es2}
+C {lab_pin.sym} 300 1560 0 0 {name=l110 lab=ib_buf}
+C {lab_pin.sym} 340 1590 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 340 1560 0 1 {name=l112 lab=vss}
+T {one unit per side} 360 1490 0 0 0.2 0.2 {}
