@@ -14,8 +14,7 @@ BENCHES := power pulse noise stability tail linearity tpcharge startup function
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
-LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_integrator.spice \
-	build/loops/addqfe_shaper_biquad.spice build/loops/addqfe_buffer_dm.spice build/loops/addqfe_buffer_cm.spice
+LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
 .PHONY: all venv netlists lvs rtl loops test tt signoff clean
 .DELETE_ON_ERROR:
@@ -50,21 +49,15 @@ build/rtl/addqfe_tpseq.vvp: rtl/addqfe_tpseq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# loop-gain copies for the stability bench
+# loop-gain copies for the stability bench, one opening group a loop
 build/loops/addqfe_preamp_loop.spice: build/xschem/addqfe_preamp.spice tools/loopbreak.py
-	python3 tools/loopbreak.py $< addqfe_preamp loop XM1:2 -o $@
+	python3 tools/loopbreak.py $< addqfe_preamp loop XM1:2@preamp -o $@
 
-build/loops/addqfe_shaper_integrator.spice: build/xschem/addqfe_shaper.spice tools/loopbreak.py
-	python3 tools/loopbreak.py $< addqfe_shaper integrator XMI1:2 -o $@
+build/loops/addqfe_shaper_loop.spice: build/xschem/addqfe_shaper.spice tools/loopbreak.py
+	python3 tools/loopbreak.py $< addqfe_shaper loop XMI1:2@integrator XMBP1:2@biquad -o $@
 
-build/loops/addqfe_shaper_biquad.spice: build/xschem/addqfe_shaper.spice tools/loopbreak.py
-	python3 tools/loopbreak.py $< addqfe_shaper biquad XMBP1:2 -o $@
-
-build/loops/addqfe_buffer_dm.spice: build/xschem/addqfe_buffer.spice tools/loopbreak.py
-	python3 tools/loopbreak.py $< addqfe_buffer dm XM1S:2:+ XM1M:2:- -o $@
-
-build/loops/addqfe_buffer_cm.spice: build/xschem/addqfe_buffer.spice tools/loopbreak.py
-	python3 tools/loopbreak.py $< addqfe_buffer cm XME1:2 -o $@
+build/loops/addqfe_buffer_loop.spice: build/xschem/addqfe_buffer.spice tools/loopbreak.py
+	python3 tools/loopbreak.py $< addqfe_buffer loop XM1S:2:+@buffer XM1M:2:-@buffer XME1:2@buffer_cm -o $@
 
 test: venv
 	$(PYTHON) -m pytest -q

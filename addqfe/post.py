@@ -121,7 +121,7 @@ def tpcharge(folder):
     rows = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         try:
             polarity, code, charge = int(words[0]), int(words[1]), float(words[2])

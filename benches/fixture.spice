@@ -1,6 +1,6 @@
 * channel testbench fixture: bias currents, discriminator load, idle tester pins
 
-.param ipre=10u ifb=15n ish=10u ibuf=10u ical=10u
+.param ipre=4u ifb=1.5u ish=3.5u ibuf=10u ical=10u
 
 * each bias current follows the supply, so a power-up ramp starts it too
 .subckt addqfe_bias ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss

@@ -7,7 +7,7 @@ addqfe noise: ENC at 10 pF and 30 pF from .noise and the pulse gain
 vdd vdd 0 {vdd}
 xtb in outp outn vdd 0 addqfe_testbench
 cdet in 0 {cstrip}
-iin 0 in pwl(0 0 100n 0 101n {-1f/1n} 102n 0)
+iin 0 in dc 0 ac 1 pwl(0 0 100n 0 101n {-1f/1n} 102n 0)
 
 .options method=gear reltol=1e-4
 
@@ -21,8 +21,9 @@ linearize
 let vdiff = v(outp) - v(outn)
 let iin = @iin[current]
 wrdata noise_pulse_10pf.txt vdiff iin
+save all
 noise v(outp, outn) iin dec 20 1k 1g
-setplot noise1
+setplot previous
 let onoise = onoise_spectrum
 wrdata noise_10pf.txt onoise
 
@@ -34,8 +35,9 @@ linearize
 let vdiff = v(outp) - v(outn)
 let iin = @iin[current]
 wrdata noise_pulse_30pf.txt vdiff iin
+save all
 noise v(outp, outn) iin dec 20 1k 1g
-setplot noise3
+setplot previous
 let onoise = onoise_spectrum
 wrdata noise_30pf.txt onoise
 .endc

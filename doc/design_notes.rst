@@ -1,12 +1,96 @@
 Design notes
 ============
 
-Failures met while the channel was designed, each with its cause and the fix that was kept.
+Failures met while the channel was designed, each with its cause and the fix that was kept. The
+figures are from schematic simulations in ngspice at the corner named.
 
-Sequencer in d_cosim lost clock edges
--------------------------------------
+Preamplifier
+------------
 
-With the sequencer compiled under a 1 ns / 1 ps timescale, Icarus inside d_cosim counted the
-precharge as 108 cycles at one analog time step and 60 at another, because its time drifted
-against the analog clock edges. Compiled under 1 ns / 1 ns it counts exactly 120 cycles whatever
-the analog step, so the RTL carries that timescale.
+Low open-loop gain in the first cut
+   A single 70 uA sink and a 0.3 um PMOS cascode gave 45 dB, which left charge on the input
+   node and a pole-zero residue of 6 to 7% at tt. The sink was cascoded, the PMOS cascode made
+   longer and M1 lengthened to 0.8 um.
+
+vin_ref kicked at the release of the power-on reset
+   Releasing vg_fb dumped its charge through the gate-bias copy of Mf into vin_ref (+0.15 V),
+   while the input still drifted with the bias filters, so Cf took 20 to 40 us to discharge at
+   I_fb. A switch now opens the copy's source during reset, vin_ref carries 2 pF, switches short
+   the bias filter resistors during reset, and the reset lasts about 2.3 us.
+
+Bias noise dominated the input noise
+   The fold mirror ratio is 160, so the diode's noise on the fold gate reached the input. With
+   26 kOhm filters and an unfiltered cascode gate the input noise was 12.8 nV/rtHz at 1 MHz. The
+   sink, fold and cascode gates now have 200 kOhm filters (3.97 nV/rtHz).
+
+Signal current lost at the fold node
+   At 0.6 mA M1's own gm/gds is only about 15, so its output resistance shunted the fold node and
+   about 20% of its signal current never reached the cascode. The closed-loop rise was 38 ns at
+   tt, four times the plan. An NMOS cascode on M1's drain restored 90% transfer at 10 MHz, and with
+   M1 in weak inversion (40 units of 10 um / 0.2 um, gm 13.7 mS) the rise is 18 ns.
+
+Open-loop gain at the hot corners
+   The sink and its cascode share only V_in, 0.22 to 0.25 V at ff_hot, where an NMOS has gm/gds
+   below 10 at 0.1 V, so the gain fell to 54 dB. The shorter M1 raises V_in by about 30 mV and a
+   small amplifier now drives the sink cascode's gate (regulated cascode): 79 dB or more at every
+   corner.
+
+Noise of the input cascode's gate bias
+   Noise on the input cascode's gate reached the input through M1's low output resistance and
+   made 29% of the output noise at 1 MHz. The gate bias now has a 200 kOhm, 3.8 pF filter.
+
+Shaper
+------
+
+No room for a second integrator stage
+   A common-source second stage after the folded cascode reverses the loop's sign, and an NMOS
+   follower needs the cascode output about 0.5 V above V_in, which does not fit under the fold at
+   1.08 V. A class-A stage with a Miller capacitor across it was positive feedback and latched the
+   reference copy at 1.12 V. The integrator stays a single stage with extra cascode current.
+
+Biquad input range
+   The biquad's inputs sit near V_in (0.23 to 0.44 V), which rules out an NMOS pair. A PMOS pair
+   with its bodies tied to the tail keeps 0.14 V across the tail at ss_cold.
+
+Bias mirrors off by several percent
+   The PMOS fold-bias diode sat at 0.6 V source-drain against the fold devices' 0.24 V, and the
+   NMOS mirror feeding it tracked vdd through channel-length modulation, so the integrator's input
+   current was 7 to 17% off and its virtual ground 5 to 10 mV off. The bias cells are now copies of
+   the preamplifier's, cascoded, so the fold voltage matches within 1 mV.
+
+vmid moved by the signal
+   The biquad's level-shift divider pulled vmid 18 mV low, and with a 19 kOhm divider driving vmid
+   any signal current returned into it (the buffer's vmid-side input carries some) closed a
+   positive-feedback path through vmid and the biquad reference. vmid is now driven by a follower
+   from a quiet divider, and the biquad reference returns to the driven vmid.
+
+Buffer
+------
+
+Start-up latch
+   With fixed PMOS loads, outputs at vss pulled vmid and the input nodes down through the feedback
+   resistors, which cut off the input pair and held the outputs low. The whole first-stage load is
+   now under common-mode feedback, and small fixed pull-downs make a low output common mode pull
+   the first stage down.
+
+Common-mode loop oscillation
+   With long loads under common-mode feedback the loop crossed at 31 MHz with -18 degrees of
+   margin, from the large gate on the load node and the error pair's high gain. Shorter loads and
+   split error tails joined by a 40 kOhm resistor give 49 to 59 degrees.
+
+Test-pulse generator
+--------------------
+
+Charge sharing during the electron precharge
+   Driving the transfer node to the DAC tap takes charge from the 2 pF C_code, which recovers
+   through the tap tree with a time constant of up to 130 ns. A precharge of 100 ns bent the
+   electron line by 0.3 fC. The sequencer gives 3 us, and the charge bench 900 ns.
+
+Sequencer in d_cosim
+--------------------
+
+Clock edges lost by Icarus
+   Compiled under a 1 ns / 1 ps timescale, the sequencer in d_cosim counted the precharge as 108
+   cycles at one analog time step and 60 at another, because Icarus time drifted against the
+   analog clock edges. Under 1 ns / 1 ns it counts exactly 120 cycles whatever the step, so the
+   RTL carries that timescale.

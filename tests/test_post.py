@@ -80,7 +80,7 @@ def test_linearity_of_known_compression(tmp_path):
 
 
 def test_tpcharge_of_known_codes(tmp_path):
-    lines = []
+    lines = ["* polarity code charge"]
     for code in range(64):
         wobble = 0.3 if code in (0, 63) else -0.3 if code in (31, 32) else 0.0
         lines.append(f"0 {code} {(1.01 * code + 0.2 + wobble) * 1e-15:.6e}")

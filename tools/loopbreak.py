@@ -3,8 +3,9 @@
 
 Each break names an instance and the position of one of its terminals (1 for
 the first node). That terminal moves to a new net, joined to its old net by a
-0 V source carrying `ac {loop_v}` and fed by a current source `ac {loop_i}`, so
-the operating point and every load stay as they were. The copy is renamed
+0 V source carrying `ac {loop_v_GROUP}` and fed by a current source
+`ac {loop_i_GROUP}`, so the operating point and every load stay as they were,
+and a testbench can open one loop of the copy at a time. The copy is renamed
 CELL_NAME so that it never replaces the cell itself.
 """
 import argparse
@@ -34,7 +35,7 @@ def open_loop(text, cell, name, breaks):
     head[1] = f"{cell}_{name}"
     lines[0] = " ".join(head)
     added = []
-    for number, (instance, terminal, sign) in enumerate(breaks):
+    for number, (instance, terminal, sign, group) in enumerate(breaks):
         index = next((i for i, line in enumerate(lines) if line.split() and line.split()[0].lower() == instance.lower()), None)
         if index is None:
             raise BreakError(f"{cell} has no instance {instance}")
@@ -46,17 +47,17 @@ def open_loop(text, cell, name, breaks):
         new = f"loop_{number}"
         words[terminal] = new
         lines[index] = " ".join(words)
-        value = "{loop_v}" if sign > 0 else "{-loop_v}"
-        current = "{loop_i}" if sign > 0 else "{-loop_i}"
+        value = f"{{loop_v_{group}}}" if sign > 0 else f"{{-loop_v_{group}}}"
+        current = f"{{loop_i_{group}}}" if sign > 0 else f"{{-loop_i_{group}}}"
         added += [f"vloop{number} {new} {old} dc 0 ac {value}", f"iloop{number} 0 {new} dc 0 ac {current}"]
     return "\n".join(lines[:-1] + added + [lines[-1]]) + "\n"
 
 
 def parse_break(word):
-    match = re.fullmatch(r"([^:]+):(\d+)(?::([+-]))?", word)
+    match = re.fullmatch(r"([^:@]+):(\d+)(?::([+-]))?@(\w+)", word)
     if not match:
-        raise BreakError(f"a break is INSTANCE:TERMINAL[:+|-], not {word}")
-    return match[1], int(match[2]), -1 if match[3] == "-" else 1
+        raise BreakError(f"a break is INSTANCE:TERMINAL[:+|-]@GROUP, not {word}")
+    return match[1], int(match[2]), -1 if match[3] == "-" else 1, match[4]
 
 
 def main(argv=None):
@@ -64,7 +65,7 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("cell")
     parser.add_argument("name", help="suffix of the copy's name")
-    parser.add_argument("breaks", nargs="+", help="INSTANCE:TERMINAL[:+|-]")
+    parser.add_argument("breaks", nargs="+", help="INSTANCE:TERMINAL[:+|-]@GROUP")
     parser.add_argument("-o", "--output", type=Path, required=True)
     args = parser.parse_args(argv)
     try:

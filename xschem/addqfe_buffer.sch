@@ -64,41 +64,41 @@ C {lab_pin.sym} 660 290 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 620 260 0 0 {name=l34 lab=st_p}
 C {lab_pin.sym} 660 230 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 660 260 0 1 {name=l36 lab=vdd}
-T {gm for the second pole} 680 190 0 0 0.2 0.2 {}
+T {short for a high second pole} 680 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MON l=0.3u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} 940 260 0 0 {name=l38 lab=st_n}
 C {lab_pin.sym} 980 230 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 980 260 0 1 {name=l40 lab=vdd}
-T {gm for the second pole} 1000 190 0 0 0.2 0.2 {}
+T {short for a high second pole} 1000 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=MSP l=2u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=ib_buf}
 C {lab_pin.sym} 1300 290 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1300 260 0 1 {name=l44 lab=vss}
-T {sink units set the output current} 1320 190 0 0 0.2 0.2 {}
+T {seven units, 70 ua} 1320 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=MSN l=2u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=ib_buf}
 C {lab_pin.sym} 1620 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1620 260 0 1 {name=l48 lab=vss}
-T {sink units set the output current} 1640 190 0 0 0.2 0.2 {}
+T {seven units, 70 ua} 1640 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RZP w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 1 {name=l49 lab=st_p}
 C {lab_pin.sym} 0 550 0 1 {name=l50 lab=zp}
-T {zero resistor} 40 450 0 0 0.2 0.2 {}
+T {about 3k, zero for phase margin} 40 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=RZN w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 490 0 1 {name=l51 lab=st_n}
 C {lab_pin.sym} 320 550 0 1 {name=l52 lab=zn}
-T {zero resistor} 360 450 0 0 0.2 0.2 {}
+T {about 3k, zero for phase margin} 360 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=CCP model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 490 0 1 {name=l53 lab=zp}
 C {lab_pin.sym} 640 550 0 1 {name=l54 lab=outp}
-T {miller cap} 680 450 0 0 0.2 0.2 {}
+T {180 ff miller cap, sets the bandwidth} 680 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 520 0 0 {name=CCN model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 490 0 1 {name=l55 lab=zn}
 C {lab_pin.sym} 960 550 0 1 {name=l56 lab=outn}
-T {miller cap} 1000 450 0 0 0.2 0.2 {}
+T {180 ff miller cap, sets the bandwidth} 1000 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=RIS w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 490 0 1 {name=l57 lab=sh}
 C {lab_pin.sym} 1280 550 0 1 {name=l58 lab=in_sh}
@@ -146,35 +146,35 @@ T {swamps the gate capacitance} 680 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 1040 0 0 {name=RCP w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1010 0 1 {name=l79 lab=outp}
 C {lab_pin.sym} 960 1070 0 1 {name=l80 lab=vcm}
-T {cm sense, light load} 1000 970 0 0 0.2 0.2 {}
+T {78k cm sense, light load} 1000 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 1040 0 0 {name=RCN w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1010 0 1 {name=l81 lab=outn}
 C {lab_pin.sym} 1280 1070 0 1 {name=l82 lab=vcm}
-T {cm sense, light load} 1320 970 0 0 0.2 0.2 {}
+T {78k cm sense, light load} 1320 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CSP model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1010 0 1 {name=l83 lab=outp}
 C {lab_pin.sym} 1600 1070 0 1 {name=l84 lab=vcm}
-T {speeds up cm sense} 1640 970 0 0 0.2 0.2 {}
+T {cancels the sense pole} 1640 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CSN model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 1 {name=l85 lab=outn}
 C {lab_pin.sym} 0 1330 0 1 {name=l86 lab=vcm}
-T {speeds up cm sense} 40 1230 0 0 0.2 0.2 {}
+T {cancels the sense pole} 40 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1300 0 0 {name=ME1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 1 {name=l87 lab=pcm}
 C {lab_pin.sym} 300 1300 0 0 {name=l88 lab=vcm}
 C {lab_pin.sym} 340 1330 0 1 {name=l89 lab=es1}
 C {lab_pin.sym} 340 1300 0 1 {name=l90 lab=vss}
-T {error pair} 360 1230 0 0 0.2 0.2 {}
+T {weak inversion for headroom at ss cold} 360 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=ME2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1270 0 1 {name=l91 lab=pmd}
 C {lab_pin.sym} 620 1300 0 0 {name=l92 lab=vmid}
 C {lab_pin.sym} 660 1330 0 1 {name=l93 lab=es2}
 C {lab_pin.sym} 660 1300 0 1 {name=l94 lab=vss}
-T {error pair} 680 1230 0 0 0.2 0.2 {}
+T {weak inversion for headroom at ss cold} 680 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 1300 0 0 {name=RED w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1270 0 1 {name=l95 lab=es1}
 C {lab_pin.sym} 960 1330 0 1 {name=l96 lab=es2}
-T {degeneration, lowers cm loop gain} 1000 1230 0 0 0.2 0.2 {}
+T {40k, lowers the cm loop gain} 1000 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1300 0 0 {name=ME3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1330 0 1 {name=l97 lab=pcm}
 C {lab_pin.sym} 1260 1300 0 0 {name=l98 lab=pcm}
@@ -186,16 +186,16 @@ C {lab_pin.sym} 1620 1330 0 1 {name=l101 lab=pmd}
 C {lab_pin.sym} 1580 1300 0 0 {name=l102 lab=pmd}
 C {lab_pin.sym} 1620 1270 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 1620 1300 0 1 {name=l104 lab=vdd}
-T {balances ME3} 1640 1230 0 0 0.2 0.2 {}
+T {matched to ME3} 1640 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=ME5 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l105 lab=es1}
 C {lab_pin.sym} -20 1560 0 0 {name=l106 lab=ib_buf}
 C {lab_pin.sym} 20 1590 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l108 lab=vss}
-T {one unit per side} 40 1490 0 0 0.2 0.2 {}
+T {one unit per side, 10 ua} 40 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=ME6 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1530 0 1 {name=l109 lab=es2}
 C {lab_pin.sym} 300 1560 0 0 {name=l110 lab=ib_buf}
 C {lab_pin.sym} 340 1590 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 340 1560 0 1 {name=l112 lab=vss}
-T {one unit per side} 360 1490 0 0 0.2 0.2 {}
+T {one unit per side, 10 ua} 360 1490 0 0 0.2 0.2 {}

@@ -12,220 +12,276 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=ib_sh}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 T {bias} -100 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNBC l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib_sh}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_sh}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=bias_n}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {stacked diode gives the nmos cascode gate} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MNB l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=bias_n}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=bias_n}
-C {lab_pin.sym} 340 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
-T {7 ua diode at sink unit density} 280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MNP l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=vbp_n}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=bias_n}
-C {lab_pin.sym} 660 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
-T {14 ua for the fold bias} 600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNPC l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=vbp}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=ib_sh}
-C {lab_pin.sym} 980 30 0 1 {name=l15 lab=vbp_n}
-C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
-T {keeps mnp at the diode drain voltage} 920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MPB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=vbp}
-C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=bias_fold}
-C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
-T {one fold finger, 4u at 14 ua} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPBC l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=bias_fold}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=vcg}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=vbp}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
-T {holds mpb at the fold drain voltage} 1560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MNC l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=vcg_n}
-C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=bias_n}
-C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=vss}
-T {7 ua for the cascode bias} 1880 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MNCC l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 -30 0 1 {name=l29 lab=vcg}
-C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=ib_sh}
-C {lab_pin.sym} 2260 30 0 1 {name=l31 lab=vcg_n}
-C {lab_pin.sym} 2260 0 0 1 {name=l32 lab=vss}
-T {keeps mnc at the diode drain voltage} 2200 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 0 0 0 {name=MPC l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 -30 0 1 {name=l33 lab=cas_source}
-C {lab_pin.sym} 2540 0 0 0 {name=l34 lab=vcg}
-C {lab_pin.sym} 2580 30 0 1 {name=l35 lab=vcg}
-C {lab_pin.sym} 2580 0 0 1 {name=l36 lab=vdd}
-T {cascode density, 3.5 ua per 2u} 2520 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2880 0 0 0 {name=RCAS w=0.5e-6 l=67.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2880 -30 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 2880 30 0 1 {name=l38 lab=cas_source}
-T {puts the fold node 0.24 v below vdd} 2840 50 0 0 0.2 0.2 {}
-T {integrator, sizes in preamp units} -100 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MI1 l=0.4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l39 lab=fold_int}
-C {lab_pin.sym} -20 400 0 0 {name=l40 lab=sum}
-C {lab_pin.sym} 20 430 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l42 lab=vss}
-T {two preamp input units, 50 ua} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MIF l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 370 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 300 400 0 0 {name=l44 lab=vbp}
-C {lab_pin.sym} 340 430 0 1 {name=l45 lab=fold_int}
-C {lab_pin.sym} 340 400 0 1 {name=l46 lab=vdd}
-T {seven fold fingers feed m1 and the branch} 280 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MIC l=0.3u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 370 0 1 {name=l47 lab=fold_int}
-C {lab_pin.sym} 620 400 0 0 {name=l48 lab=vcg}
-C {lab_pin.sym} 660 430 0 1 {name=l49 lab=int}
-C {lab_pin.sym} 660 400 0 1 {name=l50 lab=vdd}
-T {14 cascode units, 49 ua} 600 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MIS l=2u w=14u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 370 0 1 {name=l51 lab=int}
-C {lab_pin.sym} 940 400 0 0 {name=l52 lab=bias_n}
-C {lab_pin.sym} 980 430 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 980 400 0 1 {name=l54 lab=vss}
-T {14 sink units so int can sink 49 ua} 920 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 400 0 0 {name=RS w=0.5e-6 l=20.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 370 0 1 {name=l55 lab=int}
-C {lab_pin.sym} 1280 430 0 1 {name=l56 lab=sum}
-T {integrator pole, 38 ns with cs} 1240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=CS model=cap_cmim w=47.5e-6 l=47.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 370 0 1 {name=l57 lab=sum}
-C {lab_pin.sym} 1600 430 0 1 {name=l58 lab=int}
-T {3.4 pf sets the charge gain} 1560 450 0 0 0.2 0.2 {}
-T {reference copy, one preamp unit} -100 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MR1 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l59 lab=fold_ref}
-C {lab_pin.sym} -20 800 0 0 {name=l60 lab=ref}
-C {lab_pin.sym} 20 830 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l62 lab=vss}
-T {one preamp input unit} -40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 800 0 0 {name=MRF l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 770 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 300 800 0 0 {name=l64 lab=vbp}
-C {lab_pin.sym} 340 830 0 1 {name=l65 lab=fold_ref}
-C {lab_pin.sym} 340 800 0 1 {name=l66 lab=vdd}
-T {one preamp fold unit} 280 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MRC l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 770 0 1 {name=l67 lab=fold_ref}
-C {lab_pin.sym} 620 800 0 0 {name=l68 lab=vcg}
-C {lab_pin.sym} 660 830 0 1 {name=l69 lab=ref}
-C {lab_pin.sym} 660 800 0 1 {name=l70 lab=vdd}
-T {one preamp cascode unit} 600 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MRS l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 770 0 1 {name=l71 lab=ref}
-C {lab_pin.sym} 940 800 0 0 {name=l72 lab=bias_n}
-C {lab_pin.sym} 980 830 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 980 800 0 1 {name=l74 lab=vss}
-T {one preamp sink unit} 920 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 800 0 0 {name=CREF model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 1 {name=l75 lab=ref}
-C {lab_pin.sym} 1280 830 0 1 {name=l76 lab=vss}
-T {dominant pole of the copy loop} 1240 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=R1REF w=0.5e-6 l=80.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 770 0 1 {name=l77 lab=ref}
-C {lab_pin.sym} 1600 830 0 1 {name=l78 lab=vp}
-T {copy of r1} 1560 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 800 0 0 {name=R2REF w=0.5e-6 l=716e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 770 0 1 {name=l79 lab=vp}
-C {lab_pin.sym} 1920 830 0 1 {name=l80 lab=vmid}
-T {copy of r2, sets the g:1 ratio} 1880 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 800 0 0 {name=CVP model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2240 770 0 1 {name=l81 lab=vp}
-C {lab_pin.sym} 2240 830 0 1 {name=l82 lab=vss}
-T {filters divider noise on vp} 2200 850 0 0 0.2 0.2 {}
-T {vmid divider} -100 1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RMID1 w=0.5e-6 l=68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1170 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 0 1230 0 1 {name=l84 lab=vmid}
-T {shorter to offset the level shift load} -40 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 1200 0 0 {name=RMID2 w=0.5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 1170 0 1 {name=l85 lab=vmid}
-C {lab_pin.sym} 320 1230 0 1 {name=l86 lab=vss}
-T {40 kohm lower half} 280 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1200 0 0 {name=CMID model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 1 {name=l87 lab=vmid}
-C {lab_pin.sym} 640 1230 0 1 {name=l88 lab=vss}
-T {decouples vmid} 600 1250 0 0 0.2 0.2 {}
-T {mfb network} -100 1480 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R1 w=0.5e-6 l=80.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1570 0 1 {name=l89 lab=int}
-C {lab_pin.sym} 0 1630 0 1 {name=l90 lab=node_a}
-T {45 kohm, light load on int} -40 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 1600 0 0 {name=R2 w=0.5e-6 l=716e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 1570 0 1 {name=l91 lab=node_a}
-C {lab_pin.sym} 320 1630 0 1 {name=l92 lab=sh}
-T {405 kohm, gain 9 with r1} 280 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1600 0 0 {name=R3 w=0.5e-6 l=72.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 1570 0 1 {name=l93 lab=node_a}
-C {lab_pin.sym} 640 1630 0 1 {name=l94 lab=vm}
-T {sets q with c1 and c2} 600 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 1600 0 0 {name=C1 model=cap_cmim w=23.6e-6 l=23.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1570 0 1 {name=l95 lab=node_a}
-C {lab_pin.sym} 960 1630 0 1 {name=l96 lab=vss}
-T {sets q near 0.55} 920 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1600 0 0 {name=C2 model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 1 {name=l97 lab=vm}
-C {lab_pin.sym} 1280 1630 0 1 {name=l98 lab=sh}
-T {small, sets q near 0.55} 1240 1650 0 0 0.2 0.2 {}
-T {biquad amplifier} -100 1880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MBT l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} -20 2000 0 0 {name=l100 lab=vbp}
-C {lab_pin.sym} 20 2030 0 1 {name=l101 lab=tail}
-C {lab_pin.sym} 20 2000 0 1 {name=l102 lab=vdd}
-T {pair tail, 43 ua} -40 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2000 0 0 {name=MBP1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1970 0 1 {name=l103 lab=tail}
-C {lab_pin.sym} 300 2000 0 0 {name=l104 lab=vm}
-C {lab_pin.sym} 340 2030 0 1 {name=l105 lab=n1}
-C {lab_pin.sym} 340 2000 0 1 {name=l106 lab=tail}
-T {inverting input, body to tail} 280 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2000 0 0 {name=MBP2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1970 0 1 {name=l107 lab=tail}
-C {lab_pin.sym} 620 2000 0 0 {name=l108 lab=vp}
-C {lab_pin.sym} 660 2030 0 1 {name=l109 lab=n2}
-C {lab_pin.sym} 660 2000 0 1 {name=l110 lab=tail}
-T {non-inverting input, body to tail} 600 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2000 0 0 {name=MBL1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1970 0 1 {name=l111 lab=n1}
-C {lab_pin.sym} 940 2000 0 0 {name=l112 lab=n1}
-C {lab_pin.sym} 980 2030 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 980 2000 0 1 {name=l114 lab=vss}
-T {mirror load} 920 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2000 0 0 {name=MBL2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1970 0 1 {name=l115 lab=n2}
-C {lab_pin.sym} 1260 2000 0 0 {name=l116 lab=n1}
-C {lab_pin.sym} 1300 2030 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 1300 2000 0 1 {name=l118 lab=vss}
-T {mirror load} 1240 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MBO l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1970 0 1 {name=l119 lab=sh}
-C {lab_pin.sym} 1580 2000 0 0 {name=l120 lab=n2}
-C {lab_pin.sym} 1620 2030 0 1 {name=l121 lab=vss}
-C {lab_pin.sym} 1620 2000 0 1 {name=l122 lab=vss}
-T {four times the load density} 1560 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2000 0 0 {name=MBOL l=1u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 1970 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 1900 2000 0 0 {name=l124 lab=vbp}
-C {lab_pin.sym} 1940 2030 0 1 {name=l125 lab=sh}
-C {lab_pin.sym} 1940 2000 0 1 {name=l126 lab=vdd}
-T {86 ua output current} 1880 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 2000 0 0 {name=RZ w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 1970 0 1 {name=l127 lab=n2}
-C {lab_pin.sym} 2240 2030 0 1 {name=l128 lab=comp}
-T {pushes the miller zero out} 2200 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2560 2000 0 0 {name=CC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2560 1970 0 1 {name=l129 lab=comp}
-C {lab_pin.sym} 2560 2030 0 1 {name=l130 lab=sh}
-T {miller compensation} 2520 2050 0 0 0.2 0.2 {}
+T {bias diode, 3.5 ua at 0.5 ua/um} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=RBN w=0.5e-6 l=191.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=ib_sh}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vbn}
+T {bias filter, keeps diode noise out of the sinks} 280 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=CBN model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 -30 0 1 {name=l7 lab=vbn}
+C {lab_pin.sym} 640 30 0 1 {name=l8 lab=vss}
+T {bias filter, corner near 700 khz} 600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MBP l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=vbp_diode}
+C {lab_pin.sym} 940 0 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} 980 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 980 0 0 1 {name=l12 lab=vss}
+T {copies 3.5 ua to the pmos diode} 920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MPD l=2u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=vbp_diode}
+C {lab_pin.sym} 1300 30 0 1 {name=l15 lab=vbp_diode}
+C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=vdd}
+T {pmos diode, 1 ua/um} 1240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RBP w=0.5e-6 l=191.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=vbp_diode}
+C {lab_pin.sym} 1600 30 0 1 {name=l18 lab=vbp}
+T {bias filter} 1560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 0 0 0 {name=CBP model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 1 {name=l19 lab=vbp}
+C {lab_pin.sym} 1920 30 0 1 {name=l20 lab=vdd}
+T {bias filter, returned to vdd} 1880 50 0 0 0.2 0.2 {}
+T {vin_ref filter} -100 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RVF w=0.5e-6 l=382.41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 1 {name=l21 lab=vin_ref}
+C {lab_pin.sym} 0 430 0 1 {name=l22 lab=vin_filt}
+T {filters replica noise, carries no dc current} -40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=CVF model=cap_cmim w=115.47e-6 l=115.47e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l23 lab=vin_filt}
+C {lab_pin.sym} 320 430 0 1 {name=l24 lab=vss}
+T {large for low kt/c, corner near 40 khz} 280 450 0 0 0.2 0.2 {}
+T {integrator} -100 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MI1 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l25 lab=d_int}
+C {lab_pin.sym} -20 800 0 0 {name=l26 lab=sum}
+C {lab_pin.sym} 20 830 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l28 lab=vss}
+T {inverting input, l=2u for 1/f and matching, 43 ua at v_in} -40 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=MI2 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 770 0 1 {name=l29 lab=x_int}
+C {lab_pin.sym} 300 800 0 0 {name=l30 lab=vin_filt}
+C {lab_pin.sym} 340 830 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 340 800 0 1 {name=l32 lab=vss}
+T {matched to mi1, gate on filtered vin_ref} 280 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MIL1 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 770 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 620 800 0 0 {name=l34 lab=d_int}
+C {lab_pin.sym} 660 830 0 1 {name=l35 lab=d_int}
+C {lab_pin.sym} 660 800 0 1 {name=l36 lab=vdd}
+T {mirror load, sized for 0.6 v vsg} 600 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 800 0 0 {name=MIL2 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 770 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 940 800 0 0 {name=l38 lab=d_int}
+C {lab_pin.sym} 980 830 0 1 {name=l39 lab=x_int}
+C {lab_pin.sym} 980 800 0 1 {name=l40 lab=vdd}
+T {mirror load} 920 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=MIO l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 770 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1260 800 0 0 {name=l42 lab=x_int}
+C {lab_pin.sym} 1300 830 0 1 {name=l43 lab=int}
+C {lab_pin.sym} 1300 800 0 1 {name=l44 lab=vdd}
+T {output stage at the load density} 1240 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MIOS l=2u w=100u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 1 {name=l45 lab=int}
+C {lab_pin.sym} 1580 800 0 0 {name=l46 lab=vbn}
+C {lab_pin.sym} 1620 830 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1620 800 0 1 {name=l48 lab=vss}
+T {50 ua nominal, pulls int down through rs and r1} 1560 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 800 0 0 {name=RZI w=0.5e-6 l=2.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 770 0 1 {name=l49 lab=x_int}
+C {lab_pin.sym} 1920 830 0 1 {name=l50 lab=comp_int}
+T {moves the miller zero} 1880 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 800 0 0 {name=CCI model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 770 0 1 {name=l51 lab=comp_int}
+C {lab_pin.sym} 2240 830 0 1 {name=l52 lab=int}
+T {miller compensation} 2200 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=RS w=0.5e-6 l=37.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 770 0 1 {name=l53 lab=int}
+C {lab_pin.sym} 2560 830 0 1 {name=l54 lab=sum}
+T {39 ns with cs} 2520 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2880 800 0 0 {name=CS model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2880 770 0 1 {name=l55 lab=sum}
+C {lab_pin.sym} 2880 830 0 1 {name=l56 lab=int}
+T {2 pf keeps int within 170 mv at 63 fc} 2840 850 0 0 0.2 0.2 {}
+T {reference copy} -100 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MR1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=d_ref}
+C {lab_pin.sym} -20 1200 0 0 {name=l58 lab=ref}
+C {lab_pin.sym} 20 1230 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l60 lab=vss}
+T {quarter of mi1, gate on the output} -40 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MR2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1170 0 1 {name=l61 lab=x_ref}
+C {lab_pin.sym} 300 1200 0 0 {name=l62 lab=vin_filt}
+C {lab_pin.sym} 340 1230 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 340 1200 0 1 {name=l64 lab=vss}
+T {quarter of mi2} 280 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MRL1 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1170 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 620 1200 0 0 {name=l66 lab=d_ref}
+C {lab_pin.sym} 660 1230 0 1 {name=l67 lab=d_ref}
+C {lab_pin.sym} 660 1200 0 1 {name=l68 lab=vdd}
+T {mirror load, long for low 1/f} 600 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MRL2 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1170 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 940 1200 0 0 {name=l70 lab=d_ref}
+C {lab_pin.sym} 980 1230 0 1 {name=l71 lab=x_ref}
+C {lab_pin.sym} 980 1200 0 1 {name=l72 lab=vdd}
+T {mirror load} 920 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=MRO l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1170 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1260 1200 0 0 {name=l74 lab=x_ref}
+C {lab_pin.sym} 1300 1230 0 1 {name=l75 lab=ref}
+C {lab_pin.sym} 1300 1200 0 1 {name=l76 lab=vdd}
+T {quarter of mio} 1240 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MROS l=2u w=25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l77 lab=ref}
+C {lab_pin.sym} 1580 1200 0 0 {name=l78 lab=vbn}
+C {lab_pin.sym} 1620 1230 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1620 1200 0 1 {name=l80 lab=vss}
+T {quarter of mios} 1560 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 1200 0 0 {name=RZR w=0.5e-6 l=19.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 1170 0 1 {name=l81 lab=x_ref}
+C {lab_pin.sym} 1920 1230 0 1 {name=l82 lab=comp_ref}
+T {moves the miller zero} 1880 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 1200 0 0 {name=CCR model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1170 0 1 {name=l83 lab=comp_ref}
+C {lab_pin.sym} 2240 1230 0 1 {name=l84 lab=ref}
+T {slow on purpose, the copy only carries dc} 2200 1250 0 0 0.2 0.2 {}
+T {level shift to vmid} -100 1480 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R1REF w=0.5e-6 l=478.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1570 0 1 {name=l85 lab=ref}
+C {lab_pin.sym} 0 1630 0 1 {name=l86 lab=vp}
+T {one part of the divider} -40 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 1600 0 0 {name=R2REF w=0.5e-6 l=2231.72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 1570 0 1 {name=l87 lab=vp}
+C {lab_pin.sym} 320 1630 0 1 {name=l88 lab=vmid}
+T {4.67 parts, sets the g:1 ratio} 280 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1600 0 0 {name=CVP model=cap_cmim w=136.63e-6 l=136.63e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1570 0 1 {name=l89 lab=vp}
+C {lab_pin.sym} 640 1630 0 1 {name=l90 lab=vss}
+T {large for low kt/c noise on vp} 600 1650 0 0 0.2 0.2 {}
+T {vmid divider and follower} -100 1880 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RDIV1 w=0.5e-6 l=149.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1970 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 0 2030 0 1 {name=l92 lab=mid_div}
+T {7.7 ua divider} -40 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 2000 0 0 {name=RDIV2 w=0.5e-6 l=149.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 1970 0 1 {name=l93 lab=mid_div}
+C {lab_pin.sym} 320 2030 0 1 {name=l94 lab=vss}
+T {lower half} 280 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2000 0 0 {name=CDIV model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1970 0 1 {name=l95 lab=mid_div}
+C {lab_pin.sym} 640 2030 0 1 {name=l96 lab=vss}
+T {filters divider noise} 600 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2000 0 0 {name=MMT l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1970 0 1 {name=l97 lab=mid_tail}
+C {lab_pin.sym} 940 2000 0 0 {name=l98 lab=vbn}
+C {lab_pin.sym} 980 2030 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 980 2000 0 1 {name=l100 lab=vss}
+T {follower tail} 920 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2000 0 0 {name=MM1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1970 0 1 {name=l101 lab=mid_x}
+C {lab_pin.sym} 1260 2000 0 0 {name=l102 lab=mid_div}
+C {lab_pin.sym} 1300 2030 0 1 {name=l103 lab=mid_tail}
+C {lab_pin.sym} 1300 2000 0 1 {name=l104 lab=vss}
+T {follower pair} 1240 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MM2 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1970 0 1 {name=l105 lab=vmid}
+C {lab_pin.sym} 1580 2000 0 0 {name=l106 lab=vmid}
+C {lab_pin.sym} 1620 2030 0 1 {name=l107 lab=mid_tail}
+C {lab_pin.sym} 1620 2000 0 1 {name=l108 lab=vss}
+T {output side, gate on vmid} 1560 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2000 0 0 {name=MML1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1970 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1900 2000 0 0 {name=l110 lab=mid_x}
+C {lab_pin.sym} 1940 2030 0 1 {name=l111 lab=mid_x}
+C {lab_pin.sym} 1940 2000 0 1 {name=l112 lab=vdd}
+T {mirror load} 1880 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2000 0 0 {name=MML2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 1970 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 2220 2000 0 0 {name=l114 lab=mid_x}
+C {lab_pin.sym} 2260 2030 0 1 {name=l115 lab=vmid}
+C {lab_pin.sym} 2260 2000 0 1 {name=l116 lab=vdd}
+T {mirror load} 2200 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 2000 0 0 {name=CMID model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 1970 0 1 {name=l117 lab=vmid}
+C {lab_pin.sym} 2560 2030 0 1 {name=l118 lab=vss}
+T {dominant pole, holds vmid at high frequency} 2520 2050 0 0 0.2 0.2 {}
+T {mfb network} -100 2280 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R1 w=0.5e-6 l=15.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2370 0 1 {name=l119 lab=int}
+C {lab_pin.sym} 0 2430 0 1 {name=l120 lab=node_a}
+T {8 kohm, low for noise, int drives it} -40 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 2400 0 0 {name=R2 w=0.5e-6 l=71.41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 2370 0 1 {name=l121 lab=node_a}
+C {lab_pin.sym} 320 2430 0 1 {name=l122 lab=sh}
+T {gain 4.67 with r1} 280 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 2400 0 0 {name=R3 w=0.5e-6 l=11.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 2370 0 1 {name=l123 lab=node_a}
+C {lab_pin.sym} 640 2430 0 1 {name=l124 lab=vm}
+T {low value keeps its noise down} 600 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 2400 0 0 {name=C1 model=cap_cmim w=61.37e-6 l=61.37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 2370 0 1 {name=l125 lab=node_a}
+C {lab_pin.sym} 960 2430 0 1 {name=l126 lab=vss}
+T {pole pair at about 4 mhz, q 0.54} 920 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 2400 0 0 {name=C2 model=cap_cmim w=24.17e-6 l=24.17e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 1 {name=l127 lab=vm}
+C {lab_pin.sym} 1280 2430 0 1 {name=l128 lab=sh}
+T {sets q with c1} 1240 2450 0 0 0.2 0.2 {}
+T {biquad amplifier} -100 2680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MBT l=2u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} -20 2800 0 0 {name=l130 lab=vbp}
+C {lab_pin.sym} 20 2830 0 1 {name=l131 lab=tail}
+C {lab_pin.sym} 20 2800 0 1 {name=l132 lab=vdd}
+T {60 ua tail} -40 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2800 0 0 {name=MBP1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2770 0 1 {name=l133 lab=tail}
+C {lab_pin.sym} 300 2800 0 0 {name=l134 lab=vm}
+C {lab_pin.sym} 340 2830 0 1 {name=l135 lab=n1}
+C {lab_pin.sym} 340 2800 0 1 {name=l136 lab=tail}
+T {inverting input, body to tail} 280 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2800 0 0 {name=MBP2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2770 0 1 {name=l137 lab=tail}
+C {lab_pin.sym} 620 2800 0 0 {name=l138 lab=vp}
+C {lab_pin.sym} 660 2830 0 1 {name=l139 lab=n2}
+C {lab_pin.sym} 660 2800 0 1 {name=l140 lab=tail}
+T {non-inverting input, body to tail} 600 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2800 0 0 {name=MBL1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2770 0 1 {name=l141 lab=n1}
+C {lab_pin.sym} 940 2800 0 0 {name=l142 lab=n1}
+C {lab_pin.sym} 980 2830 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 980 2800 0 1 {name=l144 lab=vss}
+T {mirror load, long for low 1/f} 920 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2800 0 0 {name=MBL2 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2770 0 1 {name=l145 lab=n2}
+C {lab_pin.sym} 1260 2800 0 0 {name=l146 lab=n1}
+C {lab_pin.sym} 1300 2830 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1300 2800 0 1 {name=l148 lab=vss}
+T {mirror load} 1240 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=MBO l=2u w=18.67u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2770 0 1 {name=l149 lab=sh}
+C {lab_pin.sym} 1580 2800 0 0 {name=l150 lab=n2}
+C {lab_pin.sym} 1620 2830 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1620 2800 0 1 {name=l152 lab=vss}
+T {output stage at the load density} 1560 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2800 0 0 {name=MBOL l=2u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 2770 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 1900 2800 0 0 {name=l154 lab=vbp}
+C {lab_pin.sym} 1940 2830 0 1 {name=l155 lab=sh}
+C {lab_pin.sym} 1940 2800 0 1 {name=l156 lab=vdd}
+T {70 ua output current} 1880 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 2800 0 0 {name=RZB w=0.5e-6 l=1.91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 2770 0 1 {name=l157 lab=n2}
+C {lab_pin.sym} 2240 2830 0 1 {name=l158 lab=comp_bq}
+T {moves the miller zero} 2200 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 2800 0 0 {name=CCB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 2770 0 1 {name=l159 lab=comp_bq}
+C {lab_pin.sym} 2560 2830 0 1 {name=l160 lab=sh}
+T {miller compensation} 2520 2850 0 0 0.2 0.2 {}
