@@ -100,14 +100,14 @@ C {sg13g2_pr/cap_cmim.sym} 2240 800 0 0 {name=CCI model=cap_cmim w=16.33e-6 l=16
 C {lab_pin.sym} 2240 770 0 1 {name=l51 lab=comp_int}
 C {lab_pin.sym} 2240 830 0 1 {name=l52 lab=int}
 T {miller compensation} 2200 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=RS w=0.5e-6 l=37.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=RS w=0.5e-6 l=34.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 770 0 1 {name=l53 lab=int}
 C {lab_pin.sym} 2560 830 0 1 {name=l54 lab=sum}
-T {39 ns with cs} 2520 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2880 800 0 0 {name=CS model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+T {34 ns with cs, trimmed with c1 and c2 for 73.5 ns channel peaking} 2520 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2880 800 0 0 {name=CS model=cap_cmim w=35.13e-6 l=35.13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2880 770 0 1 {name=l55 lab=sum}
 C {lab_pin.sym} 2880 830 0 1 {name=l56 lab=int}
-T {2 pf keeps int within 170 mv at 63 fc} 2840 850 0 0 0.2 0.2 {}
+T {1.85 pf sets the charge gain, int swings about 185 mv at 63 fc} 2840 850 0 0 0.2 0.2 {}
 T {reference copy} -100 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MR1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=d_ref}
@@ -226,11 +226,11 @@ C {sg13g2_pr/rppd.sym} 640 2400 0 0 {name=R3 w=0.5e-6 l=11.47e-6 model=rppd body
 C {lab_pin.sym} 640 2370 0 1 {name=l123 lab=node_a}
 C {lab_pin.sym} 640 2430 0 1 {name=l124 lab=vm}
 T {low value keeps its noise down} 600 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 2400 0 0 {name=C1 model=cap_cmim w=61.37e-6 l=61.37e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 2400 0 0 {name=C1 model=cap_cmim w=56.81e-6 l=56.81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2370 0 1 {name=l125 lab=node_a}
 C {lab_pin.sym} 960 2430 0 1 {name=l126 lab=vss}
-T {pole pair at about 4 mhz, q 0.54} 920 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 2400 0 0 {name=C2 model=cap_cmim w=24.17e-6 l=24.17e-6 m=1 spiceprefix=X}
+T {pole pair at about 4.7 mhz, q 0.54} 920 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 2400 0 0 {name=C2 model=cap_cmim w=22.38e-6 l=22.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 2370 0 1 {name=l127 lab=vm}
 C {lab_pin.sym} 1280 2430 0 1 {name=l128 lab=sh}
 T {sets q with c1} 1240 2450 0 0 0.2 0.2 {}
