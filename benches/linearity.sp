@@ -20,6 +20,9 @@ iin 0 in pwl(0 0
 
 .options method=gear reltol=1e-4
 
+* the buffer and vmid start mid-rail, without which the operating point at ss_cold is not found
+.nodeset v(xtb.xch.vmid)={vdd/2} v(xtb.xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 save v(outp) v(outn) @iin[current]
 set wr_singlescale

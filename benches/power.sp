@@ -9,6 +9,9 @@ cdet in 0 10p
 
 .options method=gear reltol=1e-4
 
+* the buffer and vmid start mid-rail, without which the operating point at ss_cold is not found
+.nodeset v(xtb.xch.vmid)={vdd/2} v(xtb.xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 save i(vdd) v(vdd)
 tran 1n 1.2u 0 5n

@@ -64,6 +64,44 @@ vmid moved by the signal
    positive-feedback path through vmid and the biquad reference. vmid is now driven by a follower
    from a quiet divider, and the biquad reference returns to the driven vmid.
 
+Integrator virtual ground after the preamplifier changed
+   The integrator's input was a copy of the preamplifier's first input unit (5 um / 0.8 um). When
+   the preamplifier moved to 10 um / 0.2 um units with an input cascode, `sum` sat 18 mV below
+   `in` at tt. A short-channel device at V_in carries a current that depends steeply on its
+   density and drain voltage, so a replica would have to copy the whole bias and booster chain
+   and track the ratio of two bias currents. The integrator input is now a pseudo-differential
+   pair of long devices (24 um / 2 um, no tail) whose second gate is vin_ref, the preamplifier's
+   own replica of V_in, behind a 200 kOhm, 20 pF filter. `sum` is within 1.9 mV of `in` at every
+   corner, and the pair's matching sets the rest.
+
+Short input pair drew too much current
+   A first 40 um / 0.5 um pair drew 134 uA a side at V_in, and the 200 mV between its drains gave
+   a 9 mV offset. The 2 um devices fixed it.
+
+Reference copy oscillated
+   The quarter-scale copy that sets the biquad's level shift oscillated at about 0.6 V peak to
+   peak with a 0.1 pF Miller capacitor and no nulling resistor. It carries only DC, so it is now
+   slow on purpose (2 pF and 10 kOhm, 72 to 83 degrees).
+
+Channel noise of 1500 e at the first assembly
+   The shaper gave about 2.4 mV of the channel's 2.7 mV output noise at tt. The biquad's gain of
+   8.9 amplified its own 38 kOhm R3, the input pair and a level-shift reference whose filter sat
+   near 1 MHz, not near 100 Hz as intended. Gain was moved into the integrator (Cs from 2.75 to
+   2 pF), the biquad gain cut to 4.67 with its impedances scaled down by 5, its pair made larger,
+   and the reference filters given large capacitors because their noise is kT/C-limited. With the
+   buffer's change below the channel reaches 708 e at tt and 832 e at ss_hot.
+
+Start-up held back by the reference filters
+   The quiet filters on vin_ref (200 kOhm, 20 pF) and on the biquad's level-shift reference (28 pF
+   behind about 200 kOhm) have time constants of 4 and 6 us, so after a supply ramp the outputs
+   were still 60 mV off at 25 us. The shaper now has its own power-on pulse (about 5 us, so that it
+   ends after the preamplifier's vin_ref has settled) that shorts the vin_ref filter and puts a
+   twenty-times faster copy of the level-shift divider on the reference capacitor. Only the copy's
+   midpoint is switched, so the switch carries no current once the capacitor is charged and its
+   resistance cannot move the ratio. With an NMOS switch alone the reference sat 7 mV off at
+   ss_cold, where it lies mid-rail, so the switch is a transmission gate. Start-up now settles in
+   4 to 10 us.
+
 Buffer
 ------
 
@@ -77,6 +115,31 @@ Common-mode loop oscillation
    With long loads under common-mode feedback the loop crossed at 31 MHz with -18 degrees of
    margin, from the large gate on the load node and the error pair's high gain. Shorter loads and
    split error tails joined by a 40 kOhm resistor give 49 to 59 degrees.
+
+Wideband buffer noise
+   The first buffer crossed over at 56 to 95 MHz and gave 0.80 mV rms at its output alone, about
+   500 e of the channel's 900 e. Capacitors across the feedback resistors on both sides now hold
+   the feedback factor at 1/3 at every frequency, and 0.6 pF Miller capacitors set the bandwidth:
+   0.30 mV. A capacitor across the sh-side feedback resistor alone made the two feedback factors
+   unequal and turned common-mode feedback noise into differential noise (0.65 mV), and capacitors
+   of unequal size left a 1% gain droop from their perimeter capacitance, so each side is built
+   from copies of one unit.
+
+Input tail crushed at ss_cold
+   A 100 uA tail on the 20 um pair left 13 mV across the tail at ss_cold and 3.8% nonlinearity. A
+   40 um pair with an 80 uA tail fixed it.
+
+Common-mode loop read at the error pair
+   Opened at the error pair's gate, the common-mode loop read as positive feedback, because the
+   input pair's tail, which follows the output common mode through the feedback resistors, closes
+   a second loop that does not pass there. The stability bench opens it at both output-stage
+   gates, where every common-mode path passes.
+
+Channel peaking after the quieter buffer
+   The buffer's lower bandwidth moved the channel's peaking from 73.6 to 83.5 ns at tt and its gain
+   from 10.06 to 9.43 mV/fC. The shaper's time constants (RS, C1, C2) were scaled by 0.857 and Cs
+   cut by 1.08, which gives 73.5 ns and 9.90 mV/fC at tt. The gain sits 1% low on purpose, so that
+   ss_hot (8.62) and ff_cold (11.34) keep equal margins to the window.
 
 Test-pulse generator
 --------------------

@@ -100,14 +100,14 @@ C {sg13g2_pr/cap_cmim.sym} 2240 800 0 0 {name=CCI model=cap_cmim w=16.33e-6 l=16
 C {lab_pin.sym} 2240 770 0 1 {name=l51 lab=comp_int}
 C {lab_pin.sym} 2240 830 0 1 {name=l52 lab=int}
 T {miller compensation} 2200 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=RS w=0.5e-6 l=34.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=RS w=0.5e-6 l=34.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 770 0 1 {name=l53 lab=int}
 C {lab_pin.sym} 2560 830 0 1 {name=l54 lab=sum}
 T {34 ns with cs, trimmed with c1 and c2 for 73.5 ns channel peaking} 2520 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2880 800 0 0 {name=CS model=cap_cmim w=35.13e-6 l=35.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2880 800 0 0 {name=CS model=cap_cmim w=35.30e-6 l=35.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2880 770 0 1 {name=l55 lab=sum}
 C {lab_pin.sym} 2880 830 0 1 {name=l56 lab=int}
-T {1.85 pf sets the charge gain, int swings about 185 mv at 63 fc} 2840 850 0 0 0.2 0.2 {}
+T {1.87 pf sets the charge gain, centred between the ss_hot and ff_cold gains} 2840 850 0 0 0.2 0.2 {}
 T {reference copy} -100 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MR1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=d_ref}
@@ -285,3 +285,62 @@ C {sg13g2_pr/cap_cmim.sym} 2560 2800 0 0 {name=CCB model=cap_cmim w=20e-6 l=20e-
 C {lab_pin.sym} 2560 2770 0 1 {name=l159 lab=comp_bq}
 C {lab_pin.sym} 2560 2830 0 1 {name=l160 lab=sh}
 T {miller compensation} 2520 2850 0 0 0.2 0.2 {}
+T {power-on speed-up of the slow reference filters} 0 3150 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3300 0 0 {name=CPOR model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3270 0 0 {name=l_CPOR_p lab=vdd}
+C {lab_pin.sym} 0 3330 0 0 {name=l_CPOR_m lab=por_rc}
+T {3.8 pf, with rpor about 5 us, releasing after the preamplifier's vin_ref has settled} 40 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 3300 0 0 {name=RPOR w=0.5e-6 l=2600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 3270 0 0 {name=l_RPOR_p lab=por_rc}
+C {lab_pin.sym} 320 3330 0 0 {name=l_RPOR_m lab=vss}
+T {1.35 mohm} 360 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3300 0 0 {name=MPI l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3270 0 1 {name=l_MPI_s lab=vdd}
+C {lab_pin.sym} 620 3300 0 0 {name=l_MPI_g lab=por_rc}
+C {lab_pin.sym} 660 3330 0 1 {name=l_MPI_d lab=por_b}
+C {lab_pin.sym} 660 3300 0 1 {name=l_MPI_b lab=vdd}
+T {weak side, late release} 680 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3300 0 0 {name=MNI l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3270 0 1 {name=l_MNI_d lab=por_b}
+C {lab_pin.sym} 940 3300 0 0 {name=l_MNI_g lab=por_rc}
+C {lab_pin.sym} 980 3330 0 1 {name=l_MNI_s lab=vss}
+C {lab_pin.sym} 980 3300 0 1 {name=l_MNI_b lab=vss}
+T {strong side, low threshold} 1000 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3300 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 3270 0 1 {name=l_MPI2_s lab=vdd}
+C {lab_pin.sym} 1260 3300 0 0 {name=l_MPI2_g lab=por_b}
+C {lab_pin.sym} 1300 3330 0 1 {name=l_MPI2_d lab=por}
+C {lab_pin.sym} 1300 3300 0 1 {name=l_MPI2_b lab=vdd}
+T {active-high reset} 1320 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=MNI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3270 0 1 {name=l_MNI2_d lab=por}
+C {lab_pin.sym} 1580 3300 0 0 {name=l_MNI2_g lab=por_b}
+C {lab_pin.sym} 1620 3330 0 1 {name=l_MNI2_s lab=vss}
+C {lab_pin.sym} 1620 3300 0 1 {name=l_MNI2_b lab=vss}
+T {active-high reset} 1640 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MSVF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3670 0 1 {name=l_MSVF_d lab=vin_ref}
+C {lab_pin.sym} -20 3700 0 0 {name=l_MSVF_g lab=por}
+C {lab_pin.sym} 20 3730 0 1 {name=l_MSVF_s lab=vin_filt}
+C {lab_pin.sym} 20 3700 0 1 {name=l_MSVF_b lab=vss}
+T {shorts rvf during reset, vin_filt starts at vin_ref} 40 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 3700 0 0 {name=R1F w=0.5e-6 l=23.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 3670 0 0 {name=l_R1F_p lab=ref}
+C {lab_pin.sym} 320 3730 0 0 {name=l_R1F_m lab=vp_fast}
+T {r1ref over 20, a fast copy of the level-shift divider} 360 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3700 0 0 {name=MSV1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3670 0 1 {name=l_MSV1_d lab=vp_fast}
+C {lab_pin.sym} 620 3700 0 0 {name=l_MSV1_g lab=por}
+C {lab_pin.sym} 660 3730 0 1 {name=l_MSV1_s lab=vp}
+C {lab_pin.sym} 660 3700 0 1 {name=l_MSV1_b lab=vss}
+T {puts the fast divider on cvp during reset, carries no current after} 680 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 3700 0 0 {name=R2F w=0.5e-6 l=112.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 3670 0 0 {name=l_R2F_p lab=vp_fast}
+C {lab_pin.sym} 960 3730 0 0 {name=l_R2F_m lab=vmid}
+T {r2ref over 20, length matched to the ratio with end resistance} 1000 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3700 0 0 {name=MSV2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 3670 0 1 {name=l_MSV2_s lab=vp_fast}
+C {lab_pin.sym} 1260 3700 0 0 {name=l_MSV2_g lab=por_b}
+C {lab_pin.sym} 1300 3730 0 1 {name=l_MSV2_d lab=vp}
+C {lab_pin.sym} 1300 3700 0 1 {name=l_MSV2_b lab=vdd}
+T {pmos half, vp sits mid-rail at ss_cold} 1320 3650 0 0 0.2 0.2 {}
