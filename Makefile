@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
-.PHONY: all venv netlists lvs rtl loops test tt signoff clean
+.PHONY: all venv netlists lvs rtl loops test tt signoff plots clean
 .DELETE_ON_ERROR:
 
 all: venv netlists lvs rtl loops
@@ -68,6 +68,11 @@ tt: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# README plots from the last sign-off run's records
+plots: venv
+	$(PYTHON) -m pip install -q -e '.[plot]'
+	$(PYTHON) tools/plot_pulses.py build/signoff/addqfe/spec doc
 
 clean:
 	rm -rf build $(VENV)

@@ -55,6 +55,9 @@ rbusy busy 0 1meg
 
 .options method=gear reltol=1e-4
 
+* the buffer and vmid start mid-rail, without which the operating point at ss_cold is not found
+.nodeset v(xch.vmid)={vdd/2} v(xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 save v(outp) v(outn) v(fire) v(pol) v(vdd)
 set wr_singlescale

@@ -33,6 +33,9 @@ cw_outn outn 0 20f
 
 .options method=gear reltol=1e-4
 
+* the buffer and vmid start mid-rail, without which the operating point at ss_cold is not found
+.nodeset v(vmid)={vdd/2} v(sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 set wr_singlescale
 set wr_vecnames

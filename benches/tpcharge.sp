@@ -37,6 +37,9 @@ rfire f0 fire 1k
 
 .options method=gear reltol=1e-4
 
+* the buffer and vmid start mid-rail, without which the operating point at ss_cold is not found
+.nodeset v(xch.vmid)={vdd/2} v(xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 save v(in) v(xch.xtpgen.bplate)
 tran 1n 26400n 0 5n

@@ -30,7 +30,7 @@ def draw(run, output, bench, names, title, stop):
     axes.set_ylabel("outp - outn (mV)")
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=3)
+    axes.legend(fontsize=7, ncol=2, loc="upper right")
     figure.tight_layout()
     figure.savefig(output, metadata={"Software": None})
     plt.close(figure)
@@ -43,9 +43,9 @@ def main(argv):
     run, output = Path(argv[0]), Path(argv[1])
     output.mkdir(parents=True, exist_ok=True)
     draw(run, output / "pulse_10fc.png", "pulse", ("pulse_holes", "pulse_electrons"),
-         "10 fC at the strip input, schematic (pulse bench)", 400)
+         "10 fC at the strip input, schematic, pulse bench of a sign-off run", 400)
     draw(run, output / "tail_63fc.png", "tail", ("tail_holes", "tail_electrons"),
-         "63 fC at the strip input, schematic (tail bench)", 3000)
+         "63 fC at the strip input, schematic, tail bench of a sign-off run", 3000)
     return 0
 
 

@@ -19,13 +19,51 @@ production tester can screen every channel.
 
 The feedback transistor Mf and the pole-zero transistor Mpz (eight times wider, same length, same
 gate) see the same gate, source and drain voltages, because the integrator's virtual ground is
-held at the preamplifier's input voltage by a replica input stage. Mpz then carries exactly eight
-times Mf's current at every instant, in the nonlinear range too, so the cancellation follows
-supply, temperature and signal size.
+held at the preamplifier's input voltage. Mpz then carries exactly eight times Mf's current at
+every instant, in the nonlinear range too, so the cancellation follows supply, temperature and
+signal size. The preamplifier makes vin_ref, a scaled copy of itself in unity feedback whose
+input device sees M1's drain voltage through a cascode, and sets Mf's gate from a diode-connected
+copy of Mf carrying I_fb with its source on vin_ref. The integrator's input is a pseudo-differential
+pair of long devices whose second gate is a filtered vin_ref, so that `sum` follows `in` within
+2 mV at every corner whatever the preamplifier's unit density is. A power-on pulse in each of the
+preamplifier and the shaper holds Mf fully on and shorts the slow reference filters for the first
+few microseconds.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/addqfe.toml` of commit ae71553, on the
+schematic netlists of the five leaf cells (with junction areas and estimated wire loads between
+blocks), at the five corners of the specification and, where a row asks for it, in 8 fixed-seed
+mismatch samples at tt. No layout is drawn yet and no figure comes from the model.
+
+| row | limit | tt | worst over corners (where) |
+|---|---|---|---|
+| gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.90 / 9.92 | 8.62 (ss_hot), 11.34 (ff_cold) |
+| peaking time, holes / electrons | 56.25 to 93.75 ns | 73.5 / 73.3 | 58.2 (ff_cold), 91.3 (ss_hot) |
+| ENC at 10 pF | at most 900 e rms | 707 | 830 (ss_hot) |
+| ENC at 30 pF (stretch) | at most 2,500 e rms | 1,227 | 1,455 (ff_hot) |
+| undershoot after 63 fC | at most 2% | 0 | 0.015% (ff_hot), 0.051% (mismatch) |
+| recovery to 5% after 63 fC | at most 3 us | 0.27 | 0.33 us (ss_hot), 0.27 us (mismatch) |
+| linearity, 2 to 63 fC | at most 3% | 0.58 | 0.84% (ss_cold) |
+| test-pulse charge residual | at most 0.5 fC | 0.001 | 0.11 fC (ss_cold), 0.033 fC (mismatch) |
+| power, injector idle | at most 2 mW at tt | 1.64 | |
+| start-up settling | at most 20 us | 7.1 | 9.9 us (ss_hot) |
+| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 1.5 | 18.5% (ss_cold) |
+| preamplifier phase margin | at least 55 deg | 106 | 101 deg (ff_cold), not measured at ss_cold |
+| integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62, 62, 63, 93 | 48 deg (integrator, ff_cold), not measured at ss_cold |
+
+The resting differential offset, printed beside the tail and linearity rows, is 1.3 to 7.9 mV
+over the corners and 2.9 to 52 mV over the mismatch samples, past the 30 mV aim in one sample of
+eight. The stability bench does not find its operating point at ss_cold, and the model, the
+sequencer's own bench, reset test and flow are not built yet, so the run ends SIGNOFF OPEN with
+those rows in `signoff/pending`. The test-pulse charge per code is not trimmed and follows the
+rppd and MIM corners (about +20% at ss and -19% at ff), which the function rows include.
+
+The two plots are drawn from that run's records by `make plots` (tools/plot_pulses.py).
+
+![10 fC pulses](doc/pulse_10fc.png)
+
+![63 fC tails](doc/tail_63fc.png)
 
 ## Blocks
 
@@ -46,7 +84,13 @@ of `in`) drive `outp` above `outn`. pol = 1 injects electrons and pol = 0 holes.
 
 Bias currents enter from outside, each from a source tied to vdd into its pin:
 
-BIAS_TABLE
+| pin | current | into |
+|---|---|---|
+| ib_pre | 4 uA | diode of the preamplifier's bias mirrors |
+| ib_fb | 1.5 uA | mirror that sets I_fb, about 15 nA, in the gate-bias copy of Mf |
+| ib_sh | 3.5 uA | diode of the shaper's bias mirrors |
+| ib_buf | 10 uA | diode of the buffer's bias mirrors |
+| ib_cal | 10 uA | top of the test-pulse generator's 64-unit rppd string (5 mV a unit), with no mirror |
 
 ## Test-pulse sequence
 
@@ -75,6 +119,10 @@ of `signoff/addqfe.limits.toml` and with fixed-seed mismatch, and holds each fig
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending` with its reason and best figure.
 
+The leaf schematics were first drawn from device lists by short scripts that are not kept. The
+`.sch` files are the sources and are edited in xschem or as text. Devices are joined by net labels
+rather than wires, and each carries a note with the reason for its size.
+
 ## Files
 
 | folder | content |
@@ -85,6 +133,6 @@ every failing item is listed in `signoff/pending` with its reason and best figur
 | benches | ngspice testbenches and their fixture |
 | addqfe | measurement scripts run after each bench (`python3 -m addqfe.post BENCH`) |
 | tests | pytest cases of the measurement scripts and tools |
-| tools | loop-opening netlist copies for the stability bench |
+| tools | loop-opening netlist copies for the stability bench, README plots |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes, bench costs |
+| doc | design review, design notes, benches and their cost, README plots |
