@@ -31,7 +31,8 @@ cw_vmid vmid 0 20f
 cw_outp outp 0 20f
 cw_outn outn 0 20f
 
-.options method=gear reltol=1e-4
+* KLU finds the operating point of the opened copies at ss_cold, where the sparse solver does not
+.options method=gear reltol=1e-4 klu
 
 * the buffer and vmid start mid-rail, without which the operating point at ss_cold is not found
 .nodeset v(vmid)={vdd/2} v(sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}

@@ -45,7 +45,7 @@ turns them into figures.
      - loop gains by Middlebrook's voltage and current injection, one loop at a time, in copies
        of the cells opened in place (tools/loopbreak.py)
      - phase margins of the preamplifier, integrator, biquad and the buffer's two loops
-     - 51 s (1,317 s at ss_cold, where the operating point is not found)
+     - 51 s
    * - startup
      - vdd and the bias currents ramped from 0 in 1 us, 25 us
      - time after 90% of vdd until pre, outp and outn stay within 5 mV of their final values
@@ -57,4 +57,6 @@ turns them into figures.
 
 The costs are wall-clock seconds of one single-threaded ngspice run in the sign-off run of
 commit ae71553, eight runs sharing eight cores. The whole sign-off took 29 minutes, 22 of them
-waiting on the stability bench at ss_cold.
+waiting on the stability bench at ss_cold, whose operating point the sparse solver did not find.
+With the KLU solver that bench takes about 2 minutes at ss_cold, so a sign-off takes about 10
+minutes, bounded by the function bench.

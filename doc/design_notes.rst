@@ -149,6 +149,23 @@ Charge sharing during the electron precharge
    through the tap tree with a time constant of up to 130 ns. A precharge of 100 ns bent the
    electron line by 0.3 fC. The sequencer gives 3 us, and the charge bench 900 ns.
 
+Channel
+-------
+
+Operating point at ss_cold
+   At ss_cold ngspice's gmin and source stepping did not find the channel's operating point from
+   its default start, and the transient fallback gave a state with the outputs 95 mV apart. Nodesets
+   of vmid, sh, outp and outn at mid-rail let dynamic gmin stepping converge in every bench. The
+   stability bench's copies with 0 V sources in the loops still failed with the sparse solver,
+   whatever the nodesets and stepping options, and converge with KLU, which the stability bench
+   now uses. KLU is not used for .noise.
+
+Resting offset with mismatch
+   The resting differential offset is 1.3 to 7.9 mV over the corners but 2.9 to 52 mV over the
+   eight mismatch samples at tt, past the 30 mV aim in one sample. Its source has not been traced
+   yet. The preamplifier's vin_ref replica is a single input unit, and its mismatch reaches the
+   integrator's virtual ground directly.
+
 Sequencer in d_cosim
 --------------------
 

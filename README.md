@@ -31,7 +31,8 @@ few microseconds.
 
 ## Results
 
-All figures below come from one `signoff run signoff/addqfe.toml` of commit ae71553, on the
+All figures below come from one `signoff run signoff/addqfe.toml` of commit ae71553 (the phase
+margins at ss_cold from `signoff sim` of the stability bench once it used the KLU solver), on the
 schematic netlists of the five leaf cells (with junction areas and estimated wire loads between
 blocks), at the five corners of the specification and, where a row asks for it, in 8 fixed-seed
 mismatch samples at tt. No layout is drawn yet and no figure comes from the model.
@@ -49,14 +50,13 @@ mismatch samples at tt. No layout is drawn yet and no figure comes from the mode
 | power, injector idle | at most 2 mW at tt | 1.64 | |
 | start-up settling | at most 20 us | 7.1 | 9.9 us (ss_hot) |
 | function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 1.5 | 18.5% (ss_cold) |
-| preamplifier phase margin | at least 55 deg | 106 | 101 deg (ff_cold), not measured at ss_cold |
-| integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62, 62, 63, 93 | 48 deg (integrator, ff_cold), not measured at ss_cold |
+| preamplifier phase margin | at least 55 deg | 106 | 101 deg (ff_cold) |
+| integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62, 62, 63, 93 | 48, 58, 61 (ff_cold) and 92 deg (ss_cold) |
 
 The resting differential offset, printed beside the tail and linearity rows, is 1.3 to 7.9 mV
 over the corners and 2.9 to 52 mV over the mismatch samples, past the 30 mV aim in one sample of
-eight. The stability bench does not find its operating point at ss_cold, and the model, the
-sequencer's own bench, reset test and flow are not built yet, so the run ends SIGNOFF OPEN with
-those rows in `signoff/pending`. The test-pulse charge per code is not trimmed and follows the
+eight. The model, the sequencer's own bench, reset test and flow are not built yet, so the run
+ends SIGNOFF OPEN with those rows in `signoff/pending`. The test-pulse charge per code is not trimmed and follows the
 rppd and MIM corners (about +20% at ss and -19% at ff), which the function rows include.
 
 The two plots are drawn from that run's records by `make plots` (tools/plot_pulses.py).
