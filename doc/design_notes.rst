@@ -158,7 +158,9 @@ Operating point at ss_cold
    of vmid, sh, outp and outn at mid-rail let dynamic gmin stepping converge in every bench. The
    stability bench's copies with 0 V sources in the loops still failed with the sparse solver,
    whatever the nodesets and stepping options, and converge with KLU, which the stability bench
-   now uses. KLU is not used for .noise.
+   now uses. KLU is not used for .noise. The function bench at ss_cold still reaches its operating
+   point only through ngspice's transient fallback (the sign-off run says so in a note), so a slow
+   node may not have settled before the first test pulse. That case is open.
 
 Resting offset with mismatch
    The resting differential offset is 1.3 to 7.9 mV over the corners but 2.9 to 52 mV over the

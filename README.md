@@ -56,8 +56,11 @@ mismatch samples at tt. No layout is drawn yet and no figure comes from the mode
 The resting differential offset, printed beside the tail and linearity rows, is 1.3 to 7.9 mV
 over the corners and 2.9 to 52 mV over the mismatch samples, past the 30 mV aim in one sample of
 eight. The model, the sequencer's own bench, reset test and flow are not built yet, so the run
-ends SIGNOFF OPEN with those rows in `signoff/pending`. The test-pulse charge per code is not trimmed and follows the
-rppd and MIM corners (about +20% at ss and -19% at ff), which the function rows include.
+ends SIGNOFF OPEN with those rows in `signoff/pending`. The test-pulse charge per code is not
+trimmed and follows the rppd and MIM corners (about +20% at ss and -19% at ff), which the function
+rows include. At ss_cold the function bench finds its operating point only through ngspice's
+transient fallback, which the run notes. CI on commit 40b85ca gave the same figures and ended
+SIGNOFF OPEN in 17 minutes.
 
 The two plots are drawn from that run's records by `make plots` (tools/plot_pulses.py).
 
