@@ -2,14 +2,23 @@
 
 .param ipre=4u ifb=1.5u ish=3.5u ibuf=10u ical=10u
 
-* each bias current follows the supply, so a power-up ramp starts it too
+* bias currents, each into its pin from vdd
 .subckt addqfe_bias ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss
-bpre vdd ib_pre i={ipre}
-bfb vdd ib_fb i={ifb}
-bsh vdd ib_sh i={ish}
-bbuf vdd ib_buf i={ibuf}
-bcal vdd ib_cal i={ical}
+ipre vdd ib_pre {ipre}
+ifb vdd ib_fb {ifb}
+ish vdd ib_sh {ish}
+ibuf vdd ib_buf {ibuf}
+ical vdd ib_cal {ical}
 .ends addqfe_bias
+
+* the same currents rising with a supply ramped from 0 in 1 us
+.subckt addqfe_bias_ramp ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss
+ipre vdd ib_pre pwl(0 0 1u {ipre})
+ifb vdd ib_fb pwl(0 0 1u {ifb})
+ish vdd ib_sh pwl(0 0 1u {ish})
+ibuf vdd ib_buf pwl(0 0 1u {ibuf})
+ical vdd ib_cal pwl(0 0 1u {ical})
+.ends addqfe_bias_ramp
 
 * discriminator input: 1 pF on each side, 40 kOhm across
 .subckt addqfe_discriminator outp outn vss

@@ -100,7 +100,7 @@ Start-up held back by the reference filters
    midpoint is switched, so the switch carries no current once the capacitor is charged and its
    resistance cannot move the ratio. With an NMOS switch alone the reference sat 7 mV off at
    ss_cold, where it lies mid-rail, so the switch is a transmission gate. Start-up now settles in
-   4 to 10 us.
+   4.7 to 10.2 us, with the bias currents ramped with the supply.
 
 Buffer
 ------
@@ -161,6 +161,11 @@ Operating point at ss_cold
    now uses. KLU is not used for .noise. The function bench at ss_cold still reaches its operating
    point only through ngspice's transient fallback (the sign-off run says so in a note), so a slow
    node may not have settled before the first test pulse. That case is open.
+
+Start-up bench with constant bias currents
+   The first start-up bench fed the bias pins their full currents while vdd was still ramping,
+   which no bias generator does. Its bias currents now ramp with the supply over the same 1 us.
+   Settling moved from 7.1 to 7.5 us at tt and from 9.9 to 10.2 us at ss_hot.
 
 Resting offset with mismatch
    The resting differential offset is 1.3 to 7.9 mV over the corners but 2.9 to 52 mV over the

@@ -32,7 +32,8 @@ few microseconds.
 ## Results
 
 All figures below come from one `signoff run signoff/addqfe.toml` of commit ae71553 (the phase
-margins at ss_cold from `signoff sim` of the stability bench once it used the KLU solver), on the
+margins at ss_cold from `signoff sim` of the stability bench once it used the KLU solver, and the
+start-up figures from `signoff sim` once its bias currents ramped with the supply), on the
 schematic netlists of the five leaf cells (with junction areas and estimated wire loads between
 blocks), at the five corners of the specification and, where a row asks for it, in 8 fixed-seed
 mismatch samples at tt. No layout is drawn yet and no figure comes from the model.
@@ -48,7 +49,7 @@ mismatch samples at tt. No layout is drawn yet and no figure comes from the mode
 | linearity, 2 to 63 fC | at most 3% | 0.58 | 0.84% (ss_cold) |
 | test-pulse charge residual | at most 0.5 fC | 0.001 | 0.11 fC (ss_cold), 0.033 fC (mismatch) |
 | power, injector idle | at most 2 mW at tt | 1.64 | |
-| start-up settling | at most 20 us | 7.1 | 9.9 us (ss_hot) |
+| start-up settling | at most 20 us | 7.5 | 10.2 us (ss_hot) |
 | function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 1.5 | 18.5% (ss_cold) |
 | preamplifier phase margin | at least 55 deg | 106 | 101 deg (ff_cold) |
 | integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62, 62, 63, 93 | 48, 58, 61 (ff_cold) and 92 deg (ss_cold) |
