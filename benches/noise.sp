@@ -18,7 +18,7 @@ iin 0 in dc 0 ac 1 pwl(0 0 100n 0 101n {-1f/1n} 102n 0)
 set wr_singlescale
 set wr_vecnames
 
-* noise first: at ss_cold its operating point is found from a cold start, not from a transient's end
+* noise, then a 1 fC pulse for the gain
 save all @iin[current]
 noise v(outp, outn) iin dec 20 1k 1g
 setplot previous
