@@ -20,16 +20,9 @@ xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias
 xload outp outn 0 addqfe_discriminator
 cstrip in 0 10p
 
-* wire loads as in the channel
-cw_pre pre 0 10f
-cw_vg_fb vg_fb 0 10f
-cw_in in 0 40f
-cw_sum sum 0 20f
-cw_vin_ref vin_ref 0 40f
-cw_sh sh 0 20f
-cw_vmid vmid 0 20f
-cw_outp outp 0 20f
-cw_outn outn 0 20f
+* the wire loads of the core and the channel
+xcore_wires pre vg_fb 0 addqfe_core_wires
+xwires in sum vin_ref sh vmid outp outn 0 addqfe_channel_wires
 
 * KLU finds the operating point of the opened copies at ss_cold, where the sparse solver does not
 .options method=gear reltol=1e-4 klu
