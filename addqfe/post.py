@@ -24,6 +24,8 @@ from .waveform import figure_line, read_table
 POLARITIES = ("holes", "electrons")
 FUNCTION_TARGET = 0.400
 FUNCTION_CODE = 40
+GAIN_WINDOW = (8.5, 11.5)
+COMPANION_GAP = 1e-6
 
 
 def injections(t, current, gap=50e-9):
@@ -81,6 +83,22 @@ def tail(folder):
     return {"undershoot_pct": worst(shoot), "recovery_us": worst(back) * 1e6, "offset_mv": worst(offset) * 1e3}
 
 
+def pulse_heights(t, v, pulses):
+    """Charge and height of each injection in a record, each against the 50 ns before it."""
+    charges, heights = [], []
+    for number, (start, charge) in enumerate(pulses):
+        stop = pulses[number + 1][0] if number + 1 < len(pulses) else t[-1] + 1
+        before = (t > start - 50e-9) & (t < start)
+        base = baseline(t[before], v[before], start)
+        inside = t < stop
+        # holes (positive charge into the input) drive outp below outn
+        sign = -1 if charge > 0 else 1
+        _, height = peak(t[inside], v[inside], base, sign, start)
+        charges.append(charge)
+        heights.append(height)
+    return np.array(charges), np.array(heights)
+
+
 def linearity(folder):
     errors, offset = [], []
     for polarity in POLARITIES:
@@ -89,17 +107,8 @@ def linearity(folder):
         pulses = injections(t, table["iin"])
         if len(pulses) < 3:
             raise MeasurementError(f"linearity_{polarity}: {len(pulses)} injections, at least 3 needed")
-        charges, heights = [], []
-        for number, (start, charge) in enumerate(pulses):
-            stop = pulses[number + 1][0] if number + 1 < len(pulses) else t[-1] + 1
-            before = (t > start - 50e-9) & (t < start)
-            base = baseline(t[before], v[before], start)
-            inside = t < stop
-            sign = -1 if charge > 0 else 1
-            _, height = peak(t[inside], v[inside], base, sign, start)
-            charges.append(abs(charge))
-            heights.append(height)
-        errors.append(linearity_error(np.array(charges), np.array(heights)))
+        charges, heights = pulse_heights(t, v, pulses)
+        errors.append(linearity_error(np.abs(charges), heights))
         offset.append(baseline(t, v, pulses[0][0]))
     return {"error_pct": worst(errors), "offset_mv": worst(offset) * 1e3}
 
@@ -168,35 +177,87 @@ def stability(folder):
 
 
 def startup(folder):
-    table = read_table(Path(folder) / "startup.txt", ("vdd", "pre", "outp", "outn"))
+    table = read_table(Path(folder) / "startup.txt", ("vdd", "pre", "outp", "outn", "vdiff", "iin"))
     t = table["time"]
     t_up = supply_up(t, table["vdd"])
-    signals = {name: table[name] for name in ("pre", "outp", "outn")}
-    return {"settle_us": settle_time(t, signals, t_up) * 1e6}
+
+    # the channel must answer a test charge of each polarity after settling, or no time is given
+    pulses = injections(t, table["iin"])
+    if sorted(charge > 0 for _, charge in pulses) != [False, True]:
+        raise MeasurementError(f"startup: expected one injection of each polarity, found {len(pulses)}")
+    charges, heights = pulse_heights(t, table["vdiff"], pulses)
+    figures = {}
+    for charge, height in zip(charges, heights):
+        gain = height / abs(charge) * 1e-12
+        key = "pos" if charge > 0 else "neg"
+        if not GAIN_WINDOW[0] <= gain <= GAIN_WINDOW[1]:
+            raise MeasurementError(f"startup: gain {gain:.3g} mV/fC for {key} charge lies outside {GAIN_WINDOW}")
+        figures[f"gain_{key}_mv_per_fc"] = gain
+
+    quiet = t < pulses[0][0]
+    signals = {name: table[name][quiet] for name in ("pre", "outp", "outn")}
+    figures["settle_us"] = settle_time(t[quiet], signals, t_up) * 1e6
+    return figures
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which `v` passes `level` upwards (or downwards), linearly interpolated."""
+    above = v > level
+    passed = (above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1])
+    index = np.flatnonzero(passed)
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
 def function(folder):
-    table = read_table(Path(folder) / "function.txt", ("vdiff", "fire", "pol", "vdd"))
-    t, v, fire, pol = table["time"], table["vdiff"], table["fire"], table["pol"]
-    high = fire > table["vdd"] / 2
-    edges = np.flatnonzero(high[1:] & ~high[:-1]) + 1
-    if edges.size != 2:
-        raise MeasurementError(f"function: expected two test pulses, found {edges.size}")
-    polarities = set()
-    errors = []
-    for edge in edges:
-        start = t[edge]
-        electrons = bool(pol[edge] > table["vdd"][edge] / 2)
+    table = read_table(Path(folder) / "function.txt", ("vdiff", "fire", "pre", "pol", "clk", "vdd"))
+    t, v, pol = table["time"], table["vdiff"], table["pol"]
+    half = float(np.median(table["vdd"])) / 2
+    fire_up = crossings(t, table["fire"], half)
+    fire_down = crossings(t, table["fire"], half, rising=False)
+    pre_up = crossings(t, table["pre"], half)
+    clock = np.diff(crossings(t, table["clk"], half))
+    if fire_up.size != 2 or pre_up.size != 2 or fire_down.size != 2:
+        raise MeasurementError(
+            f"function: expected two sequences, found {pre_up.size} precharges, {fire_up.size} steps "
+            f"and {fire_down.size} releases"
+        )
+    if clock.size < 10 or np.any(np.abs(clock - np.median(clock)) > 0.1 * np.median(clock)):
+        raise MeasurementError("function: the clock record has no steady period")
+    period = float(np.mean(clock))
+    if not np.all((pre_up < fire_up) & (fire_up < fire_down)):
+        raise MeasurementError("function: precharge, step and release are out of order")
+    precharge = (fire_up - pre_up) / period
+    hold = (fire_down - fire_up) / period
+
+    # each test pulse against the 200 ns before its step; pol high injects electrons, which drive outp above outn
+    polarities, heights = set(), []
+    for start in fire_up:
+        electrons = bool(np.interp(start, t, pol) > half)
         polarities.add(electrons)
         before = (t > start - 200e-9) & (t < start)
         base = baseline(t[before], v[before], start)
         window = t < start + 500e-9
-        # pol high injects electrons, which drive outp above outn
         _, height = peak(t[window], v[window], base, 1 if electrons else -1, start)
-        errors.append(abs(height - FUNCTION_TARGET) / FUNCTION_TARGET * 100)
+        heights.append(height)
     if polarities != {True, False}:
         raise MeasurementError("function: both polarities are needed")
-    return {"error_pct": worst(errors)}
+    errors = [abs(height - FUNCTION_TARGET) / FUNCTION_TARGET * 100 for height in heights]
+
+    # anything else the injector puts out, from the first precharge to the end of the record
+    quiet = (t > pre_up[0] - 300e-9) & (t < pre_up[0] - 50e-9)
+    rest = baseline(t[quiet], v[quiet], pre_up[0])
+    outside = t > pre_up[0] - 50e-9
+    for start in fire_up:
+        outside &= ~((t > start) & (t < start + COMPANION_GAP))
+    if t[-1] < fire_down[-1] + 0.5e-6:
+        raise MeasurementError("function: the record ends before the last release has settled")
+    companion = np.max(np.abs(v[outside] - rest)) / min(heights) * 100
+    return {
+        "error_pct": worst(errors),
+        "companion_pct": float(companion),
+        "precharge_cycles": [float(value) for value in precharge],
+        "hold_cycles": [float(value) for value in hold],
+    }
 
 
 BENCHES = {
@@ -221,7 +282,11 @@ def main(argv=None):
         print("addqfe.post: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        lines = [figure_line(name, value) for name, value in BENCHES[argv[0]](folder).items()]
+        lines = []
+        for name, value in BENCHES[argv[0]](folder).items():
+            # a figure measured once a sequence or sample is printed once for each
+            for item in value if isinstance(value, list) else [value]:
+                lines.append(figure_line(name, item))
     except MeasurementError as error:
         print(f"addqfe.post {argv[0]}: {error}", file=sys.stderr)
         return 1

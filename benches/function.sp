@@ -30,7 +30,9 @@ cpol pol_in 0 50f
 ccode code_hi 0 50f
 
 * sequencer in Icarus; bridges with the edges of a small standard cell
-.model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p)
+* one threshold at mid-supply: between two thresholds the bridge gives an unknown state, which
+* the sequencer counts as a second clock edge
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model tpseq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/addqfe_tpseq.vvp"]
 aadc [clk rst strobe code_hi code_lo code_hi code_lo code_lo code_lo pol_in]
@@ -59,15 +61,17 @@ rbusy busy 0 1meg
 .nodeset v(xch.vmid)={vdd/2} v(xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
-save v(outp) v(outn) v(fire) v(pol) v(vdd)
+save v(outp) v(outn) v(fire) v(pre) v(pol) v(clk) v(vdd)
 set wr_singlescale
 set wr_vecnames
-tran 1n 10.3u 0 1n
+tran 1n 13.5u 0 1n
 linearize
 let vdiff = v(outp) - v(outn)
 let fire = v(fire)
+let pre = v(pre)
 let pol = v(pol)
+let clk = v(clk)
 let vdd = v(vdd)
-wrdata function.txt vdiff fire pol vdd
+wrdata function.txt vdiff fire pre pol clk vdd
 .endc
 .end

@@ -1,4 +1,4 @@
-addqfe startup: settling after the supply ramps from 0 in 1 us
+addqfe startup: settling after the supply ramps from 0 in 1 us, then a test charge of each polarity
 
 .include ../spice/addqfe_channel.spice
 .include fixture.spice
@@ -10,18 +10,24 @@ xload outp outn 0 addqfe_discriminator
 xidle code5 code4 code3 code2 code1 code0 pol pre fire sel 0 addqfe_idle
 cdet in 0 10p
 
+* 10 fC of electrons 2 us after the settling limit, then 10 fC of holes; a channel still held
+* in reset or latched fails
+iin 0 in pwl(0 0 23u 0 23.001u -10u 23.002u 0 24.5u 0 24.501u 10u 24.502u 0)
+
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) v(xch.xcore.pre) v(outp) v(outn)
+save v(vdd) v(xch.xcore.pre) v(outp) v(outn) @iin[current]
 set wr_singlescale
 set wr_vecnames
-tran 10n 25u 0 10n
+tran 0.5n 26u 0 5n
 linearize
 let pre = v(xch.xcore.pre)
 let outp = v(outp)
 let outn = v(outn)
+let vdiff = v(outp) - v(outn)
 let vdd = v(vdd)
-wrdata startup.txt vdd pre outp outn
+let iin = @iin[current]
+wrdata startup.txt vdd pre outp outn vdiff iin
 .endc
 .end

@@ -3,27 +3,25 @@ addqfe tpcharge: charge through Cinj against code, both polarities, into the pre
 .include ../spice/addqfe_channel.spice
 .include fixture.spice
 
+.param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0 bpol=0
 vdd vdd 0 {vdd}
 xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_channel
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias
 xload outp outn 0 addqfe_discriminator
 cdet in 0 10p
 
-* one 1.2 us slot a test pulse, holes and electrons in turn, codes 0 1 2 8 16 31 32 40 48 62 63
-* code and pol change at the slot's start and fire comes 900 ns after pre, because C_code
-* recovers from sharing with the transfer node through the tap tree with up to 130 ns
-vc5 c5 0 pwl(0 {vdd*0} 14400n {vdd*0} 14401n {vdd*1})
-vc4 c4 0 pwl(0 {vdd*0} 9600n {vdd*0} 9601n {vdd*1} 14400n {vdd*1} 14401n {vdd*0} 19200n {vdd*0} 19201n {vdd*1})
-vc3 c3 0 pwl(0 {vdd*0} 7200n {vdd*0} 7201n {vdd*1} 9600n {vdd*1} 9601n {vdd*0} 12000n {vdd*0} 12001n {vdd*1} 14400n {vdd*1} 14401n {vdd*0} 16800n {vdd*0} 16801n {vdd*1} 19200n {vdd*1} 19201n {vdd*0} 21600n {vdd*0} 21601n {vdd*1})
-vc2 c2 0 pwl(0 {vdd*0} 12000n {vdd*0} 12001n {vdd*1} 14400n {vdd*1} 14401n {vdd*0} 21600n {vdd*0} 21601n {vdd*1})
-vc1 c1 0 pwl(0 {vdd*0} 4800n {vdd*0} 4801n {vdd*1} 7200n {vdd*1} 7201n {vdd*0} 12000n {vdd*0} 12001n {vdd*1} 14400n {vdd*1} 14401n {vdd*0} 21600n {vdd*0} 21601n {vdd*1})
-vc0 c0 0 pwl(0 {vdd*0} 2400n {vdd*0} 2401n {vdd*1} 4800n {vdd*1} 4801n {vdd*0} 12000n {vdd*0} 12001n {vdd*1} 14400n {vdd*1} 14401n {vdd*0} 24000n {vdd*0} 24001n {vdd*1})
-vpol p0 0 pulse(0 {vdd} 1200n 1n 1n 1199n 2400n)
-vsel s0 0 pulse(0 {vdd} 100n 1n 1n 999n 1200n)
-vpre r0 0 pulse(0 {vdd} 110n 1n 1n 989n 1200n)
-vfire f0 0 pulse(0 {vdd} 1010n 1n 1n 89n 1200n)
-
-* tester pins through 1 kOhm
+* tester pins through 1 kOhm; one test pulse a transient, because each branch relaxes for about
+* 100 us after its step, and fire comes 875 ns after pre for C_code to settle through the tap tree
+vc5 c5 0 {vdd*b5}
+vc4 c4 0 {vdd*b4}
+vc3 c3 0 {vdd*b3}
+vc2 c2 0 {vdd*b2}
+vc1 c1 0 {vdd*b1}
+vc0 c0 0 {vdd*b0}
+vpol p0 0 {vdd*bpol}
+vsel s0 0 pwl(0 0 100n 0 101n {vdd})
+vpre r0 0 pwl(0 0 125n 0 126n {vdd})
+vfire f0 0 pwl(0 0 1000n 0 1001n {vdd})
 r5 c5 code5 1k
 r4 c4 code4 1k
 r3 c3 code3 1k
@@ -41,25 +39,40 @@ rfire f0 fire 1k
 .nodeset v(xch.vmid)={vdd/2} v(xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
-save v(in) v(xch.xtpgen.bplate)
-tran 1n 26400n 0 5n
-
 * charge from the step across Cinj, which is linear, so the result does not hang on the time step
-let cinj = @c.xch.xtpgen.xcinj.c1[capacitance]
-let across = v(xch.xtpgen.bplate) - v(in)
 echo "* polarity code charge" > tpcharge.txt
-let slot = 0
-foreach code 0 1 2 8 16 31 32 40 48 62 63
-  foreach polarity 0 1
-    let before = slot * 1200e-9 + 1000e-9
-    let after = slot * 1200e-9 + 1095e-9
-    meas tran vbefore find across at=$&before
-    meas tran vafter find across at=$&after
+foreach polarity 0 1
+  foreach code 0 1 2 8 16 31 32 40 48 62 63
+    let bits = $code
+    let b5 = floor(bits / 32)
+    let b4 = floor(bits / 16) - 2 * b5
+    let b3 = floor(bits / 8) - 2 * floor(bits / 16)
+    let b2 = floor(bits / 4) - 2 * floor(bits / 8)
+    let b1 = floor(bits / 2) - 2 * floor(bits / 4)
+    let b0 = bits - 2 * floor(bits / 2)
+    alterparam b5 = $&b5
+    alterparam b4 = $&b4
+    alterparam b3 = $&b3
+    alterparam b2 = $&b2
+    alterparam b1 = $&b1
+    alterparam b0 = $&b0
+    alterparam bpol = $polarity
+    reset
+    save v(in) v(xch.xtpgen.plate_h) v(xch.xtpgen.plate_e)
+    tran 1n 1100n 0 5n
+    if $polarity = 0
+      let cinj = @c.xch.xtpgen.xcinjh.c1[capacitance]
+      let across = v(xch.xtpgen.plate_h) - v(in)
+    else
+      let cinj = @c.xch.xtpgen.xcinje.c1[capacitance]
+      let across = v(xch.xtpgen.plate_e) - v(in)
+    end
+    meas tran vbefore find across at=995n
+    meas tran vafter find across at=1095n
     let charge = cinj * (vafter - vbefore)
     echo "$polarity $code $&charge" >> tpcharge.txt
     unlet vbefore
     unlet vafter
-    let slot = slot + 1
   end
 end
 .endc

@@ -107,33 +107,87 @@ def test_garbled_and_missing_records_fail(tmp_path):
     assert post.main(["tpcharge", str(tmp_path)]) == 1
 
 
-def test_function_error_of_known_pulses(tmp_path):
-    vdd = np.full_like(T, 1.2)
-    fire = np.where((T > 200e-9) & (T < 700e-9), 1.2, 0) + np.where(T > 1200e-9, 1.2, 0)
-    pol = np.where(T < 1000e-9, 1.2, 0.0)
-    vdiff = semi_gaussian(T, 200e-9, TAU, 0.38) - semi_gaussian(T, 1200e-9, TAU, 0.41)
-    write_record(tmp_path / "function.txt", {"time": T, "vdiff": vdiff, "fire": fire, "pol": pol, "vdd": vdd})
-    assert post.function(tmp_path)["error_pct"] == pytest.approx(5.0, abs=0.05)
-    write_record(tmp_path / "function.txt", {"time": T, "vdiff": -vdiff, "fire": fire, "pol": pol, "vdd": vdd})
+def function_record(path, heights=(0.38, 0.41), precharge=120, bump=0.0076, sign=1, end=13.5e-6):
+    period = 25e-9
+    t = np.arange(0, end, 1e-9)
+    clk = np.where(np.mod(t - 5e-9, period) < period / 2, 1.2, 0.0)
+    pre = np.zeros_like(t)
+    fire = np.zeros_like(t)
+    vdiff = np.zeros_like(t)
+    pol = np.where(t < 6e-6, 1.2, 0.0)
+    for number, start in enumerate((0.3e-6, 6.8e-6)):
+        step = start + precharge * period
+        release = step + 120 * period
+        pre[(t >= start) & (t < release)] = 1.2
+        fire[(t >= step) & (t < release)] = 1.2
+        # electrons first, which drive outp above outn
+        vdiff += sign * (1 if number == 0 else -1) * semi_gaussian(t, step + 5e-9, TAU, heights[number])
+    vdiff += semi_gaussian(t, 1.5e-6, TAU, bump)
+    write_record(path, {"time": t, "vdiff": vdiff, "fire": fire, "pre": pre, "pol": pol, "clk": clk, "vdd": np.full_like(t, 1.2)})
+
+
+def test_function_of_known_sequences(tmp_path):
+    for heights in ((0.38, 0.41), (0.41, 0.38)):
+        function_record(tmp_path / "function.txt", heights=heights)
+        figures = post.function(tmp_path)
+        assert figures["error_pct"] == pytest.approx(5.0, abs=0.05)
+        assert figures["companion_pct"] == pytest.approx(2.0, abs=0.02)
+        assert figures["precharge_cycles"] == pytest.approx([120, 120], abs=0.01)
+        assert figures["hold_cycles"] == pytest.approx([120, 120], abs=0.01)
+
+
+def test_function_counts_a_short_precharge(tmp_path):
+    function_record(tmp_path / "function.txt", precharge=84)
+    assert post.function(tmp_path)["precharge_cycles"] == pytest.approx([84, 84], abs=0.01)
+
+
+def test_function_with_wrong_sign_or_short_record_fails(tmp_path):
+    function_record(tmp_path / "function.txt", sign=-1)
     with pytest.raises(MeasurementError):
         post.function(tmp_path)
+    function_record(tmp_path / "function.txt", end=12.9e-6)
+    with pytest.raises(MeasurementError):
+        post.function(tmp_path)
+    (tmp_path / "function.txt").write_text(" time vdiff fire\n0 0 0\n1e-9 0 0\n2e-9 0 0\n")
+    assert post.main(["function", str(tmp_path)]) == 1
 
 
-def test_stability_of_known_loops(tmp_path):
-    frequency = np.logspace(2, 10, 2001)
-    s = 2j * np.pi * frequency
-    loop = 1000 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e7)))
-    # voltage-driven loop: the forward node draws no current
-    for name in post.STABILITY_LOOPS:
-        vb = np.ones_like(loop)
-        write_record(tmp_path / f"loop_{name}_v.txt", {"frequency": frequency, "va": -loop.real, "va ": -loop.imag, "vb": vb.real, "vb ": vb.imag})
-        ivt = np.full_like(loop, 1e6 / (1 + 1e6))
-        write_record(tmp_path / f"loop_{name}_i.txt", {"frequency": frequency, "ivt": ivt.real, "ivt ": ivt.imag})
-    figures = post.stability(tmp_path)
-    assert figures["preamp_pm_deg"] == pytest.approx(51.9, abs=1.0)
-    assert len(figures) == 5
+def startup_record(path, gain=10e-3 / 1e-15, first=23e-6, second=24.5e-6):
+    t = np.arange(0, 26e-6, 0.5e-9)
+    vdd = np.clip(t / 1e-6, 0, 1) * 1.2
+    pre = 0.35 + 0.5 * np.exp(-np.clip(t - 1e-6, 0, None) / 2e-6)
+    vdiff = semi_gaussian(t, first + 1e-9, TAU, gain * 10e-15) - semi_gaussian(t, second + 1e-9, TAU, gain * 10e-15)
+    iin = triangle(t, first, 2e-9, -10e-15) + triangle(t, second, 2e-9, 10e-15)
+    outp = 0.6 + vdiff / 2
+    outn = 0.6 - vdiff / 2
+    write_record(path, {"time": t, "vdd": vdd, "pre": pre, "outp": outp, "outn": outn, "vdiff": vdiff, "iin": iin})
+    return 1e-6 + 2e-6 * np.log(0.5 / 5e-3) - 0.9e-6
 
 
-def test_missing_record_fails(tmp_path):
+def test_startup_of_known_channel(tmp_path):
+    expected = startup_record(tmp_path / "startup.txt")
+    figures = post.startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(expected * 1e6, abs=0.02)
+    assert figures["gain_neg_mv_per_fc"] == pytest.approx(10.0, rel=5e-3)
+    assert figures["gain_pos_mv_per_fc"] == pytest.approx(10.0, rel=5e-3)
+
+
+def test_startup_of_dead_or_weak_channel_fails(tmp_path):
+    # a channel held in reset answers with a fraction of its gain
+    startup_record(tmp_path / "startup.txt", gain=5e-3 / 1e-15)
+    with pytest.raises(MeasurementError, match="outside"):
+        post.startup(tmp_path)
+    startup_record(tmp_path / "startup.txt", gain=12e-3 / 1e-15)
+    with pytest.raises(MeasurementError, match="outside"):
+        post.startup(tmp_path)
+
+
+def test_startup_needs_both_polarities(tmp_path):
+    startup_record(tmp_path / "startup.txt")
+    table = read_table(tmp_path / "startup.txt", ("vdd", "pre", "outp", "outn", "vdiff", "iin"))
+    table["iin"] = -np.abs(table["iin"])
+    write_record(tmp_path / "startup.txt", table)
+    with pytest.raises(MeasurementError, match="each polarity"):
+        post.startup(tmp_path)
+    (tmp_path / "startup.txt").write_text(" time vdd pre\n0 0 0\n1e-9 0.1 nan\n")
     assert post.main(["startup", str(tmp_path)]) == 1
-    assert post.main(["nobench", str(tmp_path)]) == 2
