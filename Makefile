@@ -5,6 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/addqfe.toml
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -16,10 +17,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
-.PHONY: all venv netlists lvs rtl loops test tt signoff plots clean
+.PHONY: all venv netlists lvs rtl loops layout layout-plot test tt signoff plots clean
 .DELETE_ON_ERROR:
 
-all: venv netlists lvs rtl loops
+all: venv netlists lvs rtl loops layout
 
 # measurement scripts and their test tools
 venv: $(VENV)/.installed
@@ -29,7 +30,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 netlists: $(NETLISTS)
-lvs: $(LVS_NETLISTS)
+lvs: $(LVS_NETLISTS) build/lvs/addqfe_core.spice
 rtl: build/rtl/addqfe_tpseq.vvp
 loops: $(LOOPS)
 
@@ -44,6 +45,21 @@ build/lvs/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_TCL); set lvs_netlist 1' -o $(abspath $(@D)) -N $(@F) $<
 	grep -q '^\.subckt $* ' $@
+
+# the drawn core is compared with its two leaves and the level above them
+build/lvs/addqfe_core.spice: build/lvs/addqfe_preamp.spice build/lvs/addqfe_pz.spice spice/addqfe_core.spice
+	cat $^ > $@
+
+# the drawn core; magic leaves a GDS behind on errors, so the script itself exits non-zero
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/addqfe_core.gds
+build/layout/addqfe_core.gds: layout/addqfe_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/addqfe_core.log 2>&1 || (tail -20 build/layout/addqfe_core.log; exit 1)
+	$(PYTHON_EXE) tools/extblock.py $@
+
+layout-plot: build/layout/addqfe_core.gds
+	$(PYTHON_EXE) tools/plot_layout.py $< doc/addqfe_core_layout.png
 
 build/rtl/addqfe_tpseq.vvp: rtl/addqfe_tpseq.sv
 	@mkdir -p $(@D)

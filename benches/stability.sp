@@ -20,8 +20,7 @@ xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias
 xload outp outn 0 addqfe_discriminator
 cstrip in 0 10p
 
-* the wire loads of the core and the channel
-xcore_wires pre vg_fb 0 addqfe_core_wires
+* the wire loads of the channel
 xwires in sum vin_ref sh vmid outp outn 0 addqfe_channel_wires
 
 * KLU finds the operating point of the opened copies at ss_cold, where the sparse solver does not
