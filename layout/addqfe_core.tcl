@@ -196,7 +196,7 @@ proc mos {type name x y params} {
     if {$type eq "pmos"} {set x [expr {$x + 0.31}]}
     set pitch [expr {$l + 0.38}]
     set rowpitch [expr {$w + 0.92}]
-    set bottom [expr {[dict get $params botc] ? 0.37 : 0.18}]
+    set bottom [expr {[dict get $params botc] ? 0.37 : ($type eq "pmos" ? 0.31 : 0.18)}]
     set ::dev($name,D) {}
     set ::dev($name,S) {}
     set ::dev($name,gate) {}
@@ -339,7 +339,7 @@ set resistors [dict replace $resistors rpor {1200 50}]
 # their source and drain leave downwards and their gate upwards
 proc bias_row {type names params x y gap} {
     foreach name $names {
-        mos $type $name $x $y [dict get $params $name]
+        mos $type $name $x $y [dict merge [dict get $params $name] {botc 0}]
         set x [expr {$::dev($name,right) + $gap + ($type eq "pmos" ? 0.31 : 0)}]
     }
 }
@@ -648,7 +648,8 @@ foreach ybase $m1_y row_index {0 1} {
     }
     hwire m3 drain1 $drain_y [tcl::mathfunc::min {*}$xs_drain] [tcl::mathfunc::max 79.0 {*}$xs_drain]
     drop drain1 79.0 $drain_y
-    hwire m3 vss $vss_y 60.35 87.05
+    hwire m3 vss $vss_y $spine(vss) 87.05
+    drop vss $spine(vss) $vss_y
     m1_to vss 60.35 $vss_y
     m1_to vss 87.05 $vss_y
     set first {}
@@ -668,6 +669,10 @@ foreach ybase $m1_y row_index {0 1} {
     drop in 62.0 $access_y
     lappend in_points $access_y
 }
+# the gate straps of the upper row pass under the pre plate of cf; a grounded metal4
+# sheet between them keeps that coupling out of cf
+wire m4 vss 62.6 [expr {[lindex $m1_y 0] + 3.4}] 75.6 [expr {[lindex $m1_y 0] + 11.7}]
+drop vss 63.0 [expr {[lindex $m1_y 0] + 0.18 + 3.5}]
 trunk drain1 79.0 $drain1_low [expr {[lindex $m1_y 0] + 0.18 + 1.5}]
 
 # feedback transistor, its gate-bias copy and the pole-zero units; sources of the pole-zero
@@ -686,8 +691,9 @@ foreach ybase $mf_y row_index {0 1} {
                 lappend active $name
             }
             F {
-                strap pre $name D [expr {$lo + 1.0}]
-                strap in $name S [expr {$lo + 4.0}] 62.0
+                # mirrored, so that its source faces a sum stripe and not a pre stripe
+                strap pre $name S [expr {$lo + 1.0}]
+                strap in $name D [expr {$lo + 4.0}] 62.0
                 drop in 62.0 [expr {$lo + 4.0}]
                 lappend in_points [expr {$lo + 4.0}]
                 lappend active $name
@@ -718,7 +724,8 @@ foreach ybase $mf_y row_index {0 1} {
     }
     set xs {}
     foreach name $active {
-        foreach stripe $dev($name,D) {lappend xs [lindex $stripe 0]}
+        set pin [expr {[lindex $units [lsearch -index 0 $units $name] 1] eq "F" ? "S" : "D"}]
+        foreach stripe $dev($name,$pin) {lappend xs [lindex $stripe 0]}
     }
     hwire m3 pre [expr {$lo + 1.0}] [tcl::mathfunc::min {*}$xs] 86.4
     drop pre 86.4 [expr {$lo + 1.0}]
