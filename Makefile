@@ -53,7 +53,7 @@ build/lvs/addqfe_core.spice: build/lvs/addqfe_preamp.spice build/lvs/addqfe_pz.s
 # the drawn core; magic leaves a GDS behind on errors, so the script itself exits non-zero
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/addqfe_core.gds
-build/layout/addqfe_core.gds: layout/addqfe_core.tcl
+build/layout/addqfe_core.gds: layout/addqfe_core.tcl tools/extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/addqfe_core.log 2>&1 || (tail -20 build/layout/addqfe_core.log; exit 1)
 	$(PYTHON_EXE) tools/extblock.py $@

@@ -181,3 +181,40 @@ Clock edges lost by Icarus
    cycles at one analog time step and 60 at another, because Icarus time drifted against the
    analog clock edges. Under 1 ns / 1 ns it counts exactly 120 cycles whatever the step, so the
    RTL carries that timescale.
+
+Core layout
+-----------
+
+Filter capacitors clamped to 30 um
+   Magic's cap_cmim generator clamps a side to 30 um, so the 50 um filter capacitors came out
+   as 30 um squares. Splitting them into smaller units cannot match, because LVS merges parallel
+   capacitors by area and by perimeter. The script raises the generator's bound to the deck's
+   limit for one device (MIM.g), and each filter capacitor stays one device.
+
+Snaked resistors from the generator
+   The rppd generator's own snake (nx with snake) drew bends that failed Rppd.a, Rppd.b, Rppd.e,
+   pSD.n and Sal.e. Each long resistor is now a string of straight segments of one length, joined
+   head to head in Metal1, which LVS merges in series.
+
+Resistors missing in LVS
+   The first extraction found no rppd at all, because Magic writes rppd cells without EXTBlock
+   (111/0). ``tools/extblock.py`` adds the layer to the GDS after Magic has written it.
+
+Small pads from the generators
+   The generators' Metal2 pads on rppd heads and on gate contacts, and the Metal1 pads of unused
+   bottom gate contacts of short devices, were below the minimum areas (M2.d, M1.d). Resistors and
+   gates are drawn without the generators' vias, and the bias devices with their top gate contact
+   only.
+
+vss through the substrate only
+   LVS reported the input units reaching vss only through the substrate. The vss straps of the
+   input rows ended on the local tie strips, which touch nothing else in metal. They now run on to
+   the vss trunk in the spine.
+
+Coupling of in to pre
+   The first extraction gave 6.9 fF between ``in`` and ``pre``. The source of MFB faced the drain of
+   a Mpz unit, and the ``in`` gate strap of the upper input row ran under the bottom plate of Cf.
+   MFB is now mirrored and a grounded Metal4 sheet covers that strap, which gives 5.4 fF. That is
+   the edge term that every 20 um unit carries between its own plates (5.2 fF per Cpz unit), so
+   Cf and Cpz keep their ratio.
+
