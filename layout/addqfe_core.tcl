@@ -22,11 +22,11 @@ set big_pmos {
     mfold  {w 8 l 2 nf 10 m 4}
 }
 set replicas {
-    mncasr  {nmos w 5 l 0.4}
-    mscasr  {nmos w 5 l 0.5}
-    msinkr  {nmos w 10 l 2}
-    mcasr   {pmos w 8 l 0.5}
-    mfoldr  {pmos w 8 l 2}
+    mncasr  {w 5 l 0.4}
+    mscasr  {w 5 l 0.5}
+    msinkr  {w 10 l 2}
+    mcasr   {w 8 l 0.5}
+    mfoldr  {w 8 l 2}
 }
 set bias_nmos {
     mbn    {w 10 l 2 nf 2}
@@ -115,7 +115,7 @@ proc wire {layer net x1 y1 x2 y2} {
     rect $layer $xa $ya $xb $yb
 }
 
-array set metal_width {m1 0.16 m2 0.2 m3 0.3 m4 0.3 m5 0.3}
+array set metal_width {m1 0.16 m2 0.2 m3 0.3 m4 0.3 m5 0.3 m6 1.64}
 proc hwire {layer net y x1 x2 {width 0}} {
     if {$width == 0} {set width $::metal_width($layer)}
     set half [expr {$width / 2.0}]
@@ -227,22 +227,22 @@ set x0 61.5
 tie p 60.2 0.6 60.5 46.5
 tie p 86.0 0.6 86.3 46.5
 mos nmos msink $x0 2.0 [dict get $big_nmos msink]
-mos nmos msinkr 86.8 2.0 {w 10 l 2}
+mos nmos msinkr 86.8 2.0 [dict get $replicas msinkr]
 
 rect nwell 59.6 48.2 89.9 107.6
 tie n 59.9 48.8 60.2 107.0
 tie n 86.2 48.8 86.5 107.0
 mos pmos mfold 61.2 50.0 [dict get $big_pmos mfold]
-mos pmos mfoldr 86.6 50.0 {w 8 l 2}
+mos pmos mfoldr 86.6 50.0 [dict get $replicas mfoldr]
 mos pmos mcas 61.2 88.0 [dict get $big_pmos mcas]
-mos pmos mcasr 80.5 88.0 {w 8 l 0.5}
+mos pmos mcasr 80.5 88.0 [dict get $replicas mcasr]
 
 tie p 60.2 108.8 60.5 188.0
 tie p 86.9 108.8 87.2 188.0
 mos nmos mscas $x0 110.0 [dict get $big_nmos mscas]
-mos nmos mscasr 80.5 110.0 {w 5 l 0.5}
+mos nmos mscasr 80.5 110.0 [dict get $replicas mscasr]
 mos nmos mncas $x0 124.5 [dict get $big_nmos mncas]
-mos nmos mncasr 80.5 124.5 {w 5 l 0.4}
+mos nmos mncasr 80.5 124.5 [dict get $replicas mncasr]
 
 # input device interdigitated with its replica, one unit per stripe pair
 set m1_x 61.25
@@ -598,7 +598,7 @@ m1_to vcn $comb_x $gy
 
 # input device and its replica; the gates of each row run as metal1 bars between the
 # input units, broken at the replica and the dummies
-proc m1_row {units net_of} {
+proc m1_row {units} {
     set run {}
     set runs {}
     foreach unit $units {
@@ -653,7 +653,7 @@ foreach ybase $m1_y row_index {0 1} {
     m1_to vss 60.35 $vss_y
     m1_to vss 87.05 $vss_y
     set first {}
-    foreach run [m1_row $units {}] {
+    foreach run [m1_row $units] {
         set left [lindex $run 0]
         set right [lindex $run end]
         lassign [lindex $dev($left,gate) 0] xl xr yb yt
