@@ -13,6 +13,7 @@ import numpy as np
 from scipy.integrate import cumulative_trapezoid, trapezoid
 
 from . import MeasurementError
+from .closedloop import closed_loop_phase_margin
 from .fit import fit_residual, linearity_error, worst
 from .noise import enc
 from .pulse import baseline, gain, peak, peaking_time
@@ -26,6 +27,8 @@ FUNCTION_TARGET = 0.400
 FUNCTION_CODE = 40
 GAIN_WINDOW = (8.5, 11.5)
 COMPANION_GAP = 1e-6
+# above the feedback corner (about 160 kHz) and two decades below the crossover
+CORE_LOOP_BAND = (200e3, 500e3)
 
 
 def injections(t, current, gap=50e-9):
@@ -260,6 +263,13 @@ def function(folder):
     }
 
 
+def core_loop(folder):
+    table = read_table(Path(folder) / "core_loop.txt", ("zpre",))
+    if not np.iscomplexobj(table["zpre"]):
+        raise MeasurementError("core_loop: the transimpedance record is not complex")
+    return {"preamp_pm_deg": closed_loop_phase_margin(table["frequency"], table["zpre"], CORE_LOOP_BAND)}
+
+
 BENCHES = {
     "pulse": pulse,
     "tail": tail,
@@ -269,6 +279,7 @@ BENCHES = {
     "stability": stability,
     "startup": startup,
     "function": function,
+    "core_loop": core_loop,
 }
 
 

@@ -3,6 +3,7 @@ addqfe stability: loop gain of each feedback amplifier, opened in place with its
 .include ../spice/addqfe_channel.spice
 .include fixture.spice
 .include ../build/loops/addqfe_preamp_loop.spice
+.include ../build/xschem/addqfe_pz.spice
 .include ../build/loops/addqfe_shaper_loop.spice
 .include ../build/loops/addqfe_buffer_loop.spice
 

@@ -1017,6 +1017,10 @@ label_port ib_fb m3 [lindex $dev(mnfd,D) 0 0] $level(c1,ib_fb)
 label_port vdd m4 $spine(vdd) 47.2
 label_port vss m4 $spine(vss) 1.0
 
+# the preamplifier output is named on its trunk, not a port, so that benches can probe it
+box [snap 86.4]um [snap [lindex $drops(pre,86.4) 0]]um [snap 86.4]um [snap [lindex $drops(pre,86.4) 0]]um
+label pre c m4
+
 select top cell
 cd $build
 save $cell
