@@ -149,6 +149,17 @@ Charge sharing during the electron precharge
    through the tap tree with a time constant of up to 130 ns. A precharge of 100 ns bent the
    electron line by 0.3 fC. The sequencer gives 3 us, and the charge bench 900 ns.
 
+Opposite pulses at precharge and release
+   The first injector moved the bottom plate of Cinj three times a sequence. For electrons the
+   precharge stepped it to the DAC tap 3 us before the test pulse (-305 mV at the output at tt),
+   and for holes the release returned it to vss 3 us after the test pulse (+394 mV). Both are
+   test charges of the wrong polarity. Each polarity now has its own branch (C_code, switch, Cinj)
+   whose plate rests at the branch's idle level (vss for holes, tap 63 for electrons) and floats
+   during the precharge. The plate moves only at fire, and then relaxes back to its idle level
+   through a 7 MOhm rhigh resistor with a time constant of about 15 us, which shows as a tail of
+   about 1% of the test pulse. Electrons take tap(63 - code), from code bits inverted by
+   transmission gates under pol. The largest output outside the test pulses is 1.1% at tt, set by
+   the channel charge of the 0.5 um switch that leaves the plate floating when sel rises.
 Channel
 -------
 
@@ -167,6 +178,13 @@ Start-up bench with constant bias currents
    which no bias generator does. Its bias currents now ramp with the supply over the same 1 us.
    Settling moved from 7.1 to 7.5 us at tt and from 9.9 to 10.2 us at ss_hot.
 
+Start-up figure on a dead channel
+   The start-up figure was the time until pre and the outputs stayed within 5 mV of the values the
+   run ended on, so a channel held in reset by its power-on circuit (Mf fully on, pre tied to the
+   input), or latched in any other steady state, passed. The bench now injects 10 fC of electrons
+   and then of holes after the settling window, and gives a settling time only when both peaks
+   lie within 8.5 to 11.5 mV/fC (10.04 and 10.03 mV/fC at tt).
+
 Resting offset with mismatch
    The resting differential offset is 1.3 to 7.9 mV over the corners but 2.9 to 52 mV over the
    eight mismatch samples at tt, past the 30 mV aim in one sample. Its source has not been traced
@@ -176,11 +194,15 @@ Resting offset with mismatch
 Sequencer in d_cosim
 --------------------
 
-Clock edges lost by Icarus
-   Compiled under a 1 ns / 1 ps timescale, the sequencer in d_cosim counted the precharge as 108
-   cycles at one analog time step and 60 at another, because Icarus time drifted against the
-   analog clock edges. Under 1 ns / 1 ns it counts exactly 120 cycles whatever the step, so the
-   RTL carries that timescale.
+Clock edges counted twice
+   The sequencer counted its 120 cycles of precharge in about 84 real clock cycles in the function
+   bench (fire rose 2.08 us after pre at tt, 2.2 us at ss_cold and 2.48 us at ff_hot), and an
+   earlier note wrongly took the count for exact once the RTL had a 1 ns / 1 ns timescale. The
+   adc_bridge gives an unknown state while its input lies between in_low and in_high, and Verilog
+   counts both 0 to X and X to 1 as rising edges, so each clock edge that a time step split in two
+   counted twice. The clock's bridge (and every other input bridge) now has one threshold at half
+   the supply, and the function bench measures the precharge and the hold from the analog pre and
+   fire edges in clock cycles: 119.97 to 120.01 at tt.
 
 Core layout
 -----------
