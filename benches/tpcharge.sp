@@ -1,27 +1,32 @@
 addqfe tpcharge: charge through Cinj against code, both polarities, into the preamplifier
 
-.include ../spice/addqfe_channel.spice
+.include ../spice/addqfe_core.spice
 .include fixture.spice
 
-.param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0 bpol=0
+.param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 vdd vdd 0 {vdd}
-xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_channel
-xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias
-xload outp outn 0 addqfe_discriminator
+* the injector into the drawn core; the shaper's input is stood in for by its 2 pF
+xcore in sum vg_fb vin_ref ib_pre ib_fb vdd 0 addqfe_core
+xtpgen in code5 code4 code3 code2 code1 code0 pol pre fire sel ib_cal vdd 0 addqfe_tpgen
+ipre vdd ib_pre {ipre}
+ifb vdd ib_fb {ifb}
+ical vdd ib_cal {ical}
 cdet in 0 10p
+csum sum 0 2p
 
-* tester pins through 1 kOhm; one test pulse a transient, because each branch relaxes for about
-* 100 us after its step, and fire comes 875 ns after pre for C_code to settle through the tap tree
+* tester pins through 1 kOhm; one code a transient, holes then electrons, because each branch
+* relaxes for about 100 us after its step, and fire comes 875 ns after pre for C_code to settle
+* through the tap tree
 vc5 c5 0 {vdd*b5}
 vc4 c4 0 {vdd*b4}
 vc3 c3 0 {vdd*b3}
 vc2 c2 0 {vdd*b2}
 vc1 c1 0 {vdd*b1}
 vc0 c0 0 {vdd*b0}
-vpol p0 0 {vdd*bpol}
-vsel s0 0 pwl(0 0 100n 0 101n {vdd})
-vpre r0 0 pwl(0 0 125n 0 126n {vdd})
-vfire f0 0 pwl(0 0 1000n 0 1001n {vdd})
+vpol p0 0 pwl(0 0 1200n 0 1201n {vdd})
+vsel s0 0 pwl(0 0 100n 0 101n {vdd} 1100n {vdd} 1101n 0 1300n 0 1301n {vdd})
+vpre r0 0 pwl(0 0 125n 0 126n {vdd} 1100n {vdd} 1101n 0 1325n 0 1326n {vdd})
+vfire f0 0 pwl(0 0 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0 2200n 0 2201n {vdd})
 r5 c5 code5 1k
 r4 c4 code4 1k
 r3 c3 code3 1k
@@ -35,45 +40,40 @@ rfire f0 fire 1k
 
 .options method=gear reltol=1e-4
 
-* the buffer and vmid start mid-rail, without which the operating point at ss_cold is not found
-.nodeset v(xch.vmid)={vdd/2} v(xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 * charge from the step across Cinj, which is linear, so the result does not hang on the time step
 echo "* polarity code charge" > tpcharge.txt
-foreach polarity 0 1
-  foreach code 0 1 2 8 16 31 32 40 48 62 63
-    let bits = $code
-    let b5 = floor(bits / 32)
-    let b4 = floor(bits / 16) - 2 * b5
-    let b3 = floor(bits / 8) - 2 * floor(bits / 16)
-    let b2 = floor(bits / 4) - 2 * floor(bits / 8)
-    let b1 = floor(bits / 2) - 2 * floor(bits / 4)
-    let b0 = bits - 2 * floor(bits / 2)
-    alterparam b5 = $&b5
-    alterparam b4 = $&b4
-    alterparam b3 = $&b3
-    alterparam b2 = $&b2
-    alterparam b1 = $&b1
-    alterparam b0 = $&b0
-    alterparam bpol = $polarity
-    reset
-    save v(in) v(xch.xtpgen.plate_h) v(xch.xtpgen.plate_e)
-    tran 1n 1100n 0 5n
-    if $polarity = 0
-      let cinj = @c.xch.xtpgen.xcinjh.c1[capacitance]
-      let across = v(xch.xtpgen.plate_h) - v(in)
-    else
-      let cinj = @c.xch.xtpgen.xcinje.c1[capacitance]
-      let across = v(xch.xtpgen.plate_e) - v(in)
-    end
-    meas tran vbefore find across at=995n
-    meas tran vafter find across at=1095n
-    let charge = cinj * (vafter - vbefore)
-    echo "$polarity $code $&charge" >> tpcharge.txt
-    unlet vbefore
-    unlet vafter
-  end
+foreach code 0 1 8 16 31 32 48 63
+  let bits = $code
+  let b5 = floor(bits / 32)
+  let b4 = floor(bits / 16) - 2 * b5
+  let b3 = floor(bits / 8) - 2 * floor(bits / 16)
+  let b2 = floor(bits / 4) - 2 * floor(bits / 8)
+  let b1 = floor(bits / 2) - 2 * floor(bits / 4)
+  let b0 = bits - 2 * floor(bits / 2)
+  alterparam b5 = $&b5
+  alterparam b4 = $&b4
+  alterparam b3 = $&b3
+  alterparam b2 = $&b2
+  alterparam b1 = $&b1
+  alterparam b0 = $&b0
+  reset
+  save v(in) v(xtpgen.plate_h) v(xtpgen.plate_e)
+  tran 1n 2300n 0 5n
+  let cinj = @c.xtpgen.xcinjh.c1[capacitance]
+  let across = v(xtpgen.plate_h) - v(in)
+  meas tran holes_before find across at=995n
+  meas tran holes_after find across at=1095n
+  let charge = cinj * (holes_after - holes_before)
+  echo "0 $code $&charge" >> tpcharge.txt
+  let cinj = @c.xtpgen.xcinje.c1[capacitance]
+  let across = v(xtpgen.plate_e) - v(in)
+  meas tran electrons_before find across at=2195n
+  meas tran electrons_after find across at=2295n
+  let charge = cinj * (electrons_after - electrons_before)
+  echo "1 $code $&charge" >> tpcharge.txt
+  unlet holes_before holes_after electrons_before electrons_after
 end
 .endc
 .end

@@ -59,3 +59,86 @@ first circuit was drawn, and each fix has a run in CI that would show it failing
      - Mf has at least 10 um2 of gate, the 3-sigma Mf to Mpz mismatch stays below 10%, and R1's
        fix holds tau_f near 1 us.
      - undershoot_mismatch and recovery_mismatch rows (8 fixed-seed samples)
+
+Review of the first channel
+---------------------------
+
+The first complete channel was read from its netlists and from the records of its sign-off run
+at five corners, with a few more runs of its own benches. A second reading of the plan added two
+cases (C1 and C2). Each finding was repaired with a row of the project's own configuration, and
+no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - F1
+     - The sequencer in d_cosim counted its 120 cycles of precharge in about 84 real clock
+       cycles (fire 2.08 us after pre at tt), because the clock's adc_bridge gave an unknown state
+       between its two thresholds and Verilog counted 0 to X and X to 1 as two rising edges.
+     - serious
+     - One threshold at half the supply on every input bridge. The function bench measures the
+       precharge and the hold in clock cycles from the analog pre and fire edges.
+     - function bench, rows sequence_precharge_cycles and sequence_hold_cycles (119.5 to 120.5,
+       each sequence, every corner)
+   * - F2
+     - The injector's precharge (electrons) and release (holes) stepped Cinj's bottom plate:
+       -305 mV and +394 mV at the output at tt, 75 to 100% of the test pulse, of the wrong
+       polarity and 3 us from it.
+     - serious
+     - One branch for each polarity whose plate rests at its idle level, floats during the
+       precharge, steps at fire and relaxes slowly (tau about 15 us). The changed plan is in
+       doc/plan_changes.rst.
+     - function bench past both releases, row test_pulse_companion (at most 2% of the test
+       pulse, every corner)
+   * - F3, C1
+     - The start-up row took the state the run ended on as final, so a channel held in reset by
+       its power-on circuit (Mf fully on, pre tied to the input) or latched in any steady state
+       passed within a few microseconds.
+     - serious
+     - The start-up bench injects 10 fC of electrons and then of holes after its settling window
+       and gives a time only when both peaks lie within 8.5 to 11.5 mV/fC.
+     - startup row, every corner
+   * - F4
+     - The function bench at ss_cold found its operating point only through ngspice's transient
+       fallback. Each block alone and each pair of blocks converged by gmin stepping, and so did
+       the channel without the sequencer's bridges, so the bench's digital part was not the
+       cause.
+     - moderate
+     - With the rebuilt injector and the extracted core, gmin stepping finds the operating point
+       of the function bench at ss_cold.
+     - every bench at every corner of the sign-off run, read for the fallback note
+   * - F5
+     - The resting differential offset was 2.9 to 52 mV over 8 mismatch samples at tt, past the
+       30 mV aim in one sample.
+     - moderate
+     - see doc/design_notes.rst, "Resting offset with mismatch"
+     - row offset_mismatch (8 samples within 30 mV); 30 samples in doc/offset_mismatch.rst
+   * - F6
+     - Ten 63 fC electron pulses at 400 kHz at ss_hot: the tenth 24% below the first and still
+       falling, because Mf cannot carry the 25 nA mean current for electrons.
+     - serious
+     - see doc/plan_changes.rst, "Pulse trains"
+     - train bench, row train_droop (every pulse within 2% of the first, every corner)
+   * - F7
+     - Gain margin 1.4% at each end of the window before extraction (8.62 mV/fC at ss_hot, 11.34
+       at ff_cold), and coupling from in to pre adds to Cf one for one.
+     - moderate
+     - The in trunk is kept away from pre and shielded by a grounded Metal4 sheet under Cf, which
+       leaves 5.4 fF between in and pre, the edge term of the Cf unit itself, matched in every
+       Cpz unit. The margins are reported in the README.
+     - pulse rows on the extracted core, every corner
+   * - C2
+     - The sequencer kept pre high through fire and the injector tied the transfer node to its
+       start level during pre, so a step could only come from a capacitor that did not float, and
+       the plan never said when fire fell.
+     - serious
+     - Truth tables for the sequencer and the injector in doc/plan_changes.rst: sel isolates the
+       plate, pre precharges C_code with fire low, fire disconnects the tap before connecting
+       C_code to the plate, and the release moves nothing.
+     - function bench (both polarities through sequencer and injector), tpcharge bench
