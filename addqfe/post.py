@@ -24,6 +24,7 @@ from .waveform import figure_line, read_table
 POLARITIES = ("holes", "electrons")
 FUNCTION_TARGET = 0.400
 FUNCTION_CODE = 40
+TRAIN_PULSES = 5
 
 
 def injections(t, current, gap=50e-9):
@@ -102,6 +103,37 @@ def linearity(folder):
         errors.append(linearity_error(np.array(charges), np.array(heights)))
         offset.append(baseline(t, v, pulses[0][0]))
     return {"error_pct": worst(errors), "offset_mv": worst(offset) * 1e3}
+
+
+def pulse_train(table, electrons):
+    """Peak of each pulse of a train and the baseline ahead of it, both from the level at rest."""
+    t, v = table["time"], table["vdiff"]
+    pulses = injections(t, table["iin"])
+    if len(pulses) != TRAIN_PULSES:
+        raise MeasurementError(f"expected {TRAIN_PULSES} injections, found {len(pulses)}")
+    if any((charge < 0) != electrons for _, charge in pulses):
+        raise MeasurementError("an injection has the wrong sign")
+    # electrons drive outp above outn
+    sign = 1 if electrons else -1
+    rest = baseline(t, v, pulses[0][0])
+    heights, shifts = [], []
+    for number, (start, _) in enumerate(pulses):
+        stop = pulses[number + 1][0] if number + 1 < len(pulses) else t[-1] + 1
+        inside = t < stop
+        _, height = peak(t[inside], v[inside], rest, sign, start)
+        heights.append(height)
+        before = (t > start - 200e-9) & (t < start)
+        shifts.append(baseline(t[before], v[before], start) - rest)
+    return np.array(heights), np.array(shifts)
+
+
+def train(folder):
+    droop, shift = [], []
+    for polarity in POLARITIES:
+        heights, shifts = pulse_train(load(folder, f"train_{polarity}"), polarity == "electrons")
+        droop.append(worst((heights[1:] - heights[0]) / heights[0] * 100))
+        shift.append(worst(shifts))
+    return {"droop_pct": worst(droop), "baseline_shift_mv": worst(shift) * 1e3}
 
 
 def noise(folder):
@@ -203,6 +235,7 @@ BENCHES = {
     "pulse": pulse,
     "tail": tail,
     "linearity": linearity,
+    "train": train,
     "noise": noise,
     "tpcharge": tpcharge,
     "stability": stability,

@@ -27,6 +27,13 @@ turns them into figures.
      - 63 fC of each polarity, 5 us each, also in 8 mismatch samples
      - undershoot, recovery to 5% of the peak, resting offset
      - 49 s
+   * - train
+     - five 63 fC pulses at 400 kHz (2.5 us apart), electrons then holes, 12 us each, each
+       polarity from rest
+     - largest change of a peak from the first peak, in percent of the first, over pulses 2 to 5
+       and both polarities; largest move of the baseline ahead of a pulse. Peaks are measured from
+       the level at rest, as a discriminator with a fixed threshold sees them
+     - 100 s
    * - linearity
      - 2, 5, 10, 20, 40 and 63 fC of each polarity, 1.2 us apart
      - largest deviation from the least-squares line over its value at 63 fC, resting offset
@@ -59,4 +66,5 @@ The costs are wall-clock seconds of one single-threaded ngspice run in the sign-
 commit ae71553, eight runs sharing eight cores. The whole sign-off took 29 minutes, 22 of them
 waiting on the stability bench at ss_cold, whose operating point the sparse solver did not find.
 With the KLU solver that bench takes about 2 minutes at ss_cold, so a sign-off takes about 10
-minutes, bounded by the function bench.
+minutes, bounded by the function bench. The train bench came later, and its cost is from one
+``signoff sim`` run at tt beside one other ngspice run.

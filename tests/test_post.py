@@ -137,3 +137,63 @@ def test_stability_of_known_loops(tmp_path):
 def test_missing_record_fails(tmp_path):
     assert post.main(["startup", str(tmp_path)]) == 1
     assert post.main(["nobench", str(tmp_path)]) == 2
+
+
+def train_record(path, charge, heights, shifts=None, start=500e-9, spacing=2.5e-6):
+    t = np.arange(0, start + len(heights) * spacing, 1e-9)
+    shifts = np.zeros(len(heights)) if shifts is None else np.asarray(shifts)
+    # electrons drive outp above outn
+    sign = -1 if charge > 0 else 1
+    vdiff = np.full_like(t, 0.004)
+    iin = np.zeros_like(t)
+    # each baseline step lands 1 us ahead of its pulse, where the one before has decayed
+    steps = np.diff(shifts, prepend=0.0)
+    begins = start + np.arange(len(heights)) * spacing
+    for begin, height, shift, step in zip(begins, heights, shifts, steps):
+        vdiff += sign * (step * (t > begin - 1e-6) + semi_gaussian(t, begin + 1e-9, TAU, height - shift))
+        iin += triangle(t, begin, 2e-9, charge)
+    write_record(path, {"time": t, "vdiff": vdiff, "iin": iin})
+
+
+def test_train_of_equal_pulses_has_no_droop(tmp_path):
+    train_record(tmp_path / "train_electrons.txt", -63e-15, [0.55] * 5)
+    train_record(tmp_path / "train_holes.txt", 63e-15, [0.55] * 5)
+    figures = post.train(tmp_path)
+    assert figures["droop_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["baseline_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_train_of_known_droop_and_shift(tmp_path):
+    train_record(tmp_path / "train_electrons.txt", -63e-15, [0.55, 0.54, 0.53, 0.51, 0.495], [0, 0.002, 0.004, 0.005, 0.006])
+    train_record(tmp_path / "train_holes.txt", 63e-15, [0.55] * 5)
+    figures = post.train(tmp_path)
+    assert figures["droop_pct"] == pytest.approx(10.0, abs=0.02)
+    assert figures["baseline_shift_mv"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_train_takes_the_worse_polarity_in_both_orders(tmp_path):
+    rising = [0.50, 0.51, 0.52, 0.515, 0.51]
+    falling = [0.50, 0.49, 0.485, 0.48, 0.465]
+    for electrons, holes in ((rising, falling), (falling, rising)):
+        train_record(tmp_path / "train_electrons.txt", -63e-15, electrons)
+        train_record(tmp_path / "train_holes.txt", 63e-15, holes)
+        assert post.train(tmp_path)["droop_pct"] == pytest.approx(7.0, abs=0.02)
+
+
+def test_train_with_a_missing_pulse_or_swapped_records_fails(tmp_path):
+    train_record(tmp_path / "train_electrons.txt", -63e-15, [0.55] * 4)
+    train_record(tmp_path / "train_holes.txt", 63e-15, [0.55] * 5)
+    with pytest.raises(MeasurementError, match="injections"):
+        post.train(tmp_path)
+    train_record(tmp_path / "train_electrons.txt", 63e-15, [0.55] * 5)
+    train_record(tmp_path / "train_holes.txt", -63e-15, [0.55] * 5)
+    with pytest.raises(MeasurementError, match="sign"):
+        post.train(tmp_path)
+
+
+def test_train_with_a_garbled_or_missing_record_fails(tmp_path):
+    train_record(tmp_path / "train_holes.txt", 63e-15, [0.55] * 5)
+    assert post.main(["train", str(tmp_path)]) == 1
+    shutil.copy(CASES / "garbled_train.txt", tmp_path / "train_electrons.txt")
+    with pytest.raises(MeasurementError, match="unparsed"):
+        post.train(tmp_path)
