@@ -39,6 +39,33 @@ Noise of the input cascode's gate bias
    Noise on the input cascode's gate reached the input through M1's low output resistance and
    made 29% of the output noise at 1 MHz. The gate bias now has a 200 kOhm, 3.8 pF filter.
 
+Full-scale pulse trains lose amplitude
+   Five 63 fC electron pulses at 400 kHz (train bench) lose 14.6% at ss_cold and 3.6% at ss_hot,
+   and ten lose 23.5% at ss_hot. Their mean current of 25 nA is more than Mf carries with pre above
+   `in` (9.4 nA at ss_cold and 15.5 nA at ss_hot, with 0.2 V across it), so pre climbs by 35 to
+   64 mV a pulse until the output cascode MCAS leaves saturation, about 0.1 V below the fold node.
+   The preamplifier's gain then collapses and part of each charge stays on the input. Holes are
+   not affected, because Mf conducts in reverse with its source on pre. The change is proposed in
+   doc/plan_changes.rst and is not applied yet.
+
+Feedback bias spread over corners
+   The 1:100 mirror that sets I_fb is built from 0.5 um and 5 um wide devices in weak inversion,
+   so their difference in threshold sets the ratio, and I_fb is 9.85 nA at ss_cold, 17.9 nA at tt
+   and 33.4 nA at ff_hot. With both diodes split into 0.5 um fingers it is 16.5 to 25.1 nA. This
+   is part of the same proposal.
+
+Mf against Mpz mismatch above the plan's figure
+   A Monte Carlo of 200 Mf and Mpz pairs with the kit's mismatch models, gates on the Mf copy's
+   bias, gives 13.7% at 3 sigma at tt and 17.7% at ss_cold for the present 5 um / 2 um Mf in weak
+   inversion, against the 10% that the plan assumes for 10 um2. The 0.5 um / 20 um Mf of the
+   proposal runs in moderate inversion and gives 4.8% and 6.1%.
+
+Slow reset with a long Mf
+   The 0.5 um / 20 um Mf tried for pulse trains conducts only 3 to 6 uS with its gate at vdd, a
+   hundredth of the present device, so during the power-on reset the input and Cf charged through
+   it and start-up took 17.4 us at ss_hot. A switch from pre to `in` driven by por brings it to
+   8.4 us. This is part of the same proposal.
+
 Shaper
 ------
 
@@ -161,6 +188,14 @@ Operating point at ss_cold
    now uses. KLU is not used for .noise. The function bench at ss_cold still reaches its operating
    point only through ngspice's transient fallback (the sign-off run says so in a note), so a slow
    node may not have settled before the first test pulse. That case is open.
+
+Operating point at ss_cold with a larger feedback bias
+   Several of the feedback-bias variants tried for pulse trains (I_fb doubled or tripled with the
+   present Mf, Cf doubled, the 0.5 um / 20 um Mf at twice I_fb) did not find the train bench's
+   operating point at ss_cold by gmin or source stepping. ngspice's transient fallback then left
+   pre at 0.92 V in one of them, and its first pulses came out at a quarter of their height. The
+   proposed variant converges by dynamic gmin stepping in every bench that was run, but any change
+   to the feedback bias must be checked at ss_cold for the fallback note in each bench's log.
 
 Start-up bench with constant bias currents
    The first start-up bench fed the bias pins their full currents while vdd was still ramping,

@@ -50,6 +50,7 @@ mismatch samples at tt. No layout is drawn yet and no figure comes from the mode
 | test-pulse charge residual | at most 0.5 fC | 0.001 | 0.11 fC (ss_cold), 0.033 fC (mismatch) |
 | power, injector idle | at most 2 mW at tt | 1.64 | |
 | start-up settling | at most 20 us | 7.5 | 10.2 us (ss_hot) |
+| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.14 | 14.6% (ss_cold), 3.6% (ss_hot), unmet |
 | function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 1.5 | 18.5% (ss_cold) |
 | preamplifier phase margin | at least 55 deg | 106 | 101 deg (ff_cold) |
 | integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62, 62, 63, 93 | 48, 58, 61 (ff_cold) and 92 deg (ss_cold) |
@@ -62,6 +63,11 @@ trimmed and follows the rppd and MIM corners (about +20% at ss and -19% at ff), 
 rows include. At ss_cold the function bench finds its operating point only through ngspice's
 transient fallback, which the run notes. CI on commit 40b85ca gave the same figures and ended
 SIGNOFF OPEN in 17 minutes.
+
+The pulse-train row came later and its figures are from `signoff sim` of the train bench at each
+corner on commit 0d66f40, whose circuit is that of ae71553. Electron trains lose amplitude at
+ss_cold and ss_hot because Mf carries less than the 25 nA mean current of the train. The row stands
+in `signoff/pending`, and the proposed change is in doc/plan_changes.rst.
 
 The two plots are drawn from that run's records by `make plots` (tools/plot_pulses.py).
 
