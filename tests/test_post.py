@@ -191,3 +191,83 @@ def test_startup_needs_both_polarities(tmp_path):
         post.startup(tmp_path)
     (tmp_path / "startup.txt").write_text(" time vdd pre\n0 0 0\n1e-9 0.1 nan\n")
     assert post.main(["startup", str(tmp_path)]) == 1
+
+
+def train_record(path, charge, heights, shifts=None, start=500e-9, spacing=2.5e-6):
+    t = np.arange(0, start + len(heights) * spacing, 1e-9)
+    shifts = np.zeros(len(heights)) if shifts is None else np.asarray(shifts)
+    # electrons drive outp above outn
+    sign = -1 if charge > 0 else 1
+    vdiff = np.full_like(t, 0.004)
+    iin = np.zeros_like(t)
+    # each baseline step lands 1 us ahead of its pulse, where the one before has decayed
+    steps = np.diff(shifts, prepend=0.0)
+    begins = start + np.arange(len(heights)) * spacing
+    for begin, height, shift, step in zip(begins, heights, shifts, steps):
+        vdiff += sign * (step * (t > begin - 1e-6) + semi_gaussian(t, begin + 1e-9, TAU, height - shift))
+        iin += triangle(t, begin, 2e-9, charge)
+    write_record(path, {"time": t, "vdiff": vdiff, "iin": iin})
+
+
+def test_train_of_equal_pulses_has_no_droop(tmp_path):
+    train_record(tmp_path / "train_electrons.txt", -63e-15, [0.55] * 5)
+    train_record(tmp_path / "train_holes.txt", 63e-15, [0.55] * 5)
+    figures = post.train(tmp_path)
+    assert figures["droop_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["baseline_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_train_of_known_droop_and_shift(tmp_path):
+    train_record(tmp_path / "train_electrons.txt", -63e-15, [0.55, 0.54, 0.53, 0.51, 0.495], [0, 0.002, 0.004, 0.005, 0.006])
+    train_record(tmp_path / "train_holes.txt", 63e-15, [0.55] * 5)
+    figures = post.train(tmp_path)
+    assert figures["droop_pct"] == pytest.approx(10.0, abs=0.02)
+    assert figures["baseline_shift_mv"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_train_takes_the_worse_polarity_in_both_orders(tmp_path):
+    rising = [0.50, 0.51, 0.52, 0.515, 0.51]
+    falling = [0.50, 0.49, 0.485, 0.48, 0.465]
+    for electrons, holes in ((rising, falling), (falling, rising)):
+        train_record(tmp_path / "train_electrons.txt", -63e-15, electrons)
+        train_record(tmp_path / "train_holes.txt", 63e-15, holes)
+        assert post.train(tmp_path)["droop_pct"] == pytest.approx(7.0, abs=0.02)
+
+
+def test_train_with_a_missing_pulse_or_swapped_records_fails(tmp_path):
+    train_record(tmp_path / "train_electrons.txt", -63e-15, [0.55] * 4)
+    train_record(tmp_path / "train_holes.txt", 63e-15, [0.55] * 5)
+    with pytest.raises(MeasurementError, match="injections"):
+        post.train(tmp_path)
+    train_record(tmp_path / "train_electrons.txt", 63e-15, [0.55] * 5)
+    train_record(tmp_path / "train_holes.txt", -63e-15, [0.55] * 5)
+    with pytest.raises(MeasurementError, match="sign"):
+        post.train(tmp_path)
+
+
+def test_train_with_a_garbled_or_missing_record_fails(tmp_path):
+    train_record(tmp_path / "train_holes.txt", 63e-15, [0.55] * 5)
+    assert post.main(["train", str(tmp_path)]) == 1
+    shutil.copy(CASES / "garbled_train.txt", tmp_path / "train_electrons.txt")
+    with pytest.raises(MeasurementError, match="unparsed"):
+        post.train(tmp_path)
+
+
+def test_stability_of_known_loops(tmp_path):
+    frequency = np.logspace(2, 10, 2001)
+    s = 2j * np.pi * frequency
+    loop = 1000 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e7)))
+    # voltage-driven loop: the forward node draws no current
+    for name in post.STABILITY_LOOPS:
+        vb = np.ones_like(loop)
+        write_record(tmp_path / f"loop_{name}_v.txt", {"frequency": frequency, "va": -loop.real, "va ": -loop.imag, "vb": vb.real, "vb ": vb.imag})
+        ivt = np.full_like(loop, 1e6 / (1 + 1e6))
+        write_record(tmp_path / f"loop_{name}_i.txt", {"frequency": frequency, "ivt": ivt.real, "ivt ": ivt.imag})
+    figures = post.stability(tmp_path)
+    assert figures["preamp_pm_deg"] == pytest.approx(51.9, abs=1.0)
+    assert len(figures) == 5
+
+
+def test_missing_record_fails(tmp_path):
+    assert post.main(["startup", str(tmp_path)]) == 1
+    assert post.main(["nobench", str(tmp_path)]) == 2
