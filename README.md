@@ -105,10 +105,23 @@ Bias currents enter from outside, each from a source tied to vdd into its pin:
 ## Test-pulse sequence
 
 The sequencer synchronises `strobe` with two flip-flops and latches `code` and `pol` on its rising
-edge. It raises `sel`, one cycle later `pre`, which drives the transfer node to its start level,
-and after 120 cycles (3 us) `fire`, which is the step. After another 120 cycles `sel`, `pre` and
-`fire` fall together. `busy` is high from the synchronised strobe to the release. The precharge and
-release edges lie 3 us from the step, outside the channel's recovery time.
+edge. It raises `sel` with the latches, `pre` one cycle later, and `fire` after 120 cycles (3 us)
+of precharge. After another 120 cycles `sel`, `pre` and `fire` fall together. `busy` is high from
+the synchronised strobe to the release.
+
+The injector has one branch for each polarity, each with its own 2 pF C_code and Cinj. Only the
+branch that `pol` selects acts, and the plate of its Cinj moves once, at `fire`:
+
+| sel | pre | fire | C_code of the selected branch | plate of its Cinj |
+|---|---|---|---|---|
+| 0 | x | x | on the plate, relaxing to the idle level | idle (vss for holes, tap 63 for electrons) |
+| 1 | 0 | 0 | floating | floating at the idle level |
+| 1 | 1 | 0 | on tap(code), or tap(63 - code) for electrons | floating at the idle level |
+| 1 | x | 1 | on the plate | stepped by code x 5 mV x 0.89, then relaxing |
+
+Plate and C_code return to the idle level through about 7 MOhm with a time constant of about
+15 us, so test pulses of one polarity must be at least 100 us apart for the next charge to be
+within 0.3%, and the relaxation shows at the output as a tail of about 1% of the test pulse.
 
 ## Using it
 
@@ -145,7 +158,8 @@ rather than wires, and each carries a note with the reason for its size.
 | benches | ngspice testbenches and their fixture |
 | addqfe | measurement scripts run after each bench (`python3 -m addqfe.post BENCH`) |
 | tests | pytest cases of the measurement scripts and tools |
-| tools | loop-opening netlist copies for the stability bench, README plots |
+| tools | loop-opening netlist copies for the stability bench, the GDS layer fix, README and layout plots |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review, design notes, benches and their cost, the core layout, README plots |
 | layout | Magic Tcl script of the drawn core |
+| sweeps | the crossings configuration, run by `make crossings` outside CI |
