@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
-.PHONY: all venv netlists lvs rtl loops layout layout-plot test tt signoff plots clean
+.PHONY: all venv netlists lvs rtl loops layout layout-plot test tt signoff crossings crossing-runs plots clean
 .DELETE_ON_ERROR:
 
 all: venv netlists lvs rtl loops layout
@@ -84,6 +84,25 @@ tt: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# shortest benches at the crossings, outside CI
+# the longest benches come first so that both job slots stay busy to the end
+CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_BENCHES := tpcharge startup stability pulse
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.txt))
+
+crossings: venv netlists lvs loops layout
+	rm -rf build/crossings
+	$(MAKE) -j2 crossing-runs
+	@failed=$$(grep -L '^exit status 0$$' $(CROSSING_RUNS)); if [ -n "$$failed" ]; then echo "crossings: runs that did not end with exit status 0:" $$failed; exit 1; fi
+
+crossing-runs: $(CROSSING_RUNS)
+
+# a run that fails still leaves its text, with signoff's exit status as the last line
+build/crossings/%.txt:
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim sweeps/crossings.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
 
 # README plots from the last sign-off run's records
 plots: venv

@@ -114,11 +114,13 @@ make tt      # the channel's benches at the typical corner, printing their figur
 make test    # the measurement scripts' tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `make layout` draws the
-core (preamplifier and pole-zero network) into `build/layout/addqfe_core.gds`, which
-`signoff/addqfe_core.toml` judges; doc/layout.rst describes it. The tools are those of
-the machine: ngspice 45, xschem, Icarus Verilog with ngspice's d_cosim, Python 3 with numpy and
-scipy, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `make crossings` runs the
+pulse, stability, startup and tpcharge benches at the six crossings of the supply, temperature and
+process ranges from `sweeps/crossings.toml`, outside CI, and doc/crossings.rst records its last run.
+`make layout` draws the core (preamplifier and pole-zero network) into
+`build/layout/addqfe_core.gds`, which `signoff/addqfe_core.toml` judges; doc/layout.rst describes
+it. The tools are those of the machine: ngspice 45, xschem, Icarus Verilog with ngspice's d_cosim,
+Python 3 with numpy and scipy, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 The project needs the sign-off command `signoff`, which simulates every bench at the five corners
 of `signoff/addqfe.limits.toml` and with fixed-seed mismatch, and holds each figure to the
@@ -141,5 +143,6 @@ rather than wires, and each carries a note with the reason for its size.
 | tests | pytest cases of the measurement scripts and tools |
 | tools | loop-opening netlist copies for the stability bench, README plots |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes, benches and their cost, the core layout, README plots |
+| sweeps | configuration of the crossing sweep, run by hand |
+| doc | design review, design notes, benches and their cost, the core layout, the crossings, README plots |
 | layout | Magic Tcl script of the drawn core |
