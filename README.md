@@ -165,4 +165,3 @@ rather than wires, and each carries a note with the reason for its size.
 | sweeps | configuration of the crossing sweep, run by hand |
 | doc | design review, design notes, benches and their cost, the core layout, the crossings, README plots |
 | layout | Magic Tcl script of the drawn core |
-| sweeps | the crossings configuration, run by `make crossings` outside CI |
