@@ -230,3 +230,16 @@ Not run
 The noise, tail, linearity, power and function benches were not run at the crossings, nor was any
 mismatch sample. The two tpcharge runs that timed out were not repeated with a longer bound or
 another solver, and no deck was changed. The sequencer has no analog corner.
+
+After the sweep
+---------------
+
+The three misses share one cause. Nodes isolated between two off transistors, as in the
+injector's gates, keep almost no conductance at ss and -40 C, and ngspice's gmin stepping failed
+there. Every configuration now puts 1 TOhm from every node to ground (rshunt, at most 1 pA). With
+it the pulse bench at ss_bcs_cold found its operating point by source stepping and gave 10.67 and
+10.74 mV/fC and 62.2 and 61.3 ns, with a resting offset of -1.4 mV (``signoff sim
+sweeps/crossings.toml pulse --corner ss_bcs_cold --samples 0`` on the circuits of commit 002c2cf with
+the shunt). The two tpcharge runs that timed out were not repeated, and the sweep has not been
+run again on the circuits that followed it (the charge bench on the core and injector alone, the
+feedback change for pulse trains and the shaper's new reference copy).
