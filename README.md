@@ -119,9 +119,14 @@ branch that `pol` selects acts, and the plate of its Cinj moves once, at `fire`:
 | 1 | 1 | 0 | on tap(code), or tap(63 - code) for electrons | floating at the idle level |
 | 1 | x | 1 | on the plate | stepped by code x 5 mV x 0.89, then relaxing |
 
-Plate and C_code return to the idle level through about 7 MOhm with a time constant of about
-15 us, so test pulses of one polarity must be at least 100 us apart for the next charge to be
-within 0.3%, and the relaxation shows at the output as a tail of about 1% of the test pulse.
+Plate and C_code return to the idle level through about 7 MOhm with a time constant of 12 to
+31 us over the corners, which shows at the output as a tail of about 1% of the test pulse. The
+sequencer therefore refuses a strobe of the polarity that fired last for 7,400 cycles (185 us)
+after its release, and keeps `busy` high meanwhile, while a strobe of the other polarity is
+taken at once. While the plate floats, its switch is a T whose middle node is held at the idle
+level, so the plate does not leak however long the precharge lasts. After power-up the electron
+branch reaches its idle level through the same resistor, so the first electron test pulse must
+wait about 200 us.
 
 ## Using it
 
