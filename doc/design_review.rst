@@ -142,3 +142,69 @@ no limit was eased.
        plate, pre precharges C_code with fire low, fire disconnects the tap before connecting
        C_code to the plate, and the release moves nothing.
      - function bench (both polarities through sequencer and injector), tpcharge bench
+
+Review of the changed plan
+--------------------------
+
+The two changes in doc/plan_changes.rst (the injector with one relaxing branch for each polarity,
+and Mf in moderate inversion for full-scale pulse trains) were reviewed by working cases through
+them at the worst corner, with short decks of the injector and the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - P1
+     - A second test pulse of the polarity that fired last, strobed as soon as busy fell (6.1 us
+       after the first), came out 68 to 83% low, because the plate had not relaxed (tau 19.3 us at
+       tt, 30.7 us at ss_cold, 11.6 us at ff_hot, not the 15 us of the plan). At 100 us spacing the
+       second pulse was still 3.7% low at ss_cold.
+     - serious
+     - The sequencer refuses a strobe of that polarity, with busy high, for 7,400 cycles (185 us,
+       six time constants at ss_cold) after its release. The other polarity is taken at once.
+     - sequencer smoke run in Icarus (three of four strobes fire); the logic bench is not built
+       yet
+   * - P2
+     - The floating plate leaked through its open switch at ff_hot (0.37 nA at 0.315 V), 7.6 mV in
+       the sequencer's 3 us of float at code 63 of electrons. The charge bench floated the plate for
+       only 0.9 us and hid it: 0.49 fC with the sequencer's timing against 0.5 fC, and 2 of 6
+       mismatch seeds over the limit at ff_hot.
+     - serious
+     - The plate switch is a T whose middle node is held at the idle level while it is open, with
+       a half-size dummy on the plate.
+     - tpcharge at ff_hot with the bench's and the sequencer's float lengths
+   * - P3
+     - After power-up the electron plate reaches tap 63 only through the 7 MOhm resistor: 48 to
+       168 mV short at 20 us, so a code-40 electron pulse at 20 us is 27 to 78% low.
+     - moderate
+     - Not changed in the circuit. The README states that the first electron test pulse must wait
+       about 200 us after power-up.
+     - none
+   * - P4
+     - With the pulse-train edits the operating point at ss_cold came from the transient fallback
+       in the noise and stability benches, with pre 10.6 mV below in, which is no DC solution.
+     - moderate
+     - A 1 TOhm shunt on every node (rshunt) in every configuration, after which gmin or source
+       stepping converges at ss and -40 C.
+     - every bench at ss_cold in the sign-off run, read for the fallback note
+   * - P5
+     - The charge injected by the plate switch when sel isolates the plate is 1.1 to 1.75% of a
+       code-40 pulse (0.41 to 0.58 fC), not the 0.5% of the plan, 0.25 points from the companion
+       row at ff_cold.
+     - minor
+     - Half-size dummy switch on each plate, driven in antiphase.
+     - function bench, row test_pulse_companion
+   * - P6
+     - The offset improvement claimed for the pulse-train change (2.9-52 mV down to 4.2-19.7 mV
+       over 8 samples) came from reseeding: the kit draws mismatch per instance in netlist order,
+       and a new device ahead of the others reshuffles every later draw. One inert device in the
+       same place gives 16.6 mV for the sample that read 52 mV.
+     - minor
+     - The claim is dropped. Mismatch runs before and after a change are compared only as
+       sample sets, not sample by sample.
+     - none

@@ -29,15 +29,21 @@ polarity latched with the code.
    C_code is connected to the floating plate. The plate steps by code x LSB x C_code / (C_code +
    C_plate), upwards for holes and downwards for electrons, which is the test charge.
 5. Nothing switches at release. From the step on, C_code and the plate relax back to the idle level
-   with tau = R_relax (C_code + C_plate), about 15 us at tt and at least 10 us at every corner.
+   with tau = R_relax (C_code + C_plate), 19.3 us at tt, 11.6 us at ff_hot and 30.7 us at
+   ss_cold.
 
 The relaxation returns the test charge into the input as a slow current. The channel's response to
 a slow current is the current times the area of its impulse response (about 128 ns times the peak
 per unit charge), so the relaxation shows at the output as a tail of 128 ns / tau of the test
-pulse's height, at most 1.3% at the fastest corner and about 0.85% at tt. The switch between
-C_code and the plate injects its channel charge onto the floating plate when it opens at sel, which
-reaches the input through Cinj. It is kept below 0.5% of the test pulse at code 40 by a small
-switch (0.5 um / 0.13 um).
+pulse's height, at most 1.1% at the fastest corner. The switch between C_code and the plate is a
+T whose middle node is held at the idle level while it is open, so the floating plate does not
+leak at 85 C, and a half-size dummy on the plate takes back most of the channel charge that the
+switch leaves there when sel isolates the plate (without it, 1.1 to 1.75% of a code-40 pulse).
+
+A branch that has fired must relax for six time constants before its next step is within 0.3%,
+which is 185 us at ss_cold. The sequencer therefore refuses a strobe of the polarity that fired
+last for 7,400 cycles after its release and keeps busy high meanwhile. After power-up the electron
+branch reaches tap 63 through the same resistor, so its first test pulse must wait about 200 us.
 
 Truth table of one branch (pol selects the branch, the other one stays idle):
 
@@ -70,15 +76,13 @@ Truth table of one branch (pol selects the branch, the other one stays idle):
      - to plate
      - stepped, relaxing
 
-The sequencer is unchanged: it raises sel with the code and pol latches, pre one cycle later, fire
-after 120 cycles of precharge, and drops sel, pre and fire together 120 cycles after fire. A reset
+The sequencer raises sel with the code and pol latches, pre one cycle later, fire after 120 cycles
+of precharge, and drops sel, pre and fire together 120 cycles after fire. A reset
 during the precharge drops pre without fire, which connects C_code to the plate and gives one test
 pulse at the reset.
 
-Costs: a second Cinj (0.22 pF) on the input, which adds about 2% to the white series noise; the
-plate must relax to within 0.3% of the test charge before the next pulse of the same polarity, so
-test pulses of one polarity are at most about 10 kHz apart (5.8 tau); the charge bench gives each
-code a transient of its own from the operating point.
+The second Cinj (0.22 pF) on the input adds about 2% to the white series noise, and the charge
+bench gives each code a transient of its own from the operating point.
 
 Pulse trains
 ------------
@@ -349,9 +353,8 @@ Mpz pairs with the kit's mismatch models, near 0 V across them, gives eps at 3 s
 to 6.1% (ss_cold) with the proposed devices, which with each corner's tau_f bounds the residue at
 1.3% (ff_cold). The present devices give 11.3% to 17.7%, above the 10% that the plan assumes, and
 with the 0.54 us tau_f at ff_cold their residue reaches about 4%. At 63 fC Mf saturates and the
-residue is spread over the discharge, so the tail rows see much less. Over the same eight mismatch
-samples the resting differential offset is 4.2 to 19.7 mV, against 2.9 to 52 mV now. The cause of
-that improvement was not traced.
+residue is spread over the discharge, so the tail rows see much less.
+
 
 Alternatives that were simulated and dropped:
 
