@@ -45,26 +45,30 @@ Full-scale pulse trains lose amplitude
    `in` (9.4 nA at ss_cold and 15.5 nA at ss_hot, with 0.2 V across it), so pre climbs by 35 to
    64 mV a pulse until the output cascode MCAS leaves saturation, about 0.1 V below the fold node.
    The preamplifier's gain then collapses and part of each charge stays on the input. Holes are
-   not affected, because Mf conducts in reverse with its source on pre. The change is proposed in
-   doc/plan_changes.rst and is not applied yet.
+   not affected, because Mf conducts in reverse with its source on pre. Mf is now a 0.5 um / 20 um
+   device in moderate inversion at about 45 nA (doc/plan_changes.rst), and on the extracted core
+   the train bench gives 0.055% at tt and at most 0.099% at ss_hot, ff_cold and ff_hot. The 0.49%
+   at ss_cold comes mostly from a baseline that is still settling, see the channel's notes.
 
 Feedback bias spread over corners
    The 1:100 mirror that sets I_fb is built from 0.5 um and 5 um wide devices in weak inversion,
    so their difference in threshold sets the ratio, and I_fb is 9.85 nA at ss_cold, 17.9 nA at tt
-   and 33.4 nA at ff_hot. With both diodes split into 0.5 um fingers it is 16.5 to 25.1 nA. This
-   is part of the same proposal.
+   and 33.4 nA at ff_hot. With both diodes split into 0.5 um fingers it is 16.5 to 25.1 nA. Both
+   diodes are now ten 0.5 um fingers and MPFB three, which sets I_fb to about 45 nA by ratio.
 
 Mf against Mpz mismatch above the plan's figure
    A Monte Carlo of 200 Mf and Mpz pairs with the kit's mismatch models, gates on the Mf copy's
    bias, gives 13.7% at 3 sigma at tt and 17.7% at ss_cold for the present 5 um / 2 um Mf in weak
-   inversion, against the 10% that the plan assumes for 10 um2. The 0.5 um / 20 um Mf of the
-   proposal runs in moderate inversion and gives 4.8% and 6.1%.
+   inversion, against the 10% that the plan assumes for 10 um2. The 0.5 um / 20 um Mf now drawn
+   runs in moderate inversion and gives 4.8% and 6.1%.
 
 Slow reset with a long Mf
    The 0.5 um / 20 um Mf tried for pulse trains conducts only 3 to 6 uS with its gate at vdd, a
    hundredth of the present device, so during the power-on reset the input and Cf charged through
-   it and start-up took 17.4 us at ss_hot. A switch from pre to `in` driven by por brings it to
-   8.4 us. This is part of the same proposal.
+   it and start-up took 17.4 us at ss_hot. A switch from pre to `in` driven by por (MRST) brings
+   it to 9.0 us at ss_hot and 7.7 us at ss_cold on the extracted core. At ss_cold the switch
+   conducts little with `in` near 0.5 V, and while the input cascode's gate filter is still
+   charging (about 1.5 to 2.2 us) pre rises to 1.0 V before the loop takes over.
 
 Shaper
 ------
@@ -187,6 +191,7 @@ Opposite pulses at precharge and release
    about 1% of the test pulse. Electrons take tap(63 - code), from code bits inverted by
    transmission gates under pol. The largest output outside the test pulses is 1.1% at tt, set by
    the channel charge of the 0.5 um switch that leaves the plate floating when sel rises.
+
 Channel
 -------
 
@@ -208,6 +213,16 @@ Operating point at ss_cold with a larger feedback bias
    proposed variant converges by dynamic gmin stepping in every bench that was run, but any change
    to the feedback bias must be checked at ss_cold for the fallback note in each bench's log.
 
+Train bench at ss_cold through the transient fallback
+   On the extracted core with the new feedback the train bench at ss_cold no longer finds its
+   operating point by gmin or source stepping, and an operating-point run of the same deck on the
+   schematic netlists fails the same way with the old feedback too. The state that the transient
+   fallback leaves is not settled: the baseline rises by 3 mV over the first 3 us and drifts back
+   over the next 10 us, for electrons and holes alike. Measured from the level at rest, as the row
+   is, the train gives 0.49%. Measured from the baseline ahead of each pulse, the peaks change by
+   at most 0.17%. No fix has been made. The other corners of the train bench converge by dynamic
+   gmin stepping.
+
 Start-up bench with constant bias currents
    The first start-up bench fed the bias pins their full currents while vdd was still ramping,
    which no bias generator does. Its bias currents now ramp with the supply over the same 1 us.
@@ -225,6 +240,9 @@ Resting offset with mismatch
    eight mismatch samples at tt, past the 30 mV aim in one sample. Its source has not been traced
    yet. The preamplifier's vin_ref replica is a single input unit, and its mismatch reaches the
    integrator's virtual ground directly.
+   On the extracted core with the new feedback the tail bench's eight samples give 6.1 to 31.0 mV,
+   again past the aim in one sample. The extracted core draws mismatch for every drawn device,
+   such as each finger of the mirror diodes, so its samples are not those of the schematic.
 
 Sequencer in d_cosim
 --------------------
@@ -271,7 +289,28 @@ vss through the substrate only
 Coupling of in to pre
    The first extraction gave 6.9 fF between ``in`` and ``pre``. The source of MFB faced the drain of
    a Mpz unit, and the ``in`` gate strap of the upper input row ran under the bottom plate of Cf.
-   MFB is now mirrored and a grounded Metal4 sheet covers that strap, which gives 5.4 fF. That is
-   the edge term that every 20 um unit carries between its own plates (5.2 fF per Cpz unit), so
-   Cf and Cpz keep their ratio.
+   MFB is now mirrored and a grounded Metal4 sheet covers that strap, which gave 5.4 fF. Most of
+   that comes from the capacitor column itself, whose extraction alone gives 4.5 fF between ``in``
+   and ``pre`` (the rim of Cf's plates, 2.0 fF for a lone unit, and the coupling of its top plate
+   to the top plates of its neighbours), so the wiring adds less than 1 fF. An earlier estimate
+   took the whole 5.4 fF for the rim of one unit.
+
+Row pitch of stacked devices
+   The script took the rows of a multi-row device to be w + 0.92 um apart, which holds only with a
+   bottom gate contact. Without one, as in the bias rows, the generator stacks rows at w + 0.73 um,
+   so the stripes that the script wired for the five-row mirror diodes would have missed the
+   devices. The pitch now follows the bottom contact, and the gate comb joins only the contacts
+   that exist.
+
+PMOS bias row under the trunks
+   With MPFD at ten fingers the PMOS bias row grew by 4.4 um, and LVS found vcg_diode shorted to
+   vdd and drain1_source to vg_fb. The pins of MPC, MPU and MPI2 come down to the channel below on
+   Metal4 and landed on the trunks over the left column, which start at x = 39.5 um. The gaps
+   between the PMOS devices were cut from 1.2 to 0.65 um, the row ends at 38.3 um as before, and
+   the script stops if it grows past the first trunk.
+
+Stale layout after a script error
+   Magic exits with status 0 when the script fails, so a failed run would leave the previous GDS in
+   ``build/layout`` for LVS and the benches. The script now deletes the old GDS and ``.mag``
+   first, so a failed run leaves nothing and ``tools/extblock.py`` stops the build.
 

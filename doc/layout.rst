@@ -28,7 +28,16 @@ The width is set by a 50 um filter capacitor (51.2 um of Metal5) beside the 20 u
 its two connection channels, and the trunk spine between the columns. Each filter capacitor stays
 one device because LVS merges parallel capacitors by area and by perimeter, so a 50 um square
 drawn as smaller units would not match. The generator stops at 30 um a side, and the script raises
-that bound to the deck's own limit for one device (5,625 um2, MIM.g).
+that bound to the deck's own limit for one device (5,625 um2, MIM.g). The 20 um long units of Mf,
+MFD and Mpz (20.7 um drawn) lie under the unit column and add no width.
+
+The devices under the left column set no width either, but two bounds hold there. The PMOS bias
+row must end left of the first trunk over the left column (x = 39.5 um), because its last devices
+bring their pins down to the channel below on Metal4. It ends at 38.3 um with gaps of 0.65 um
+between its devices. The straps that leave the feedback column for the bias trunks (vg_fb,
+fb_source and por) cross the gap between the columns below the first level of the bias channel
+above the NMOS row (183.5 um), which bounds how high MFD can sit. The script stops with an error
+if either bound is broken.
 
 Under the capacitors the devices are placed in rows:
 
@@ -39,7 +48,7 @@ right, under CREF         2 to 46        MSINK (four rows of ten fingers) and MS
 right, nwell              48 to 108      MFOLD (four rows of ten) and MFOLDR, MCAS (two rows of twenty) and MCASR
 right                     110 to 136     MSCAS and MNCAS (two rows of twenty each) with their replicas
 right                     139 to 162     input array of M1 and M1R
-right                     165 to 179     array of MFB, MFD and MPZ
+right                     173 to 189     MRST and the feedback column of MFB, MFD and MPZ
 left                      3 to 167       rppd strings in three banks
 left                      171 to 217     bias mirrors, power-on switches and their channels
 ========================= ============== ==========================================================
@@ -52,17 +61,24 @@ array        pattern (one row a line)               unit            dummies
 ============ ====================================== =============== ===============================
 input        D M M M M M M M M M M R M ... M D      10 um / 0.2 um  both ends, and the centre of the
              D M M M M M M M M M M D M ... M D                      second row, opposite M1R
-feedback     D P P F P P D                          5 um / 2 um     both ends of each row
-             D P P C P P D
+feedback     D P P P P C F P P P P D (a column)     0.5 um / 20 um  both ends of the column
 capacitor    D P P P P F P P P P D (a column)       20 um x 20 um   both ends of the column
 ============ ====================================== =============== ===============================
 
-M is a unit of M1, R of M1R, F is MFB, C is MFD, P a unit of MPZ (on the feedback array) or a
+M is a unit of M1, R of M1R, F is MFB, C is MFD, P a unit of MPZ (in the feedback column) or a
 Cpz unit (in the capacitor column), and D a dummy. Each row holds ten M units on either side of
-its centre, so M1R sits at the centroid of M1. MFB and MFD sit above each other at the centre of
-the feedback array, where the eight Mpz units have their centroid. Cf is the sixth of the eleven
-capacitor units, with four Cpz units on either side. Dummy transistors tie gate, source and drain
-to vss, and dummy capacitors tie both plates to vss, so that LVS drops them.
+its centre, so M1R sits at the centroid of M1. The feedback column is listed from the bottom. Each
+of its units is one row, with its gate running across the column, and the rows are stacked at
+1.23 um, the pitch at which the generator itself stacks rows of a 0.5 um device, so that the
+twelve units take 14.8 um. MFD and MFB are the two middle rows, half a pitch below and above the
+centroid of the eight Mpz units. Cf is the sixth of the eleven capacitor units, with four Cpz
+units on either side. Dummy transistors tie gate, source and drain to vss, and dummy capacitors
+tie both plates to vss, so that LVS drops them.
+
+The feedback-bias mirrors are built from one 0.5 um / 4 um finger, so that their ratios do not
+depend on the narrow-width shift of the threshold. MNFD and MPFD are five rows of two fingers
+each, MPFB is three rows of one finger and MNFB a single finger. Each mirror pair sits side by
+side in its bias row.
 
 The patterns and every device size are set at the top of the script. A replica of several units
 is a change of the pattern strings, and a new size of Mf, MFD or Mpz a change of ``mf_unit``.
@@ -72,10 +88,18 @@ Coupling of the input
 
 Capacitance between ``in`` and ``pre`` adds to Cf one for one and lowers the gain. The top plate of
 Cf leaves on the left of the column, where nothing else connects, and drops to the ``in`` trunk.
-All connections of ``pre`` and ``sum`` to the Cpz units run on the right of the column. MFB is drawn
-mirrored, so that its source (``in``) faces the source of a Mpz unit (``sum``) rather than a drain
-(``pre``). The gate straps of the upper input row pass under the bottom plate of Cf, and a grounded
-Metal4 sheet lies between them.
+All connections of ``pre`` and ``sum`` to the Cpz units run on the right of the column. In the
+feedback column every unit has its ``in``, ``sum`` or ``fb_source`` end on the left and its ``pre``
+or ``vg_fb`` end on the right, so the ``in`` end of MFB lies between the ``fb_source`` end of MFD
+and the ``sum`` end of a Mpz unit. MFD closes its drain on its own gate contact at the right end.
+The gate straps of the upper input row pass under the bottom plate of Cf, and a grounded Metal4
+sheet lies between them.
+
+MRST connects ``in`` to ``pre``, whose connections lie 20 um apart at Cf and at MFB, so one of its
+two wires must be long. It is placed beside the ``in`` trunk below the feedback column, so that its
+``in`` strap is about 1 um long, and ``pre`` reaches it on Metal2 along the bottom of the column. That feed runs under the grounded bottom
+dummy and the ``sum`` plate of a Cpz unit and passes no other ``in`` wire. The gate (``por``)
+crosses the ``in`` trunk once on Metal3.
 
 Capacitance extracted by ``signoff extract signoff/addqfe_core.toml addqfe_core``, summed from
 ``build/extracted/addqfe_core.spice`` (wiring only, the devices' own capacitance is in their
@@ -84,16 +108,18 @@ models):
 ================================== ========== ============================================
 pair                               C (fF)     note
 ================================== ========== ============================================
-in to pre                          5.4        edge of Cf's own plates, see below
-in to vss                          26.0       the ground that the detector sees besides 10 pF
-in, all wiring capacitance         44.8
-pre to sum                         41.4       5.2 for each Cpz unit
+in to pre                          5.3        4.5 of it from the capacitor column, see below
+in to vss                          25.9       the ground that the detector sees besides 10 pF
+in to por                          0.14       the gate line of MRST
+in, all wiring capacitance         43.5
+pre to sum                         33.3       21.4 of it from the capacitor column
 ================================== ========== ============================================
 
-Each 20 um unit carries about 5.2 fF between its plates beyond the device that LVS compares, the
-edge of the top plate over the rim of the bottom plate. Cf shows the same term as ``in`` to ``pre``,
-so Cpz and Cf keep their ratio. The part of ``in`` to ``pre`` beyond that term, which moves the gain,
-is about 0.3 fF (0.05% of Cf).
+Magic's extraction of the capacitor column by itself gives 4.5 fF between ``in`` and ``pre``, the
+rim of Cf's own plates (2.0 fF for a lone 20 um unit) and the coupling of its top plate to the top
+plates of the Cpz units beside it, and 21.4 fF between ``pre`` and ``sum``. The wiring adds 0.9 fF
+between ``in`` and ``pre`` (0.14% of Cf), with MRST and its feed included, and 12 fF between
+``pre`` and ``sum`` (0.25% of Cpz). Cf and Cpz therefore keep their ratio within 0.2%.
 
 Wiring
 ------
@@ -101,7 +127,8 @@ Wiring
 ============== =============================================================================
 layer          use
 ============== =============================================================================
-Metal1, Metal2 the generators' source and drain stripes, gate bars, ties, resistor joints
+Metal1, Metal2 the generators' source and drain stripes, gate bars, ties, resistor joints, the
+               gate spine of the feedback column and the ``pre`` feed of MRST
 Metal3         horizontal straps over the device rows and the levels of the bias channels
 Metal4         vertical trunks, one per net, and the grounded sheet over the input row
 Metal5         bottom plates, their tabs, and the islands under each TopVia1

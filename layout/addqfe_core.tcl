@@ -4,11 +4,9 @@ set m1_rows {
     {D M M M M M M M M M M R M M M M M M M M M M D}
     {D M M M M M M M M M M D M M M M M M M M M M D}
 }
-set mf_unit {w 5 l 2}
-set mf_rows {
-    {D P P F P P D}
-    {D P P C P P D}
-}
+set mf_unit {w 0.5 l 20}
+set mf_column {D P P P P C F P P P P D}
+set reset_switch {w 1 l 0.13}
 set mim_unit 20
 set cf_column {D P P P P F P P P P D}
 
@@ -33,7 +31,7 @@ set bias_nmos {
     mbp    {w 10 l 2 nf 2}
     mboost {w 10 l 2 nf 2}
     mbc    {w 10 l 2 nf 1}
-    mnfd   {w 5 l 4 nf 1}
+    mnfd   {w 0.5 l 4 nf 2 m 5}
     mnfb   {w 0.5 l 4 nf 1}
     mncd   {w 0.67 l 0.4 nf 1}
     mni    {w 1 l 1 nf 1}
@@ -44,8 +42,8 @@ set bias_nmos {
     mspc   {w 1 l 0.13 nf 1}
 }
 set bias_pmos {
-    mpfd    {w 5 l 4 nf 1}
-    mpfb    {w 0.5 l 4 nf 1}
+    mpfd    {w 0.5 l 4 nf 2 m 5}
+    mpfb    {w 0.5 l 4 nf 1 m 3}
     mpd     {w 2 l 2 nf 1}
     mpc     {w 8 l 0.5 nf 1}
     mpboost {w 1 l 2 nf 1}
@@ -90,6 +88,10 @@ foreach {net x} [array get spine] {set trunk_x($net) $x}
 set cell addqfe_core
 set build [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $build
+
+# magic exits 0 on a script error, so the last run's layout is removed first and a failed run
+# leaves nothing for the build to pick up
+file delete -force [file join $build $cell.gds] [file join $build $cell.mag]
 
 drc off
 cellname create $cell
@@ -195,7 +197,7 @@ proc mos {type name x y params} {
     # the pmos cell starts at its well, 0.31 um left of the diffusion
     if {$type eq "pmos"} {set x [expr {$x + 0.31}]}
     set pitch [expr {$l + 0.38}]
-    set rowpitch [expr {$w + 0.92}]
+    set rowpitch [expr {$w + ([dict get $params botc] ? 0.92 : 0.73)}]
     set bottom [expr {[dict get $params botc] ? 0.37 : ($type eq "pmos" ? 0.31 : 0.18)}]
     set ::dev($name,D) {}
     set ::dev($name,S) {}
@@ -237,8 +239,8 @@ mos pmos mfoldr 86.6 50.0 [dict get $replicas mfoldr]
 mos pmos mcas 61.2 88.0 [dict get $big_pmos mcas]
 mos pmos mcasr 80.5 88.0 [dict get $replicas mcasr]
 
-tie p 60.2 108.8 60.5 188.0
-tie p 86.9 108.8 87.2 188.0
+tie p 60.2 108.8 60.5 190.5
+tie p 86.9 108.8 87.2 190.5
 mos nmos mscas $x0 110.0 [dict get $big_nmos mscas]
 mos nmos mscasr 80.5 110.0 [dict get $replicas mscasr]
 mos nmos mncas $x0 124.5 [dict get $big_nmos mncas]
@@ -259,20 +261,20 @@ foreach row $m1_rows ybase $m1_y {
 }
 set m1_units $units
 
-# feedback, its gate-bias copy and the pole-zero units, common centroid
-set mf_x 62.0
-set mf_y {173.0 165.5}
-set units {}
-foreach row $mf_rows ybase $mf_y {
-    set col 0
-    foreach kind $row {
-        set name mf_${kind}_[llength $units]
-        mos nmos $name [expr {$mf_x + $col * 3.1}] $ybase [dict merge $mf_unit {botc 0}]
-        lappend units [list $name $kind]
-        incr col
-    }
+# feedback, its gate-bias copy and the pole-zero units, common centroid in one column;
+# the units are stacked at the generator's own row pitch, under the sum plate of a Cpz unit
+set mf_x 64.0
+set mf_y0 174.4
+set mf_pitch [expr {[dict get $mf_unit w] + 0.73}]
+set mf_units {}
+foreach kind $mf_column {
+    set name mf_${kind}_[llength $mf_units]
+    mos nmos $name $mf_x [expr {$mf_y0 + [llength $mf_units] * $mf_pitch}] [dict merge $mf_unit {botc 0}]
+    lappend mf_units [list $name $kind]
 }
-set mf_units $units
+
+# reset switch beside the in trunk, below the array
+mos nmos mrst 62.6 172.7 [dict merge $reset_switch {botc 0}]
 
 # resistor banks, left column; each string is a snake of equal straight segments
 proc resistor_bank {names x y pitch direction} {
@@ -343,11 +345,19 @@ proc bias_row {type names params x y gap} {
         set x [expr {$::dev($name,right) + $gap + ($type eq "pmos" ? 0.31 : 0)}]
     }
 }
+# first level of channel c1, above the long nmos row
+set c1_base 183.5
 tie p 0.8 170.6 39.0 170.9
 bias_row nmos {mbn mbp mboost mbc mnfd mnfb mni} $bias_nmos 1.0 171.6 1.5
 rect nwell 0.3 191.6 48.0 203.2
 tie n 0.8 192.0 47.5 192.3
-bias_row pmos {mpfd mpfb mpd mpboost mpbn mpi mpc mpu mpi2} $bias_pmos 1.6 192.8 1.2
+bias_row pmos {mpfd mpfb mpd mpboost mpbn mpi mpc mpu mpi2} $bias_pmos 1.6 192.8 0.65
+
+# the last pmos devices bring their pins down to channel c1 on metal4, so the row must end
+# clear of the first trunk over the left column
+set first_trunk [tcl::mathfunc::min {*}[lmap {net x} [array get trunk_x] {set x}]]
+if {$dev(mpi2,right) > $first_trunk - 0.8} {error "the pmos bias row runs under the trunks"}
+
 tie p 0.8 213.8 20.0 214.1
 bias_row nmos {mncd mni2 msw mspn mspp mspc} $bias_nmos 3.2 214.8 2.5
 
@@ -421,9 +431,10 @@ proc gate {dev net} {
     } else {
         set x [expr {[lindex $bars 0 0] - 0.675}]
         set y [expr {[lindex $bars end 3] + 0.55}]
+        set bottom_contact [dict get $::params($dev) botc]
         foreach bar $bars {
             lassign $bar xl xr yb yt
-            hwire m1 $net $yb $x $xl
+            if {$bottom_contact} {hwire m1 $net $yb $x $xl}
             hwire m1 $net $yt $x $xl
         }
         vwire m1 $net $x [lindex $bars 0 2] $y 0.25
@@ -675,77 +686,90 @@ wire m4 vss 62.6 [expr {[lindex $m1_y 0] + 3.4}] 75.6 [expr {[lindex $m1_y 0] + 
 drop vss 63.0 [expr {[lindex $m1_y 0] + 0.18 + 3.5}]
 trunk drain1 79.0 $drain1_low [expr {[lindex $m1_y 0] + 0.18 + 1.5}]
 
-# feedback transistor, its gate-bias copy and the pole-zero units; sources of the pole-zero
-# units are sum, drains pre, and every unit in a row shares the gate bar
-set row_length [llength [lindex $mf_rows 0]]
-foreach ybase $mf_y row_index {0 1} {
-    set units [lrange $mf_units [expr {$row_index * $row_length}] [expr {($row_index + 1) * $row_length - 1}]]
-    set lo [expr {$ybase + 0.18}]
-    set active {}
-    foreach unit $units {
-        lassign $unit name kind
-        switch $kind {
-            P {
-                strap pre $name D [expr {$lo + 1.0}]
-                strap sum $name S [expr {$lo + 2.0}]
-                lappend active $name
-            }
-            F {
-                # mirrored, so that its source faces a sum stripe and not a pre stripe
-                strap pre $name S [expr {$lo + 1.0}]
-                strap in $name D [expr {$lo + 4.0}] 62.0
-                drop in 62.0 [expr {$lo + 4.0}]
-                lappend in_points [expr {$lo + 4.0}]
-                lappend active $name
-            }
-            C {
-                strap vg_fb $name D [expr {$lo + 3.0}] $trunk_x(vg_fb)
-                drop vg_fb $trunk_x(vg_fb) [expr {$lo + 3.0}]
-                strap fb_source $name S [expr {$lo + 4.0}] $trunk_x(fb_source)
-                drop fb_source $trunk_x(fb_source) [expr {$lo + 4.0}]
-                lappend active $name
-            }
-            D {
-                set x_unit [lindex $dev($name,D) 0 0]
-                if {$x_unit < 70} {
-                    set y [expr {$lo + 0.5}]
-                    strap vss $name D $y 60.35
-                    strap vss $name S $y 60.35
-                    m1_to vss 60.35 $y
-                } else {
-                    set y [expr {$lo + 4.0}]
-                    strap vss $name D $y 87.05
-                    strap vss $name S $y 87.05
-                    m1_to vss 87.05 $y
-                }
-                dummy_gate $name
-            }
-        }
-    }
-    set xs {}
-    foreach name $active {
-        set pin [expr {[lindex $units [lsearch -index 0 $units $name] 1] eq "F" ? "S" : "D"}]
-        foreach stripe $dev($name,$pin) {lappend xs [lindex $stripe 0]}
-    }
-    hwire m3 pre [expr {$lo + 1.0}] [tcl::mathfunc::min {*}$xs] 86.4
-    drop pre 86.4 [expr {$lo + 1.0}]
-    set xs {}
-    foreach name $active {
-        if {[lindex $units [lsearch -index 0 $units $name] 1] eq "P"} {
-            foreach stripe $dev($name,S) {lappend xs [lindex $stripe 0]}
-        }
-    }
-    hwire m3 sum [expr {$lo + 2.0}] [tcl::mathfunc::min {*}$xs] 87.9
-    drop sum 87.9 [expr {$lo + 2.0}]
-    lassign [lindex $dev([lindex $active 0],gate) 0] xl xr yb yt
-    set xa [expr {($xl + $xr) / 2.0}]
-    lassign [lindex $dev([lindex $active end],gate) 0] xl xr yb yt
-    set xb [expr {($xl + $xr) / 2.0}]
-    wire m1 vg_fb [expr {$xa - 0.9}] [expr {$yt - 0.08}] [expr {$xb + 0.9}] [expr {$yt + 0.08}]
-    lassign [gate [lindex $active 0] vg_fb] gx gy
-    gate_to [lindex $active 0] vg_fb $gy $trunk_x(vg_fb)
-    drop vg_fb $trunk_x(vg_fb) $gy
+# feedback array; the pole-zero units have sum on the left and pre on the right, and mf
+# has in on the left, so that in faces only sum and fb_source
+proc join_gate {dev pin net} {
+    lassign [lindex $::dev($dev,gate) 0] xl xr yb yt
+    lassign [lindex $::dev($dev,$pin) 0] x lo hi
+    wire m1 $net [expr {$x - 0.13}] [expr {$hi - 0.2}] [expr {$x + 0.13}] [expr {$yt + 0.08}]
 }
+
+set sum_left 63.0
+set spine_x [expr {$mf_x + 1.0}]
+set gate_ys {}
+foreach unit $mf_units {
+    lassign $unit name kind
+    lassign [lindex $dev($name,D) 0] x lo hi
+    set mid [expr {($lo + $hi) / 2.0}]
+    switch $kind {
+        P {
+            strap sum $name D $mid $sum_left
+            drop sum $sum_left $mid
+            strap pre $name S $mid 86.4
+            drop pre 86.4 $mid
+        }
+        F {
+            strap in $name D $mid 62.0
+            drop in 62.0 $mid
+            lappend in_points $mid
+            strap pre $name S $mid 86.4
+            drop pre 86.4 $mid
+        }
+        C {
+            # diode: the drain closes on its own gate contact
+            strap fb_source $name D $mid $trunk_x(fb_source)
+            drop fb_source $trunk_x(fb_source) $mid
+            join_gate $name S vg_fb
+            set copy_mid $mid
+        }
+        D {
+            join_gate $name D vss
+            join_gate $name S vss
+            hwire m1 vss $mid [lindex $dev($name,S) 0 0] 87.05 0.26
+        }
+    }
+    if {$kind ne "D"} {
+        set yt [lindex $dev($name,gate) 0 3]
+        via 1 vg_fb $spine_x $yt
+        lappend gate_ys $yt
+    }
+}
+vwire m2 vg_fb $spine_x [tcl::mathfunc::min {*}$gate_ys] [tcl::mathfunc::max {*}$gate_ys]
+
+# vg_fb leaves between the copy and the unit below it
+set y [expr {$copy_mid - $mf_pitch / 2.0}]
+set crossings [list $y $copy_mid]
+via 2 vg_fb $spine_x $y
+hwire m3 vg_fb $y $trunk_x(vg_fb) $spine_x
+drop vg_fb $trunk_x(vg_fb) $y
+
+# the left sum trunk joins the main one above the array
+set top [expr {$mf_y0 + [llength $mf_units] * $mf_pitch + 0.6}]
+hwire m3 sum $top $sum_left 87.9
+drop sum $sum_left $top
+drop sum 87.9 $top
+
+# reset switch: in on the trunk beside it, pre on metal2 along the bottom of the array,
+# under the grounded dummy and away from every other in wire
+lassign [lindex $dev(mrst,D) 0] x lo hi
+set mid [expr {($lo + $hi) / 2.0}]
+strap in mrst D $mid 62.0
+drop in 62.0 $mid
+lappend in_points $mid
+hwire m2 pre $mid [lindex $dev(mrst,S) 0 0] 86.4
+via 2 pre 86.4 $mid
+drop pre 86.4 $mid
+lassign [gate mrst por] gx gy
+gate_to mrst por $gy $trunk_x(por)
+drop por $trunk_x(por) $gy
+lappend crossings $gy
+
+# vg_fb, fb_source and por cross the gap to the bias trunks, where only the space below
+# channel c1 is free
+foreach y $crossings {
+    if {$y > $c1_base - 0.51} {error "a feedback strap at $y um runs into channel c1"}
+}
+
 trunk in 62.0 [tcl::mathfunc::min {*}$in_points] [tcl::mathfunc::max {*}$in_points]
 
 # capacitor connections: top plates reach a topvia island beside the capacitor, bottom
@@ -987,7 +1011,7 @@ want_gate c3 por mspp
 want_gate c3 por mspc
 
 set used(c0) [route_channel c0 167.9 0.6]
-set used(c1) [route_channel c1 183.5 0.6]
+set used(c1) [route_channel c1 $c1_base 0.6]
 set used(c2) [route_channel c2 202.9 0.6]
 set used(c3) [route_channel c3 217.9 0.6]
 puts "channel levels: [array get used]"

@@ -52,12 +52,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spi
 C {lab_pin.sym} 0 270 0 1 {name=l25 lab=in}
 C {lab_pin.sym} 0 330 0 1 {name=l26 lab=pre}
 T {cf 0.6 pf, the mim unit shared with cpz} 40 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MFB l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MFB l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l27 lab=pre}
 C {lab_pin.sym} 380 300 0 0 {name=l28 lab=vg_fb}
 C {lab_pin.sym} 420 330 0 1 {name=l29 lab=in}
 C {lab_pin.sym} 420 300 0 1 {name=l30 lab=vss}
-T {10 um2 of gate keeps mf to mpz mismatch under 10 % at 3 sigma} 440 220 0 0 0.2 0.2 {}
+T {0.5u/20u in moderate inversion at 45 na carries a 63 fc train at 400 khz, 10 um2 of gate for matching to mpz} 440 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M1R l=0.2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l31 lab=drain1_ref}
 C {lab_pin.sym} 780 300 0 0 {name=l32 lab=vin_ref}
@@ -98,42 +98,42 @@ C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CREF model=cap_cmim w=37u l=37u m=1
 C {lab_pin.sym} 800 570 0 1 {name=l55 lab=vin_ref}
 C {lab_pin.sym} 800 630 0 1 {name=l56 lab=vss}
 T {2 pf keeps the replica loop stable and soaks up the vg_fb release} 840 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MFD l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MFD l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l57 lab=vg_fb}
 C {lab_pin.sym} 1180 600 0 0 {name=l58 lab=vg_fb}
 C {lab_pin.sym} 1220 630 0 1 {name=l59 lab=fb_source}
 C {lab_pin.sym} 1220 600 0 1 {name=l60 lab=vss}
-T {copy of mfb} 1240 520 0 0 0.2 0.2 {}
+T {copy of mfb at i_fb, sets vg_fb} 1240 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l61 lab=fb_source}
 C {lab_pin.sym} 1580 600 0 0 {name=l62 lab=por_b}
 C {lab_pin.sym} 1620 630 0 1 {name=l63 lab=vin_ref}
 C {lab_pin.sym} 1620 600 0 1 {name=l64 lab=vss}
 T {open during reset so vg_fb does not drag vin_ref up} 1640 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MPFB l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MPFB l=4u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1980 600 0 0 {name=l66 lab=fb_gate}
 C {lab_pin.sym} 2020 630 0 1 {name=l67 lab=vg_fb}
 C {lab_pin.sym} 2020 600 0 1 {name=l68 lab=vdd}
-T {1/10 of mpfd, i_fb near 15 na} 2040 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPFD l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three fingers of the mpfd unit, i_fb about 45 na} 2040 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPFD l=4u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l70 lab=fb_gate}
 C {lab_pin.sym} 20 930 0 1 {name=l71 lab=fb_gate}
 C {lab_pin.sym} 20 900 0 1 {name=l72 lab=vdd}
-T {150 na diode} 40 820 0 0 0.2 0.2 {}
+T {150 na diode, ten 0.5u fingers so that the ratio to mpfb holds over corners} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNFB l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l73 lab=fb_gate}
 C {lab_pin.sym} 380 900 0 0 {name=l74 lab=ib_fb}
 C {lab_pin.sym} 420 930 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 420 900 0 1 {name=l76 lab=vss}
-T {1/10 of mnfd} 440 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MNFD l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one finger of the mnfd unit, 1/10 of mnfd} 440 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MNFD l=4u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l77 lab=ib_fb}
 C {lab_pin.sym} 780 900 0 0 {name=l78 lab=ib_fb}
 C {lab_pin.sym} 820 930 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 820 900 0 1 {name=l80 lab=vss}
-T {takes ib_fb of 1.5 ua} 840 820 0 0 0.2 0.2 {}
+T {takes ib_fb of 1.5 ua, ten 0.5u fingers so that the ratio to mnfb holds over corners} 840 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MBN l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=l81 lab=ib_pre}
 C {lab_pin.sym} 1180 900 0 0 {name=l82 lab=ib_pre}
@@ -288,3 +288,9 @@ C {lab_pin.sym} 780 2400 0 0 {name=l172 lab=por_b}
 C {lab_pin.sym} 820 2430 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 820 2400 0 1 {name=l174 lab=vss}
 T {active-high reset for the filter switches} 840 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MRST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l175 lab=pre}
+C {lab_pin.sym} 1180 2400 0 0 {name=l176 lab=por}
+C {lab_pin.sym} 1220 2430 0 1 {name=l177 lab=in}
+C {lab_pin.sym} 1220 2400 0 1 {name=l178 lab=vss}
+T {shorts cf and charges the input during reset, because the long mf alone takes about 17 us to start up} 1240 2320 0 0 0.2 0.2 {}

@@ -8,12 +8,12 @@ C {ipin.sym} -300 0 0 0 {name=p1 lab=pre}
 C {opin.sym} -300 40 0 0 {name=p2 lab=sum}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=vg_fb}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MPZ l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MPZ l=20u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pre}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vg_fb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sum}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {8 times mfb, same fingers and length} 40 -80 0 0 0.2 0.2 {}
+T {eight fingers of the 0.5u/20u mfb, w scaled so that its mismatch scales with area} 40 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CPZ1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=pre}
 C {lab_pin.sym} 400 30 0 1 {name=l6 lab=sum}

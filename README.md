@@ -50,7 +50,7 @@ mismatch samples at tt. No layout is drawn yet and no figure comes from the mode
 | test-pulse charge residual | at most 0.5 fC | 0.001 | 0.11 fC (ss_cold), 0.033 fC (mismatch) |
 | power, injector idle | at most 2 mW at tt | 1.64 | |
 | start-up settling | at most 20 us | 7.5 | 10.2 us (ss_hot) |
-| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.14 | 14.6% (ss_cold), 3.6% (ss_hot), unmet |
+| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.055 | 0.49% (ss_cold), 0.099% (ss_hot) |
 | function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 1.5 | 18.5% (ss_cold) |
 | preamplifier phase margin | at least 55 deg | 106 | 101 deg (ff_cold) |
 | integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62, 62, 63, 93 | 48, 58, 61 (ff_cold) and 92 deg (ss_cold) |
@@ -64,10 +64,13 @@ rows include. At ss_cold the function bench finds its operating point only throu
 transient fallback, which the run notes. CI on commit 40b85ca gave the same figures and ended
 SIGNOFF OPEN in 17 minutes.
 
-The pulse-train row came later and its figures are from `signoff sim` of the train bench at each
-corner on commit 0d66f40, whose circuit is that of ae71553. Electron trains lose amplitude at
-ss_cold and ss_hot because Mf carries less than the 25 nA mean current of the train. The row stands
-in `signoff/pending`, and the proposed change is in doc/plan_changes.rst.
+The pulse-train row came later. On the circuit of ae71553 electron trains lost 14.6% at ss_cold
+and 3.6% at ss_hot, because Mf carried less than the 25 nA mean current of the train. Mf is now a
+0.5 um / 20 um device in moderate inversion at about 45 nA, with a reset switch for start-up (see
+doc/plan_changes.rst), and the row's figures are from `signoff sim` of the train bench at each
+corner on the extracted core with that change. At ss_cold the train bench finds its operating point
+only through ngspice's transient fallback, and most of the 0.49% there is the baseline settling by
+3 mV during the run.
 
 The two plots are drawn from that run's records by `make plots` (tools/plot_pulses.py).
 
@@ -97,7 +100,7 @@ Bias currents enter from outside, each from a source tied to vdd into its pin:
 | pin | current | into |
 |---|---|---|
 | ib_pre | 4 uA | diode of the preamplifier's bias mirrors |
-| ib_fb | 1.5 uA | mirror that sets I_fb, about 15 nA, in the gate-bias copy of Mf |
+| ib_fb | 1.5 uA | mirror that sets I_fb, about 45 nA, in the gate-bias copy of Mf |
 | ib_sh | 3.5 uA | diode of the shaper's bias mirrors |
 | ib_buf | 10 uA | diode of the buffer's bias mirrors |
 | ib_cal | 10 uA | top of the test-pulse generator's 64-unit rppd string (5 mV a unit), with no mirror |
