@@ -1,7 +1,6 @@
 import numpy as np
 
 from . import MeasurementError
-from .stability import phase_margin
 
 
 def feedback_admittance(frequency, transimpedance, band):
@@ -49,4 +48,25 @@ def loop_from_transimpedance(frequency, transimpedance, band):
 
 
 def closed_loop_phase_margin(frequency, transimpedance, band):
-    return phase_margin(frequency, loop_from_transimpedance(frequency, transimpedance, band))
+    """Phase margin of the rebuilt loop at its first fall through one.
+
+    The angle is read at the crossing itself and wrapped, because the rebuilt
+    loop's phase below the fitting band is not a loop phase and an unwrap from
+    there can add a whole turn.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = loop_from_transimpedance(frequency, transimpedance, band)
+    magnitude = np.abs(loop)
+    above = frequency >= band[0]
+    if not np.any(magnitude[above] > 1):
+        raise MeasurementError("the loop gain is not above one in the fitting band")
+    start = int(np.flatnonzero(above)[0])
+    falls = np.flatnonzero((magnitude[start:-1] > 1) & (magnitude[start + 1 :] <= 1))
+    if falls.size == 0:
+        raise MeasurementError("the loop gain never falls through one")
+    index = start + int(falls[0])
+    m0, m1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    share = m0 / (m0 - m1)
+    step = np.angle(loop[index + 1] / loop[index])
+    angle = np.angle(loop[index]) + share * step
+    return float(180.0 + np.degrees(np.angle(np.exp(1j * angle))))

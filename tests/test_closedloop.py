@@ -53,3 +53,13 @@ def test_wrong_band_or_garbled_record_fails():
     # a band where the loop gain is already low does not look like one capacitor
     with pytest.raises(MeasurementError):
         closed_loop_phase_margin(FREQUENCY, z, (1e6, 100e6))
+
+
+def test_margin_ignores_the_phase_below_the_band():
+    # a record whose phase below the band is garbled still gives the margin at the crossing
+    loop = two_pole(3000, 3e3, 60e6)
+    expected = phase_margin(FREQUENCY, loop)
+    z = closed(loop)
+    low = FREQUENCY < 5e3
+    z[low] = z[low] * np.exp(2j * np.pi * 0.45)
+    assert closed_loop_phase_margin(FREQUENCY, z, BAND) == pytest.approx(expected, abs=1.0)
