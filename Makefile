@@ -6,6 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/addqfe.toml
+JOBS ?= 2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
@@ -16,7 +17,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
-.PHONY: all venv netlists lvs rtl loops test tt signoff plots clean
+.PHONY: all venv netlists lvs rtl loops test tt signoff offset-mismatch plots clean
 .DELETE_ON_ERROR:
 
 all: venv netlists lvs rtl loops
@@ -54,7 +55,7 @@ build/loops/addqfe_preamp_loop.spice: build/xschem/addqfe_preamp.spice tools/loo
 	python3 tools/loopbreak.py $< addqfe_preamp loop XM1:2@preamp -o $@
 
 build/loops/addqfe_shaper_loop.spice: build/xschem/addqfe_shaper.spice tools/loopbreak.py
-	python3 tools/loopbreak.py $< addqfe_shaper loop XMI1:2@integrator XMBP1:2@biquad -o $@
+	python3 tools/loopbreak.py $< addqfe_shaper loop XMI1:2@integrator XMBP1:2@biquad XMR1:2@refcopy -o $@
 
 build/loops/addqfe_buffer_loop.spice: build/xschem/addqfe_buffer.spice tools/loopbreak.py
 	python3 tools/loopbreak.py $< addqfe_buffer loop XM1S:2:+@buffer XM1M:2:-@buffer XMOP:2:+@buffer_cm XMON:2:+@buffer_cm -o $@
@@ -68,6 +69,13 @@ tt: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# resting offset in 30 fixed-seed samples at tt, outside CI; the spread is written even when a sample fails
+offset-mismatch: all
+	$(SIGNOFF) sim $(CONFIG) pulse --corner tt --samples 30 -j $(JOBS) --out build/offset_mismatch > build/offset_mismatch.log 2>&1; \
+	status=$$?; cat build/offset_mismatch.log; \
+	$(PYTHON) -m addqfe.mismatch build/offset_mismatch/spec/pulse/tt_sample_* > build/offset_mismatch.txt || exit 1; \
+	cat build/offset_mismatch.txt; exit $$status
 
 # README plots from the last sign-off run's records
 plots: venv

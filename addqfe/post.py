@@ -146,6 +146,7 @@ STABILITY_LOOPS = {
     "preamp": "preamp_pm_deg",
     "integrator": "integrator_pm_deg",
     "biquad": "biquad_pm_deg",
+    "refcopy": "refcopy_pm_deg",
     "buffer": "buffer_pm_deg",
     "buffer_cm": "buffer_cm_pm_deg",
 }

@@ -9,6 +9,7 @@ addqfe stability: loop gain of each feedback amplifier, opened in place with its
 * every opening is a 0 V source until its group is driven
 .param loop_v_preamp=0 loop_i_preamp=0 loop_v_integrator=0 loop_i_integrator=0
 + loop_v_biquad=0 loop_i_biquad=0 loop_v_buffer=0 loop_i_buffer=0 loop_v_buffer_cm=0 loop_i_buffer_cm=0
++ loop_v_refcopy=0 loop_i_refcopy=0
 
 vdd vdd 0 {vdd}
 xpreamp in pre vg_fb vin_ref ib_pre ib_fb vdd 0 addqfe_preamp_loop
@@ -78,6 +79,21 @@ ac dec 20 1k 10g
 let ivt = i(v.xshaper.vloop1)
 wrdata loop_biquad_i.txt ivt
 alterparam loop_i_biquad=0
+
+* level-shift reference copy, opened at its feedback gate
+alterparam loop_v_refcopy=1
+reset
+ac dec 20 1k 10g
+let va = v(xshaper.ref)
+let vb = v(xshaper.loop_2)
+wrdata loop_refcopy_v.txt va vb
+alterparam loop_v_refcopy=0
+alterparam loop_i_refcopy=1
+reset
+ac dec 20 1k 10g
+let ivt = i(v.xshaper.vloop2)
+wrdata loop_refcopy_i.txt ivt
+alterparam loop_i_refcopy=0
 
 * buffer differential loop, opened at both input gates
 alterparam loop_v_buffer=1

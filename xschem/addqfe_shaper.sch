@@ -109,30 +109,30 @@ C {lab_pin.sym} 2880 770 0 1 {name=l55 lab=sum}
 C {lab_pin.sym} 2880 830 0 1 {name=l56 lab=int}
 T {1.87 pf sets the charge gain, centred between the ss_hot and ff_cold gains} 2840 850 0 0 0.2 0.2 {}
 T {reference copy} -100 1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MR1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MR1 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=d_ref}
 C {lab_pin.sym} -20 1200 0 0 {name=l58 lab=ref}
 C {lab_pin.sym} 20 1230 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l60 lab=vss}
-T {quarter of mi1, gate on the output} -40 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MR2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long for matching, w/l of 2 keeps the quarter current at v_in, gate on the output} -40 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MR2 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1170 0 1 {name=l61 lab=x_ref}
-C {lab_pin.sym} 300 1200 0 0 {name=l62 lab=vin_filt}
+C {lab_pin.sym} 300 1200 0 0 {name=l62 lab=sum_filt}
 C {lab_pin.sym} 340 1230 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 340 1200 0 1 {name=l64 lab=vss}
-T {quarter of mi2} 280 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MRL1 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matched to mr1, gate on the filtered virtual ground so that ref follows int} 280 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MRL1 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1170 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 620 1200 0 0 {name=l66 lab=d_ref}
 C {lab_pin.sym} 660 1230 0 1 {name=l67 lab=d_ref}
 C {lab_pin.sym} 660 1200 0 1 {name=l68 lab=vdd}
-T {mirror load, long for low 1/f} 600 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MRL2 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load at the density of mil1, 64 um2 for matching} 600 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MRL2 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 940 1200 0 0 {name=l70 lab=d_ref}
 C {lab_pin.sym} 980 1230 0 1 {name=l71 lab=x_ref}
 C {lab_pin.sym} 980 1200 0 1 {name=l72 lab=vdd}
-T {mirror load} 920 1250 0 0 0.2 0.2 {}
+T {mirror load, matched to mrl1} 920 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=MRO l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1170 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1260 1200 0 0 {name=l74 lab=x_ref}
@@ -149,15 +149,19 @@ C {sg13g2_pr/rppd.sym} 1920 1200 0 0 {name=RZR w=0.5e-6 l=19.12e-6 model=rppd bo
 C {lab_pin.sym} 1920 1170 0 1 {name=l81 lab=x_ref}
 C {lab_pin.sym} 1920 1230 0 1 {name=l82 lab=comp_ref}
 T {moves the miller zero} 1880 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 1200 0 0 {name=CCR model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2240 1200 0 0 {name=CCR model=cap_cmim w=73.02e-6 l=73.02e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 1170 0 1 {name=l83 lab=comp_ref}
 C {lab_pin.sym} 2240 1230 0 1 {name=l84 lab=ref}
-T {slow on purpose, the copy only carries dc} 2200 1250 0 0 0.2 0.2 {}
+T {8 pf, slow on purpose because the copy carries only dc and its long devices add poles} 2200 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2560 1200 0 0 {name=RSF w=0.5e-6 l=382.41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 1170 0 1 {name=l161 lab=sum}
+C {lab_pin.sym} 2560 1230 0 1 {name=l162 lab=sum_filt}
+T {200 kohm, keeps the gate of mr2 off the virtual ground, carries no dc current} 2520 1250 0 0 0.2 0.2 {}
 T {level shift to vmid} -100 1480 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R1REF w=0.5e-6 l=478.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R1REF w=0.5e-6 l=484.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l85 lab=ref}
 C {lab_pin.sym} 0 1630 0 1 {name=l86 lab=vp}
-T {one part of the divider} -40 1650 0 0 0.2 0.2 {}
+T {one part, r2ref over r2/r1 of the biquad with the end resistance of its short r1} -40 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 1600 0 0 {name=R2REF w=0.5e-6 l=2231.72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 1570 0 1 {name=l87 lab=vp}
 C {lab_pin.sym} 320 1630 0 1 {name=l88 lab=vmid}
@@ -253,18 +257,18 @@ C {lab_pin.sym} 620 2800 0 0 {name=l138 lab=vp}
 C {lab_pin.sym} 660 2830 0 1 {name=l139 lab=n2}
 C {lab_pin.sym} 660 2800 0 1 {name=l140 lab=tail}
 T {non-inverting input, body to tail} 600 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2800 0 0 {name=MBL1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2800 0 0 {name=MBL1 l=2.83u w=11.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2770 0 1 {name=l141 lab=n1}
 C {lab_pin.sym} 940 2800 0 0 {name=l142 lab=n1}
 C {lab_pin.sym} 980 2830 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 980 2800 0 1 {name=l144 lab=vss}
-T {mirror load, long for low 1/f} 920 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2800 0 0 {name=MBL2 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, 32 um2 for matching, w/l of 4 keeps n1 low for the pair} 920 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2800 0 0 {name=MBL2 l=2.83u w=11.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 2770 0 1 {name=l145 lab=n2}
 C {lab_pin.sym} 1260 2800 0 0 {name=l146 lab=n1}
 C {lab_pin.sym} 1300 2830 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1300 2800 0 1 {name=l148 lab=vss}
-T {mirror load} 1240 2850 0 0 0.2 0.2 {}
+T {mirror load, matched to mbl1} 1240 2850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=MBO l=2u w=18.67u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2770 0 1 {name=l149 lab=sh}
 C {lab_pin.sym} 1580 2800 0 0 {name=l150 lab=n2}
@@ -324,7 +328,7 @@ C {lab_pin.sym} -20 3700 0 0 {name=l_MSVF_g lab=por}
 C {lab_pin.sym} 20 3730 0 1 {name=l_MSVF_s lab=vin_filt}
 C {lab_pin.sym} 20 3700 0 1 {name=l_MSVF_b lab=vss}
 T {shorts rvf during reset, vin_filt starts at vin_ref} 40 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 3700 0 0 {name=R1F w=0.5e-6 l=23.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 3700 0 0 {name=R1F w=0.5e-6 l=24.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 3670 0 0 {name=l_R1F_p lab=ref}
 C {lab_pin.sym} 320 3730 0 0 {name=l_R1F_m lab=vp_fast}
 T {r1ref over 20, a fast copy of the level-shift divider} 360 3650 0 0 0.2 0.2 {}
