@@ -39,28 +39,41 @@ turns them into figures.
      - largest deviation from the least-squares line over its value at 63 fC, resting offset
      - 137 s
    * - tpcharge
-     - the injector driving the preamplifier, codes 0, 1, 2, 8, 16, 31, 32, 40, 48, 62 and 63 of
-       each polarity in 1.2 us slots, also in 8 mismatch samples; the charge is Cinj times the
-       step across it
+     - the injector driving the drawn core alone (the shaper's input stood in for by 2 pF), codes
+       0, 1, 8, 16, 31, 32, 48 and 63, one transient for each code with a hole pulse and then an
+       electron pulse from the operating point, also in 8 mismatch samples; the charge is Cinj
+       times the step across it
      - largest residual of a gain and offset fit
-     - 152 s
+     - COST_TPCHARGE
    * - power
      - 1.2 us with the injector idle
      - mean supply and bias power
      - 7 s
    * - stability
      - loop gains by Middlebrook's voltage and current injection, one loop at a time, in copies
-       of the cells opened in place (tools/loopbreak.py)
-     - phase margins of the preamplifier, integrator, biquad and the buffer's two loops
-     - 51 s
+       of the schematic cells opened in place (tools/loopbreak.py)
+     - phase margins of the preamplifier, integrator, biquad, the shaper's reference copy and
+       the buffer's two loops
+     - COST_STABILITY
+   * - core_loop
+     - AC current into the input of the drawn core, in the channel with 10 pF at the input; the
+       transimpedance to pre is -1/(s Cf + Gf) T/(1+T), with Cf and Gf fitted from 200 to 500 kHz
+       where T is high (addqfe/closedloop.py); configuration addqfe_core
+     - the preamplifier's phase margin on the extracted core
+     - COST_CORE_LOOP
    * - startup
-     - vdd and the bias currents ramped from 0 in 1 us, 25 us
-     - time after 90% of vdd until pre, outp and outn stay within 5 mV of their final values
-     - 28 s
+     - vdd and the bias currents ramped from 0 in 1 us, then 10 fC of electrons at 23 us and of
+       holes at 24.5 us, 26 us in all
+     - time after 90% of vdd until pre, outp and outn stay within 5 mV of their values before the
+       first test charge; given only if both test charges show a gain of 8.5 to 11.5 mV/fC
+     - COST_STARTUP
    * - function
-     - the sequencer in Icarus through d_cosim, code 40 electrons then holes, 10.3 us
-     - largest deviation of the peak from 400 mV
-     - 395 s
+     - the sequencer in Icarus through d_cosim, code 40 electrons then holes, 13.5 us, past both
+       releases
+     - largest deviation of the peak from 400 mV; precharge and hold of each sequence in clock
+       cycles from the analog pre and fire edges; largest output more than 1 us from a step, over
+       the smaller test pulse
+     - COST_FUNCTION
 
 The costs are wall-clock seconds of one single-threaded ngspice run in the sign-off run of
 commit ae71553, eight runs sharing eight cores. The whole sign-off took 29 minutes, 22 of them
@@ -68,3 +81,10 @@ waiting on the stability bench at ss_cold, whose operating point the sparse solv
 With the KLU solver that bench takes about 2 minutes at ss_cold, so a sign-off takes about 10
 minutes, bounded by the function bench. The train bench came later, and its cost is from one
 ``signoff sim`` run at tt beside one other ngspice run.
+
+The core_loop figure rests on the closed-loop relation alone, so it was compared with the
+Middlebrook figure of the stability bench on the same schematic: 104.9 against 106.6 deg at tt,
+100.5 against 101.6 deg at ff_cold and 109.9 against 111.9 deg at ss_hot (``signoff sim
+signoff/addqfe_core.toml core_loop --schematic`` and the stability bench of the sign-off run of
+commit 48ad344), within 2.1 deg everywhere. On the extracted core it gives 99.5 deg (ff_cold) to
+108.4 deg (ss_hot).

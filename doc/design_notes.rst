@@ -175,6 +175,13 @@ Channel peaking after the quieter buffer
 Test-pulse generator
 --------------------
 
+Bowed charge line at ss_cold
+   With the relaxation resistor on C_code, the tap tree carried the resistor's current while it
+   charged C_code, and the drop across the tree's switches, which grows with the tap voltage,
+   bent the hole line: a residual of 0.57 fC at ss_cold and 0.45 fC at ss_hot against 0.08 fC
+   at tt. The resistor now hangs on the middle node of the T switch, which the open T holds at the
+   idle level during the precharge, so the tree carries no current then.
+
 Charge sharing during the electron precharge
    Driving the transfer node to the DAC tap takes charge from the 2 pF C_code, which recovers
    through the tap tree with a time constant of up to 130 ns. A precharge of 100 ns bent the

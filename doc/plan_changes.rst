@@ -19,7 +19,8 @@ t63 of the DAC string (63 LSB, 0.315 V) for electrons. A branch is enabled by se
 polarity latched with the code.
 
 1. While a branch is idle, its C_code is connected to its plate, and both rest at the idle level
-   through a relaxation resistor of about 7 MOhm (rhigh) from C_code to the idle level.
+   through a relaxation resistor of about 7 MOhm (rhigh) from the middle node of the switch
+   between them to the idle level.
 2. When sel rises, the enabled branch opens the switch between C_code and the plate, so the plate
    floats at the idle level.
 3. One clock later pre connects C_code to the tap tree, which charges it to tap(code) for holes and
