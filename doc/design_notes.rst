@@ -210,7 +210,13 @@ Operating point at ss_cold
    whatever the nodesets and stepping options, and converge with KLU, which the stability bench
    now uses. KLU is not used for .noise. The function bench at ss_cold still reaches its operating
    point only through ngspice's transient fallback (the sign-off run says so in a note), so a slow
-   node may not have settled before the first test pulse. That case is open.
+   node may not have settled before the first test pulse. Each block alone and each pair of blocks
+   converged by gmin stepping, and the channel without the sequencer's bridges did not, so the
+   digital part was not the cause. The crossings then failed the same way at ss and -40 C in the
+   pulse and charge benches, and ngspice named nodes inside the injector's gates as singular. Nodes
+   between two off transistors keep almost no conductance there. Every configuration now adds
+   1 TOhm from every node to ground (rshunt, at most 1 pA), and gmin or source stepping converges
+   in every bench of the sign-off run.
 
 Operating point at ss_cold with a larger feedback bias
    Several of the feedback-bias variants tried for pulse trains (I_fb doubled or tripled with the

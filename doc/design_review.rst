@@ -110,8 +110,9 @@ no limit was eased.
        the channel without the sequencer's bridges, so the bench's digital part was not the
        cause.
      - moderate
-     - With the rebuilt injector and the extracted core, gmin stepping finds the operating point
-       of the function bench at ss_cold.
+     - Nodes isolated between two off transistors, as in the injector's gates, keep almost no
+       conductance at ss and -40 C. A 1 TOhm shunt on every node (rshunt, at most 1 pA) in every
+       configuration lets gmin or source stepping find the operating point there.
      - every bench at every corner of the sign-off run, read for the fallback note
    * - F5
      - The resting differential offset was 2.9 to 52 mV over 8 mismatch samples at tt, past the

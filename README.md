@@ -31,48 +31,58 @@ few microseconds.
 
 ## Results
 
-All figures below come from one `signoff run signoff/addqfe.toml` of commit ae71553 (the phase
-margins at ss_cold from `signoff sim` of the stability bench once it used the KLU solver, and the
-start-up figures from `signoff sim` once its bias currents ramped with the supply), on the
-schematic netlists of the five leaf cells (with junction areas and estimated wire loads between
-blocks), at the five corners of the specification and, where a row asks for it, in 8 fixed-seed
-mismatch samples at tt. No layout is drawn yet and no figure comes from the model.
+The figures below come from one run of `.ci/run` on a clean clone of commit 48ad344, which ends
+with `signoff run` on both configurations. The core (preamplifier and pole-zero network) is its
+drawn layout, extracted with capacitance, and the shaper, buffer and test-pulse generator are
+schematic netlists with junction areas. Every row is run at the five corners of the specification
+and, where a row asks for it, in 8 fixed-seed mismatch samples at tt. No figure comes from the
+model, which is not built yet.
 
 | row | limit | tt | worst over corners (where) |
 |---|---|---|---|
-| gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.90 / 9.92 | 8.62 (ss_hot), 11.34 (ff_cold) |
-| peaking time, holes / electrons | 56.25 to 93.75 ns | 73.5 / 73.3 | 58.2 (ff_cold), 91.3 (ss_hot) |
-| ENC at 10 pF | at most 900 e rms | 707 | 830 (ss_hot) |
-| ENC at 30 pF (stretch) | at most 2,500 e rms | 1,227 | 1,455 (ff_hot) |
-| undershoot after 63 fC | at most 2% | 0 | 0.015% (ff_hot), 0.051% (mismatch) |
-| recovery to 5% after 63 fC | at most 3 us | 0.27 | 0.33 us (ss_hot), 0.27 us (mismatch) |
-| linearity, 2 to 63 fC | at most 3% | 0.58 | 0.84% (ss_cold) |
-| test-pulse charge residual | at most 0.5 fC | 0.001 | 0.11 fC (ss_cold), 0.033 fC (mismatch) |
+| gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.85 / 9.87 | 8.57 (ss_hot), 11.29 (ff_cold) |
+| peaking time, holes / electrons | 56.25 to 93.75 ns | 73.9 / 73.8 | 58.5 (ff_cold), 92.0 (ss_hot) |
+| ENC at 10 pF | at most 900 e rms | 729 | 858 (ss_hot) |
+| ENC at 30 pF (stretch) | at most 2,500 e rms | 1,245 | 1,467 (ff_hot) |
+| undershoot after 63 fC | at most 2% | 0 | 0 at every corner, 0.035% (mismatch) |
+| recovery to 5% after 63 fC | at most 3 us | 0.27 | 0.34 us (ss_hot), 0.27 us (mismatch) |
+| linearity, 2 to 63 fC | at most 3% | 0.66 | 1.36% (ff_hot) |
+| test-pulse charge residual | at most 0.5 fC | 0.08 | see below |
 | power, injector idle | at most 2 mW at tt | 1.64 | |
-| start-up settling | at most 20 us | 7.5 | 10.2 us (ss_hot) |
-| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.055 | 0.49% (ss_cold), 0.099% (ss_hot) |
-| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 1.5 | 18.5% (ss_cold) |
-| preamplifier phase margin | at least 55 deg | 106 | 101 deg (ff_cold) |
-| integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62, 62, 63, 93 | 48, 58, 61 (ff_cold) and 92 deg (ss_cold) |
+| start-up settling, with test charges of both polarities after it | at most 20 us | 7.0 | 9.0 us (ss_hot) |
+| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.12 | 0.93% (ff_hot) |
+| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | FUNCTION_TT | FUNCTION_WORST |
+| precharge and hold of each sequence, from the analog edges | 120 cycles | CYCLES_TT | CYCLES_WORST |
+| largest output outside the test pulses | at most 2% of the test pulse | COMPANION_TT | COMPANION_WORST |
+| preamplifier phase margin, schematic (Middlebrook) | at least 55 deg | 106.6 | 101.6 deg (ff_cold) |
+| preamplifier phase margin, extracted core (closed loop) | at least 55 deg | 103.7 | 99.5 deg (ff_cold) |
+| integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62.7, 58.9, 63.1, 93.4 | 49.2, 55.1, 61.1 (ff_cold) and 91.6 deg (ss_cold) |
+| resting offset, 8 mismatch samples | within 30 mV | OFFSET_TT | OFFSET_WORST |
 
-The resting differential offset, printed beside the tail and linearity rows, is 1.3 to 7.9 mV
-over the corners and 2.9 to 52 mV over the mismatch samples, past the 30 mV aim in one sample of
-eight. The model, the sequencer's own bench, reset test and flow are not built yet, so the run
-ends SIGNOFF OPEN with those rows in `signoff/pending`. The test-pulse charge per code is not
-trimmed and follows the rppd and MIM corners (about +20% at ss and -19% at ff), which the function
-rows include. At ss_cold the function bench finds its operating point only through ngspice's
-transient fallback, which the run notes. CI on commit 40b85ca gave the same figures and ended
-SIGNOFF OPEN in 17 minutes.
+The test-pulse charge residual of that run was 0.04 to 0.14 fC at tt and the fast corners and
+0.11 fC at most over the mismatch samples, but 0.57 fC at ss_cold and 0.45 fC at ss_hot. Its
+relaxation resistor then hung on C_code, so the tap tree carried its current while C_code charged,
+and the drop across the tree's switches bent the hole line. Commit 11512f7 moves the resistor to
+the middle node of the T switch, which is held at the idle level during the precharge. `signoff
+sim` of the charge bench on that commit gives 0.38 fC at ss_cold and TPSH at ss_hot; the other
+rows were not run again on it.
 
-The pulse-train row came later. On the circuit of ae71553 electron trains lost 14.6% at ss_cold
-and 3.6% at ss_hot, because Mf carried less than the 25 nA mean current of the train. Mf is now a
-0.5 um / 20 um device in moderate inversion at about 45 nA, with a reset switch for start-up (see
-doc/plan_changes.rst), and the row's figures are from `signoff sim` of the train bench at each
-corner on the extracted core with that change. At ss_cold the train bench finds its operating point
-only through ngspice's transient fallback, and most of the 0.49% there is the baseline settling by
-3 mV during the run.
+The gain margin is 0.9% at ss_hot and 1.8% at ff_cold, and the peaking margin 1.8% at ss_hot and
+4.0% at ff_cold, short of the 3% and 4% aimed at. The MIM corner alone moves the gain by -9.1% and
++11.1%, and the extracted capacitance between `in` and `pre` (5.3 fF, 0.9% of Cf) is mostly the
+edge term of the Cf unit itself, matched in every Cpz unit. The test-pulse charge per code is not
+trimmed and follows the rppd and MIM corners, which the function rows include. The model, the
+sequencer's own bench, reset test and flow, the circuit and logic faults and the datasheet are not
+built yet, so the run ends SIGNOFF OPEN with those rows in `signoff/pending`. The drawn core alone
+(`signoff/addqfe_core.toml`, DRC, LVS, extraction, the extracted loop's phase margin and the layout
+fault) ends SIGNOFF PASS.
 
-The two plots are drawn from that run's records by `make plots` (tools/plot_pulses.py).
+The core is 90.2 um wide and 290.2 um high (doc/layout.rst):
+
+![drawn core](doc/addqfe_core_layout.png)
+
+The two plots below are from the first channel's sign-off run of commit ae71553, on the schematic
+netlists, and were drawn from its records by `make plots` (tools/plot_pulses.py).
 
 ![10 fC pulses](doc/pulse_10fc.png)
 
