@@ -47,24 +47,24 @@ model, which is not built yet.
 | undershoot after 63 fC | at most 2% | 0 | 0 at every corner, 0.035% (mismatch) |
 | recovery to 5% after 63 fC | at most 3 us | 0.27 | 0.34 us (ss_hot), 0.27 us (mismatch) |
 | linearity, 2 to 63 fC | at most 3% | 0.66 | 1.36% (ff_hot) |
-| test-pulse charge residual | at most 0.5 fC | 0.08 | see below |
+| test-pulse charge residual | at most 0.5 fC | 0.08 | 0.57 fC (ss_cold), unmet, see below; 0.11 fC (mismatch) |
 | power, injector idle | at most 2 mW at tt | 1.64 | |
 | start-up settling, with test charges of both polarities after it | at most 20 us | 7.0 | 9.0 us (ss_hot) |
 | pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.12 | 0.93% (ff_hot) |
-| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | FUNCTION_TT | FUNCTION_WORST |
-| precharge and hold of each sequence, from the analog edges | 120 cycles | CYCLES_TT | CYCLES_WORST |
-| largest output outside the test pulses | at most 2% of the test pulse | COMPANION_TT | COMPANION_WORST |
+| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 1.9 | 17.3% (ss_cold) |
+| precharge and hold of each sequence, from the analog edges | 119.5 to 120.5 cycles | 119.96 to 120.02 | 119.96 to 120.03 |
+| largest output outside the test pulses | at most 2% of the test pulse | 0.56 | 0.82% (ff_hot) |
 | preamplifier phase margin, schematic (Middlebrook) | at least 55 deg | 106.6 | 101.6 deg (ff_cold) |
 | preamplifier phase margin, extracted core (closed loop) | at least 55 deg | 103.7 | 99.5 deg (ff_cold) |
 | integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62.7, 58.9, 63.1, 93.4 | 49.2, 55.1, 61.1 (ff_cold) and 91.6 deg (ss_cold) |
-| resting offset, 8 mismatch samples | within 30 mV | OFFSET_TT | OFFSET_WORST |
+| resting offset, corners and 8 mismatch samples | within 30 mV (mismatch) | 0.4 | 10.5 mV (ss_cold), -10.1 to 10.0 mV (mismatch) |
 
 The test-pulse charge residual of that run was 0.04 to 0.14 fC at tt and the fast corners and
 0.11 fC at most over the mismatch samples, but 0.57 fC at ss_cold and 0.45 fC at ss_hot. Its
 relaxation resistor then hung on C_code, so the tap tree carried its current while C_code charged,
 and the drop across the tree's switches bent the hole line. Commit 11512f7 moves the resistor to
 the middle node of the T switch, which is held at the idle level during the precharge. `signoff
-sim` of the charge bench on that commit gives 0.38 fC at ss_cold and TPSH at ss_hot; the other
+sim` of the charge bench on that commit gives 0.38 fC at ss_cold and 0.27 fC at ss_hot; the other
 rows were not run again on it.
 
 The gain margin is 0.9% at ss_hot and 1.8% at ff_cold, and the peaking margin 1.8% at ss_hot and
