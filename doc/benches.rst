@@ -18,69 +18,69 @@ turns them into figures.
    * - pulse
      - 10 fC of each polarity, 1 us each
      - gain, peaking time (1% of the peak to the peak), resting offset
-     - 39 s
+     - 104 s
    * - noise
      - .noise of outp - outn from 1 kHz to 1 GHz and a 1 fC pulse for the gain, at 10 and 30 pF
      - ENC, the output rms over the peak of one electron
-     - 53 s
+     - 148 s
    * - tail
      - 63 fC of each polarity, 5 us each, also in 8 mismatch samples
      - undershoot, recovery to 5% of the peak, resting offset
-     - 49 s
+     - 123 s
    * - train
      - five 63 fC pulses at 400 kHz (2.5 us apart), electrons then holes, 12 us each, each
        polarity from rest
      - largest change of a peak from the first peak, in percent of the first, over pulses 2 to 5
        and both polarities; largest move of the baseline ahead of a pulse. Peaks are measured from
        the level at rest, as a discriminator with a fixed threshold sees them
-     - 100 s
+     - 308 s
    * - linearity
      - 2, 5, 10, 20, 40 and 63 fC of each polarity, 1.2 us apart
      - largest deviation from the least-squares line over its value at 63 fC, resting offset
-     - 137 s
+     - 301 s
    * - tpcharge
      - the injector driving the drawn core alone (the shaper's input stood in for by 2 pF), codes
        0, 1, 8, 16, 31, 32, 48 and 63, one transient for each code with a hole pulse and then an
        electron pulse from the operating point, also in 8 mismatch samples; the charge is Cinj
        times the step across it
      - largest residual of a gain and offset fit
-     - COST_TPCHARGE
+     - 247 s
    * - power
      - 1.2 us with the injector idle
      - mean supply and bias power
-     - 7 s
+     - 21 s
    * - stability
      - loop gains by Middlebrook's voltage and current injection, one loop at a time, in copies
        of the schematic cells opened in place (tools/loopbreak.py)
      - phase margins of the preamplifier, integrator, biquad, the shaper's reference copy and
        the buffer's two loops
-     - COST_STABILITY
+     - 93 s
    * - core_loop
      - AC current into the input of the drawn core, in the channel with 10 pF at the input; the
        transimpedance to pre is -1/(s Cf + Gf) T/(1+T), with Cf and Gf fitted from 200 to 500 kHz
        where T is high (addqfe/closedloop.py); configuration addqfe_core
      - the preamplifier's phase margin on the extracted core
-     - COST_CORE_LOOP
+     - 29 s
    * - startup
      - vdd and the bias currents ramped from 0 in 1 us, then 10 fC of electrons at 23 us and of
        holes at 24.5 us, 26 us in all
      - time after 90% of vdd until pre, outp and outn stay within 5 mV of their values before the
        first test charge; given only if both test charges show a gain of 8.5 to 11.5 mV/fC
-     - COST_STARTUP
+     - 109 s
    * - function
      - the sequencer in Icarus through d_cosim, code 40 electrons then holes, 13.5 us, past both
        releases
      - largest deviation of the peak from 400 mV; precharge and hold of each sequence in clock
        cycles from the analog pre and fire edges; largest output more than 1 us from a step, over
        the smaller test pulse
-     - COST_FUNCTION
+     - 1302 s
 
-The costs are wall-clock seconds of one single-threaded ngspice run in the sign-off run of
-commit ae71553, eight runs sharing eight cores. The whole sign-off took 29 minutes, 22 of them
-waiting on the stability bench at ss_cold, whose operating point the sparse solver did not find.
-With the KLU solver that bench takes about 2 minutes at ss_cold, so a sign-off takes about 10
-minutes, bounded by the function bench. The train bench came later, and its cost is from one
-``signoff sim`` run at tt beside one other ngspice run.
+The costs are wall-clock seconds of one single-threaded ngspice run at tt in the sign-off run of
+commit 48ad344 on a clean clone, with the core extracted, up to eight runs sharing eight cores and
+up to five other simulations beside them. That sign-off of signoff/addqfe.toml took 41 minutes,
+bounded by the function bench (22 minutes at tt and about as long at the other corners), and the
+core's configuration 2 minutes more. A larger maximum time step (5 ns) and ngspice's default
+trtol for code models (xtrtol=7) were tried on the function bench and did not shorten it.
 
 The core_loop figure rests on the closed-loop relation alone, so it was compared with the
 Middlebrook figure of the stability bench on the same schematic: 104.9 against 106.6 deg at tt,
