@@ -249,13 +249,91 @@ Start-up figure on a dead channel
    lie within 8.5 to 11.5 mV/fC (10.04 and 10.03 mV/fC at tt).
 
 Resting offset with mismatch
-   The resting differential offset is 1.3 to 7.9 mV over the corners but 2.9 to 52 mV over the
-   eight mismatch samples at tt, past the 30 mV aim in one sample. Its source has not been traced
-   yet. The preamplifier's vin_ref replica is a single input unit, and its mismatch reaches the
-   integrator's virtual ground directly.
-   On the extracted core with the new feedback the tail bench's eight samples give 6.1 to 31.0 mV,
-   again past the aim in one sample. The extracted core draws mismatch for every drawn device,
-   such as each finger of the mirror diodes, so its samples are not those of the schematic.
+   The differential output rested 2.9 to 52 mV off zero over the eight mismatch samples at tt
+   (sigma 22.7 mV) although it stayed within 7.9 mV over the corners. The level shift multiplies
+   the difference between the integrator output and the output of the reference copy by the
+   biquad's DC gain and the buffer's, about 9.3, so an input offset of either amplifier reaches
+   the output nine times larger. Each device's share below is the output's change for 1 mV in
+   series with its gate (a DC sweep at tt) times its threshold sigma from the PDK's mismatch
+   parameters (3.9 mV um for NMOS and 2.2 mV um for PMOS, over the root of the gate area). Runs at
+   tt with the mismatch of one block enabled at a time (30 seeds each, every mismatch parameter of
+   the PDK) agree with it: 17.6 mV sigma from the copy, 9.1 mV from the integrator, 8.7 mV from the
+   biquad, 3.9 mV from the buffer and 2.2 mV from the preamplifier.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Size before, W/L (um)
+        - Output sigma before (mV)
+        - Size after, W/L (um)
+        - Output sigma after (mV)
+      * - MR1, MR2 (copy pair)
+        - 6 / 2
+        - 14.6
+        - 16 / 8
+        - 4.5
+      * - MI1, MI2 (integrator pair)
+        - 24 / 2
+        - 7.9
+        - 24 / 2
+        - 0.5
+      * - MBL1, MBL2 (biquad mirror)
+        - 8 / 2
+        - 6.6
+        - 11.3 / 2.83
+        - 4.8
+      * - MBP1, MBP2 (biquad pair)
+        - 80 / 0.5
+        - 5.4
+        - 80 / 0.5
+        - 5.4
+      * - MIL1, MIL2 (integrator mirror)
+        - 16 / 1
+        - 4.8
+        - 16 / 1
+        - 0.3
+      * - MRL1, MRL2 (copy mirror)
+        - 8 / 2
+        - 4.5
+        - 16 / 4
+        - 2.6
+      * - M1S, M1M (buffer pair)
+        - 40 / 0.5
+        - 3.7
+        - 40 / 0.5
+        - 3.7
+      * - M1R (vin_ref replica)
+        - 10 / 0.2
+        - 2.2
+        - 10 / 0.2
+        - 2.3
+      * - all others
+        -
+        - 1.1
+        -
+        - 1.0
+      * - root sum of squares
+        -
+        - 20.3
+        -
+        - 10.0
+
+   The quarter-scale copy carried half of the variance, and the integrator, whose own offset the
+   copy could never cancel, a fifth. The second input of the copy (MR2) now takes the integrator's
+   virtual ground (sum) through RSF (200 kOhm, so that its gate stays off sum) instead of vin_filt.
+   Rs carries only Mpz's small DC current, so int rests at sum, ref follows int, and the
+   integrator's pair and mirror drop out (sensitivity 0.6 instead of 9.7). The copy's pair now has
+   11 times and its mirror 4 times the old gate area, both at the old current, and the biquad's
+   mirror has twice its old area. A 16 / 4 biquad mirror lowered its pole enough to move
+   the peaking by -0.5 ns and the gain by +0.3%, so half that area was kept (73.3 ns and
+   9.90 mV/fC at tt). The vin_ref replica (M1R, one unit) was left as it is. It reaches the output
+   only through Mpz's DC current into Rs, but it puts sum 2.9 mV (sigma) away from in, so the
+   3 mV rule for the integrator's virtual ground holds at one sigma only.
+
+   With the later feedback change the eight samples of the offset_mismatch row lie between -10.1
+   and +10.0 mV and the corners between -5.0 and +10.5 mV (sign-off run of commit 48ad344). The
+   30-sample run is recorded in doc/offset_mismatch.rst (mean -0.9 mV, sigma 9.0 mV).
 
 Sequencer in d_cosim
 --------------------
