@@ -65,7 +65,8 @@ relaxation resistor then hung on C_code, so the tap tree carried its current whi
 and the drop across the tree's switches bent the hole line. Commit 11512f7 moves the resistor to
 the middle node of the T switch, which is held at the idle level during the precharge. `signoff
 sim` of the charge bench on that commit gives 0.030 fC at tt, 0.042 fC at most over the 8
-mismatch samples, 0.38 fC at ss_cold, 0.27 fC at ss_hot and 0.14 fC at ff_hot; the other rows were
+mismatch samples, 0.38 fC at ss_cold, 0.27 fC at ss_hot, 0.025 fC at ff_cold and 0.14 fC at ff_hot;
+the other rows were
 not run again on it. The resting offset over 30 mismatch samples is recorded in
 doc/offset_mismatch.rst (mean -0.9 mV, sigma 9.0 mV).
 
