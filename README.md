@@ -66,7 +66,9 @@ and the drop across the tree's switches bent the hole line. Commit 11512f7 moves
 the middle node of the T switch, which is held at the idle level during the precharge. `signoff
 sim` of the charge bench on that commit gives 0.030 fC at tt, 0.042 fC at most over the 8
 mismatch samples, 0.38 fC at ss_cold, 0.27 fC at ss_hot, 0.025 fC at ff_cold and 0.14 fC at ff_hot;
-the other rows were not run again on it. The resting offset over 30 mismatch samples is recorded in
+the function bench at tt gives 4.1% (the test charge is about 2% higher without the drop in the
+tree), a largest output outside the test pulses of 0.55% and 119.97 to 120.04 cycles. The other
+rows were not run again on it. The resting offset over 30 mismatch samples is recorded in
 doc/offset_mismatch.rst (mean -0.9 mV, sigma 9.0 mV).
 
 The gain margin is 0.9% at ss_hot and 1.8% at ff_cold, and the peaking margin 1.8% at ss_hot and
