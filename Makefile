@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
-.PHONY: all venv netlists lvs rtl loops layout layout-plot test tt signoff offset-mismatch crossings crossing-runs plots clean
+.PHONY: all venv netlists lvs rtl loops layout layout-plot test tt logic flow signoff offset-mismatch crossings crossing-runs plots clean
 .DELETE_ON_ERROR:
 
 all: venv netlists lvs rtl loops layout
@@ -82,6 +82,13 @@ test: venv
 # the channel's benches at the typical corner
 tt: all
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# sequencer bench and reset test in Icarus, and its run through the stock flow
+logic: venv
+	$(PYTHON) -m addqfe.logic build/logic
+
+flow:
+	flow/run.sh
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
