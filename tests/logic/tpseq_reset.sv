@@ -51,7 +51,8 @@ module tpseq_reset;
   endtask
 
   initial begin
-    // reset from power-up, with the clock unknown too
+    // reset from power-up, with the clock unknown too; rst_n starts unknown because a variable
+    // declared low gives no falling edge, and the asynchronous reset would never act
     #1 rst_n = 1'b0;
     #1;
     repeat (10) begin
