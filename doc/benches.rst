@@ -75,6 +75,9 @@ turns them into figures.
        the smaller test pulse
      - 1302 s
 
+The sequencer's own benches, ``logic`` (testbench and reset test in Icarus) and ``flow`` (the
+stock OpenROAD flow), are command benches described in doc/logic.rst.
+
 The costs are wall-clock seconds of one single-threaded ngspice run at tt in the sign-off run of
 commit 48ad344 on a clean clone, with the core extracted, up to eight runs sharing eight cores and
 up to five other simulations beside them. That sign-off of signoff/addqfe.toml took 41 minutes,

@@ -140,7 +140,8 @@ Plate and C_code return to the idle level through about 7 MOhm with a time const
 31 us over the corners, which shows at the output as a tail of about 1% of the test pulse. The
 sequencer therefore refuses a strobe of the polarity that fired last for 7,400 cycles (185 us)
 after its release, and keeps `busy` high meanwhile, while a strobe of the other polarity is
-taken at once. While the plate floats, its switch is a T whose middle node is held at the idle
+taken at once. During the lockout `busy` follows `pol_in`, high while it selects the polarity
+that is relaxing. While the plate floats, its switch is a T whose middle node is held at the idle
 level, so the plate does not leak however long the precharge lasts. After power-up the electron
 branch reaches its idle level through the same resistor, so the first electron test pulse must
 wait about 200 us.
@@ -155,13 +156,16 @@ make tt      # the channel's benches at the typical corner, printing their figur
 make test    # the measurement scripts' tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `make crossings` runs the
-pulse, stability, startup and tpcharge benches at the six crossings of the supply, temperature and
-process ranges from `sweeps/crossings.toml`, outside CI, and doc/crossings.rst records its last run.
+`make logic` runs the sequencer's testbench and reset test in Icarus, and `make flow` takes it
+through the stock OpenROAD flow (doc/logic.rst). `make signoff` runs the whole sign-off, and
+`.ci/run` is what CI runs. `make crossings` runs the pulse, stability, startup and tpcharge benches
+at the six crossings of the supply, temperature and process ranges from `sweeps/crossings.toml`,
+outside CI, and doc/crossings.rst records its last run.
 `make layout` draws the core (preamplifier and pole-zero network) into
 `build/layout/addqfe_core.gds`, which `signoff/addqfe_core.toml` judges; doc/layout.rst describes
 it. The tools are those of the machine: ngspice 45, xschem, Icarus Verilog with ngspice's d_cosim,
-Python 3 with numpy and scipy, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Python 3 with numpy and scipy, yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 The project needs the sign-off command `signoff`, which simulates every bench at the five corners
 of `signoff/addqfe.limits.toml` and with fixed-seed mismatch, and holds each figure to the
@@ -179,11 +183,12 @@ rather than wires, and each carries a note with the reason for its size.
 | xschem | leaf cells |
 | spice | hand-written levels above the leaves |
 | rtl | test-pulse sequencer |
+| flow | the sequencer's configuration and constraints for the stock OpenROAD flow, and its timing script |
 | benches | ngspice testbenches and their fixture |
 | addqfe | measurement scripts run after each bench (`python3 -m addqfe.post BENCH`) |
-| tests | pytest cases of the measurement scripts and tools |
+| tests | pytest cases of the measurement scripts and tools, the sequencer's testbench and reset test (tests/logic), planted faults |
 | tools | loop-opening netlist copies for the stability bench, the GDS layer fix, README and layout plots |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | sweeps | configuration of the crossing sweep, run by hand |
-| doc | design review, design notes, benches and their cost, the core layout, the crossings, README plots |
+| doc | design review, design notes, benches and their cost, the core layout, the crossings, the sequencer's logic and flow, README plots |
 | layout | Magic Tcl script of the drawn core |
