@@ -141,7 +141,7 @@ The SDC sets a 25 ns clock (40 MHz) with 0.1 ns of uncertainty and derates of 0.
 late on cells and nets. Every input but the clock is driven by sg13g2_buf_4 with 0.5 ns (hold) to 5 ns (setup)
 of input delay, and every output drives 20 fF with 0 to 5 ns of output delay. The tester's strobe
 is asynchronous, and the two-flop synchroniser takes care of it, so its input delay only keeps the
-first stage's path timed. The port delays count from the clock pin, not from the mean arrival at
+first stage's path timed. The port delays count from the clock port, not from the mean arrival at
 the registers, so the SDC is not read again after the clock tree. The parasitics come from the
 platform's nominal extraction rules for both corners.
 
