@@ -137,13 +137,13 @@ fill                     sg13g2_fill_1 and sg13g2_fill_2, no decap cells
 cores                    NUM_CORES = 1
 ======================== ==========================================================================
 
-The SDC sets a 25 ns clock (40 MHz) with 0.1 ns of uncertainty and derates of 0.95 early and 1.05
-late on cells and nets. Every input but the clock is driven by sg13g2_buf_4 with 0.5 ns (hold) to 5 ns (setup)
-of input delay, and every output drives 20 fF with 0 to 5 ns of output delay. The tester's strobe
-is asynchronous, and the two-flop synchroniser takes care of it, so its input delay only keeps the
-first stage's path timed. The port delays count from the clock port, not from the mean arrival at
-the registers, so the SDC is not read again after the clock tree. The parasitics come from the
-platform's nominal extraction rules for both corners.
+The SDC sets a 25 ns clock (40 MHz) with 0.1 ns of uncertainty and derates of 0.95 early and
+1.05 late on cells and nets. Every input but the clock is driven by sg13g2_buf_4 with 0.5 ns (hold)
+to 5 ns (setup) of input delay, and every output drives 20 fF with 0 to 5 ns of output delay. The
+tester's strobe is asynchronous, and the two-flop synchroniser takes care of it, so its input delay
+only keeps the first stage's path timed. The port delays count from the clock port, not from the
+mean arrival at the registers, so the SDC is not read again after the clock tree. The parasitics
+come from the platform's nominal extraction rules for both corners.
 
 The flow's ``make lvs`` fails as installed and is not run. The routed block gets no configuration
 of kind block, so signoff runs no DRC, LVS or timing of its own on it.
@@ -164,8 +164,8 @@ flow.hold_slack_ns       0.098          fast corner, code[4] to itself (slow: 0.
 flow.route_violations    0
 ======================== ============== =====================================================
 
-The logic bench took 19 s of wall time and the flow bench 85 s, on one core each. The routed block has
-260 cells and 48 flip-flops in a core of 13,172 um2.
+The logic bench took 19 s of wall time and the flow bench 85 s, on one core each. The routed
+block has 260 cells and 48 flip-flops in a core of 13,172 um2.
 
 The planted fault ``tests/faults/tpseq_precharge_short.patch`` loads the precharge counter one
 short, so ``fire`` rises after 119 cycles. On a copy with the patch applied and ``make rtl`` run,
