@@ -23,5 +23,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(ADDQFE_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(ADDQFE_FLOW)/fastroute.tcl
 
-# decap cells placed as fill break the router's checks
+# fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
