@@ -20,6 +20,7 @@ from .pulse import baseline, gain, peak, peaking_time
 from .stability import loop_gain, phase_margin
 from .startup import settle_time, supply_up
 from .tail import recovery, undershoot
+from .vcd import read_vcd, rising_edges
 from .waveform import figure_line, read_table
 
 POLARITIES = ("holes", "electrons")
@@ -245,13 +246,14 @@ def crossings(t, v, level, rising=True):
 
 
 def function(folder):
-    table = read_table(Path(folder) / "function.txt", ("vdiff", "fire", "pre", "pol", "clk", "vdd"))
+    table = read_table(Path(folder) / "function.txt", ("vdiff", "fire", "pre", "pol", "vdd"))
+    clock_times, clock_values = read_vcd(Path(folder) / "function.vcd", ("d_clk",))["d_clk"]
     t, v, pol = table["time"], table["vdiff"], table["pol"]
     half = float(np.median(table["vdd"])) / 2
     fire_up = crossings(t, table["fire"], half)
     fire_down = crossings(t, table["fire"], half, rising=False)
     pre_up = crossings(t, table["pre"], half)
-    clock = np.diff(crossings(t, table["clk"], half))
+    clock = np.diff(rising_edges(clock_times, clock_values))
     if fire_up.size != 2 or pre_up.size != 2 or fire_down.size != 2:
         raise MeasurementError(
             f"function: expected two sequences, found {pre_up.size} precharges, {fire_up.size} steps "

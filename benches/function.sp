@@ -9,10 +9,15 @@ xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias
 xload outp outn 0 addqfe_discriminator
 cdet in 0 10p
 
-* 40 MHz clock and tester pins, each through its driver's resistance and the pin load
-vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 11.5n 25n)
-rclk clk_src clk 50
-cclk clk 0 50f
+* 40 MHz clock, straight into the sequencer
+* the clock reaches no analog block, so it is made in the digital domain; an analog clock source
+* took nine times the time points, all spent on edges that only the adc_bridge saw
+vclk_cntl clk_cntl 0 0
+aclk clk_cntl d_clk clock_40mhz
+.model clock_40mhz d_osc(cntl_array=[0 1] freq_array=[40e6 40e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+
+* tester pins, each through its driver's resistance and the pin load
 vrst rst_src 0 pwl(0 0 50n 0 51n {vdd})
 * electrons (pol 1) at the first strobe, holes at the second
 vstrobe strobe_src 0 pwl(0 0 200n 0 202n {vdd} 400n {vdd} 402n 0 6600n 0 6602n {vdd} 6800n {vdd} 6802n 0)
@@ -35,8 +40,8 @@ ccode code_hi 0 50f
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model tpseq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/addqfe_tpseq.vvp"]
-aadc [clk rst strobe code_hi code_lo code_hi code_lo code_lo code_lo pol_in]
-+ [d_clk d_rst d_strobe d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_pol_in] to_logic
+aadc [rst strobe code_hi code_lo code_hi code_lo code_lo code_lo pol_in]
++ [d_rst d_strobe d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_pol_in] to_logic
 aseq [d_clk d_rst d_strobe d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_pol_in]
 + [q5 q4 q3 q2 q1 q0 q_pol q_pre q_fire q_sel q_busy] tpseq
 adac [q5 q4 q3 q2 q1 q0 q_pol q_pre q_fire q_sel q_busy]
@@ -61,17 +66,17 @@ rbusy busy 0 1meg
 .nodeset v(xch.vmid)={vdd/2} v(xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
-save v(outp) v(outn) v(fire) v(pre) v(pol) v(clk) v(vdd)
+save v(outp) v(outn) v(fire) v(pre) v(pol) v(vdd)
 set wr_singlescale
 set wr_vecnames
 tran 1n 13.5u 0 1n
+eprvcd d_clk q_pre q_fire > function.vcd
 linearize
 let vdiff = v(outp) - v(outn)
 let fire = v(fire)
 let pre = v(pre)
 let pol = v(pol)
-let clk = v(clk)
 let vdd = v(vdd)
-wrdata function.txt vdiff fire pre pol clk vdd
+wrdata function.txt vdiff fire pre pol vdd
 .endc
 .end

@@ -69,18 +69,20 @@ turns them into figures.
      - 109 s
    * - function
      - the sequencer in Icarus through d_cosim, code 40 electrons then holes, 13.5 us, past both
-       releases
+       releases; its 40 MHz clock comes from a digital oscillator (d_osc) and the tester pins from
+       analog sources through 1 kOhm
      - largest deviation of the peak from 400 mV; precharge and hold of each sequence in clock
-       cycles from the analog pre and fire edges; largest output more than 1 us from a step, over
-       the smaller test pulse
-     - 1302 s
+       cycles, from the analog pre and fire edges over the clock period in the VCD record of the
+       digital nodes; largest output more than 1 us from a step, over the smaller test pulse
+     - 146 s
 
 The costs are wall-clock seconds of one single-threaded ngspice run at tt in the sign-off run of
 commit 48ad344 on a clean clone, with the core extracted, up to eight runs sharing eight cores and
 up to five other simulations beside them. That sign-off of signoff/addqfe.toml took 41 minutes,
 bounded by the function bench (22 minutes at tt and about as long at the other corners), and the
-core's configuration 2 minutes more. A larger maximum time step (5 ns) and ngspice's default
-trtol for code models (xtrtol=7) were tried on the function bench and did not shorten it.
+core's configuration 2 minutes more. The function bench's figure is from a single `signoff sim`
+at tt on an idle machine after its clock moved into the digital domain (design notes, "Clock
+breakpoints in the function bench").
 
 The core_loop figure rests on the closed-loop relation alone, so it was compared with the
 Middlebrook figure of the stability bench on the same schematic: 104.9 against 106.6 deg at tt,

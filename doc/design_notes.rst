@@ -348,6 +348,17 @@ Clock edges counted twice
    the supply, and the function bench measures the precharge and the hold from the analog pre and
    fire edges in clock cycles: 119.97 to 120.01 at tt.
 
+Clock breakpoints in the function bench
+   The function bench took 22 minutes at tt. Over its first 1.5 us it accepted 5,108 time points,
+   about 85 for each clock cycle, because the clock's pulse source sets four breakpoints a cycle
+   and ngspice restarts with a tenth of the edge time after each. A larger maximum step (5 ns)
+   left 4,111. The clock goes into the sequencer alone, so it now comes from a digital oscillator
+   (d_osc at 40 MHz) and never enters the analog matrix: 600 points over the same 1.5 us and 146 s
+   for the whole bench, with the same figures at tt (4.06% error, 0.55% companion). The cycle
+   counts take the clock period from a VCD record of the digital clock (eprvcd) and give 120.00 for
+   both sequences. The tester pins stay analog sources with their 1 kOhm and pin load, and the
+   sequencer's outputs reach the injector through the dac_bridge and 500 Ohm.
+
 Core layout
 -----------
 

@@ -107,10 +107,17 @@ def test_garbled_and_missing_records_fail(tmp_path):
     assert post.main(["tpcharge", str(tmp_path)]) == 1
 
 
-def function_record(path, heights=(0.38, 0.41), precharge=120, bump=0.0076, sign=1, end=13.5e-6):
+def clock_record(path, period, end):
+    lines = ["$timescale 1 ps $end", "$var wire 1 ! d_clk $end", "$enddefinitions $end", "$dumpvars", "0!", "$end"]
+    for edge in range(1, int(end / (period / 2))):
+        lines += [f"#{round(edge * period / 2 * 1e12)}", "1!" if edge % 2 else "0!"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def function_record(path, heights=(0.38, 0.41), precharge=120, bump=0.0076, sign=1, end=13.5e-6, clock=25e-9):
     period = 25e-9
     t = np.arange(0, end, 1e-9)
-    clk = np.where(np.mod(t - 5e-9, period) < period / 2, 1.2, 0.0)
+    clock_record(path.parent / "function.vcd", clock, end)
     pre = np.zeros_like(t)
     fire = np.zeros_like(t)
     vdiff = np.zeros_like(t)
@@ -123,7 +130,7 @@ def function_record(path, heights=(0.38, 0.41), precharge=120, bump=0.0076, sign
         # electrons first, which drive outp above outn
         vdiff += sign * (1 if number == 0 else -1) * semi_gaussian(t, step + 5e-9, TAU, heights[number])
     vdiff += semi_gaussian(t, 1.5e-6, TAU, bump)
-    write_record(path, {"time": t, "vdiff": vdiff, "fire": fire, "pre": pre, "pol": pol, "clk": clk, "vdd": np.full_like(t, 1.2)})
+    write_record(path, {"time": t, "vdiff": vdiff, "fire": fire, "pre": pre, "pol": pol, "vdd": np.full_like(t, 1.2)})
 
 
 def test_function_of_known_sequences(tmp_path):
@@ -139,6 +146,19 @@ def test_function_of_known_sequences(tmp_path):
 def test_function_counts_a_short_precharge(tmp_path):
     function_record(tmp_path / "function.txt", precharge=84)
     assert post.function(tmp_path)["precharge_cycles"] == pytest.approx([84, 84], abs=0.01)
+
+
+def test_function_counts_cycles_of_the_recorded_clock(tmp_path):
+    function_record(tmp_path / "function.txt", clock=50e-9)
+    figures = post.function(tmp_path)
+    assert figures["precharge_cycles"] == pytest.approx([60, 60], abs=0.01)
+    assert figures["hold_cycles"] == pytest.approx([60, 60], abs=0.01)
+
+
+def test_function_without_a_clock_record_fails(tmp_path):
+    function_record(tmp_path / "function.txt")
+    (tmp_path / "function.vcd").unlink()
+    assert post.main(["function", str(tmp_path)]) == 1
 
 
 def test_function_with_wrong_sign_or_short_record_fails(tmp_path):
