@@ -30,7 +30,7 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
 done
 
 cd "$root"
-python3 -m addqfe.flowreport \
+"$root/.venv/bin/python" -m addqfe.flowreport \
   --drc "$work/reports/ihp-sg13g2/addqfe_tpseq/base/5_route_drc.rpt" \
   --route-log "$work/logs/ihp-sg13g2/addqfe_tpseq/base/5_2_route.log" \
   "$work/sta_slow_1p08V_125C.log" "$work/sta_fast_1p32V_m40C.log"
