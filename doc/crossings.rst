@@ -53,11 +53,11 @@ with a non-zero status. No mismatch samples are run.
 Results
 -------
 
-The figures below come from one ``make crossings`` on the circuits of commit 2d66c3e. The core is
-its extracted layout, and the shaper, buffer and generator are schematics with junction areas and
-estimated wire loads. The sweep took 82 minutes on two cores of a shared machine. A tpcharge run
-that finishes takes 10 to 17 minutes, a pulse run 1.5 to 7, a startup run about 3 and a stability
-run 0.5 to 2.5.
+The figures below come from one ``make crossings`` on the circuits of commit 339e2c9, which are
+those of the sign-off configuration. The core is its extracted layout, and the shaper, buffer and
+generator are schematics with junction areas and estimated wire loads. The charge bench runs the
+core and the generator alone, as in sign-off. The sweep took 16 minutes with two runs at a time
+on a shared machine, and every run ended with exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -72,174 +72,148 @@ run 0.5 to 2.5.
      - ff_wcs_hot
    * - gain, holes (mV/fC)
      - 8.5 to 11.5
-     - 9.62
-     - 9.83
-     - 10.39 (not settled)
-     - 9.58
-     - 9.73
+     - 9.60
+     - 9.82
+     - 10.65
+     - 9.55
+     - 9.72
      - 9.08
    * - gain, electrons (mV/fC)
      - 8.5 to 11.5
-     - 9.63
-     - 9.87
-     - 11.06 (not settled)
-     - 9.64
-     - 9.74
-     - 9.10
+     - 9.60
+     - 9.86
+     - 10.71
+     - 9.62
+     - 9.73
+     - 9.11
    * - peaking time, holes (ns)
      - 56.25 to 93.75
      - 84.3
-     - 64.8
-     - 59.6 (not settled)
+     - 64.6
+     - 62.1
      - 65.9
      - 83.4
-     - 88.5
+     - 88.4
    * - peaking time, electrons (ns)
      - 56.25 to 93.75
      - 84.2
-     - 64.6
-     - 64.4 (not settled)
-     - 65.4
+     - 64.5
+     - 61.3
+     - 65.3
      - 83.1
-     - 88.3
+     - 88.2
    * - resting offset, pulse bench (mV)
      - none
-     - -5.2
-     - 1.1
-     - 36.8 (not settled)
-     - 1.3
-     - -7.1
-     - -2.0
+     - 10.3
+     - -8.2
+     - 11.2
+     - -2.8
+     - 2.7
+     - -4.8
    * - preamplifier phase margin (deg)
      - at least 55
-     - 102.5
-     - 106.7
-     - 99.5
-     - 104.1
-     - 104.9
-     - 117.3
+     - 102.9
+     - 107.2
+     - 99.9
+     - 104.6
+     - 105.6
+     - 118.2
    * - integrator phase margin (deg)
      - at least 45
-     - 54.7
-     - 65.7
-     - 45.2
-     - 63.3
-     - 58.0
-     - 70.5
+     - 55.4
+     - 66.5
+     - 46.7
+     - 64.5
+     - 58.8
+     - 70.9
    * - biquad phase margin (deg)
      - at least 45
-     - 58.6
-     - 68.9
-     - 62.5
-     - 70.1
-     - 58.3
-     - 61.8
+     - 56.0
+     - 66.3
+     - 59.3
+     - 67.5
+     - 55.0
+     - 58.8
+   * - reference copy phase margin (deg)
+     - at least 45
+     - 94.5
+     - 69.6
+     - 78.4
+     - 69.6
+     - 87.0
+     - 75.1
    * - buffer phase margin (deg)
      - at least 45
-     - 63.7
-     - 63.4
-     - 61.7
-     - 62.9
+     - 63.8
      - 64.0
-     - 64.8
+     - 62.2
+     - 63.5
+     - 64.3
+     - 65.1
    * - buffer common-mode phase margin (deg)
      - at least 45
-     - 90.9
-     - 99.3
-     - 94.5
-     - 94.1
+     - 90.4
+     - 99.2
+     - 94.4
+     - 94.0
      - 92.3
-     - 95.2
+     - 95.1
    * - start-up settling (us)
      - at most 20
-     - 9.85
-     - 5.72
-     - 9.33
-     - 9.51
-     - 6.30
-     - 6.82
+     - 7.25
+     - 6.49
+     - 7.73
+     - 12.55
+     - 6.24
+     - 6.50
    * - gain after start-up, holes / electrons (mV/fC)
      - 8.5 to 11.5
-     - 9.74 / 9.74
-     - 9.95 / 9.99
-     - 10.80 / 10.85
-     - 9.68 / 9.74
-     - 9.85 / 9.85
-     - 9.18 / 9.20
+     - 9.71 / 9.71
+     - 9.92 / 9.97
+     - 10.79 / 10.84
+     - 9.64 / 9.72
+     - 9.83 / 9.85
+     - 9.18 / 9.21
    * - test-pulse charge residual (fC)
      - at most 0.5
-     - failed, time-out
-     - 0.214
-     - failed, time-out
-     - 0.113
-     - 0.066
-     - 0.399
+     - 0.026
+     - 0.136
+     - 0.030
+     - 0.033
+     - 0.022
+     - 0.299
 
-``signoff sim`` printed every row as met except the two tpcharge runs, which it reported as not
-measured and which ended with exit status 1. The pulse rows at ss_bcs_cold were printed as met but
-are not counted, for the reason given below. The tpcharge runs also print the ranges of the deck's
-two measures (``vbefore``, ``vafter``), which are kept in the text files and judge nothing.
+``signoff sim`` printed every row of the configuration as met at every crossing. The reference
+copy's phase margin is a row of the sign-off configuration only and is listed here as printed.
+The charge runs also print the ranges of the deck's two measures (``holes_before`` and the like),
+which are kept in the text files and judge nothing.
 
-Misses
-------
-
-tpcharge at ss_cold_high
-   ngspice had not finished when the 30-minute bound of a run ran out, so no residual was
-   printed. In 16 of the 20 transients that ended, gmin and source stepping failed and the
-   transient operating point stopped with "timestep too small" at the core's output (pre). The
-   block that fails is the drawn core's operating point at ss and -40 C in the bench's sparse
-   solver. The channel itself works at this crossing, because the startup bench brings it up from
-   zero supply in 9.9 us with the right gain. The four codes that did converge (holes at 0, 16, 32
-   and 48) lie within 0.03 fC of a line of 1.19 fC per code.
-
-tpcharge at ss_bcs_cold
-   The run ran out of time in the same way, after 13 of the 22 codes. In 10 of them gmin and
-   source stepping failed and the operating point came from ngspice's transient fallback, which
-   failed as well for code 0 of electrons. Every charge that came from the fallback is wrong
-   (-9.6 fC at code 0 of holes, where the other crossings give 0.4 fC), while codes 1, 8 and 16 of
-   holes, whose operating points source stepping found, agree with those of ss_bcs_hot within
-   0.1 fC. The deck was run again for code 0 of holes alone, with plate_h, in and pre saved. The
-   input and the preamplifier stand still, but plate_h starts at 56 mV instead of vss and relaxes
-   through its 7 MOhm resistor with a time constant of about 15 us, so it is still at 53 mV when
-   fire comes and the step to the code-0 tap moves it by -48 mV. The fault is the starting state
-   that the fallback leaves, not a step of the generator.
-
-pulse at ss_bcs_cold
-   The operating point was not found either (gmin and source stepping failed), and the
-   differential output drifts from 35.5 mV at the start of the record to 52 mV at 1 us. The
-   baseline taken before the injection is therefore wrong, the two polarities' gains differ by 6%
-   and the figures do not describe a settled channel. The startup record at the same crossing,
-   22 us after the supply ramp, gives 10.80 and 10.85 mV/fC, a resting offset of 0.2 mV and
-   peaking times of 62.7 ns (holes) and 60.1 ns (electrons), read with the project's measurement
-   functions on its coarser time step. The rows probably hold at this crossing, but the pulse
-   bench does not show it.
+The stability bench at ss_cold_high and ss_bcs_cold found its operating point only through
+ngspice's transient fallback, after gmin and source stepping failed. That bench opens each loop in
+place with the sparse solver (KLU), and its operating point is the one from which the loop gains
+are taken. Its phase margins there lie between those of the other crossings, and the pulse and
+startup benches, which found theirs by stepping, show a working channel at both crossings. No
+other run of the sweep used the fallback.
 
 Smallest margins
 ----------------
 
-The integrator's phase margin at ss_bcs_cold (45.2 deg) is 0.2 deg above its limit. Its loop
-crosses unity at about 71 MHz there, against 20 to 56 MHz at the other crossings. The test-pulse
-residual at ff_wcs_hot (0.399 fC) is set by codes 62 and 63 of electrons, which fall 0.26 and
-0.40 fC short of the line. The same bend is seen at ff_hot_low (0.15 and 0.21 fC) but not at
-ss_bcs_hot or ff_wcs_cold, so it goes with fast transistors at 85 C. At ff_wcs_hot the peaking
-time (88.5 ns) is 5.2 ns inside its limit and the gain (9.08 mV/fC) 0.58 mV/fC.
+The integrator's phase margin at ss_bcs_cold (46.7 deg) is 1.7 deg above its limit, and the
+biquad's at ff_wcs_cold (55.0 deg) 10 deg. The test-pulse residual at ff_wcs_hot (0.299 fC) is
+the largest, set by the top codes of electrons, which bend away from the line with fast
+transistors at 85 C, as at ff_hot (sign-off corner). At ff_wcs_hot the gain (9.08 mV/fC) is
+0.58 mV/fC inside its limit and the peaking time (88.4 ns) 5.3 ns.
 
 Not run
 -------
 
-The noise, tail, linearity, power and function benches were not run at the crossings, nor was any
-mismatch sample. The two tpcharge runs that timed out were not repeated with a longer bound or
-another solver, and no deck was changed. The sequencer has no analog corner.
+The noise, tail, train, linearity, power and function benches were not run at the crossings, nor
+was any mismatch sample. The sequencer has no analog corner.
 
-After the sweep
----------------
+Earlier sweep
+-------------
 
-The three misses share one cause. Nodes isolated between two off transistors, as in the
-injector's gates, keep almost no conductance at ss and -40 C, and ngspice's gmin stepping failed
-there. Every configuration now puts 1 TOhm from every node to ground (rshunt, at most 1 pA). With
-it the pulse bench at ss_bcs_cold found its operating point by source stepping and gave 10.67 and
-10.74 mV/fC and 62.2 and 61.3 ns, with a resting offset of -1.4 mV (``signoff sim
-sweeps/crossings.toml pulse --corner ss_bcs_cold --samples 0`` on the circuits of commit 002c2cf with
-the shunt). The two tpcharge runs that timed out were not repeated, and the sweep has not been
-run again on the circuits that followed it (the charge bench on the core and injector alone, the
-feedback change for pulse trains and the shaper's new reference copy).
+The first sweep, on commit 2d66c3e, had two charge runs (ss_cold_high and ss_bcs_cold) time out
+and a pulse run at ss_bcs_cold that did not settle, all three because gmin stepping failed on
+nodes isolated between two off transistors at ss and -40 C. The 1 TOhm shunt on every node
+(rshunt) that every configuration now carries came from that sweep.
