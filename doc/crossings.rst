@@ -200,8 +200,8 @@ Smallest margins
 
 The integrator's phase margin at ss_bcs_cold (46.7 deg) is 1.7 deg above its limit, and the
 biquad's at ff_wcs_cold (55.0 deg) 10 deg. The test-pulse residual at ff_wcs_hot (0.299 fC) is
-the largest, set by the top codes of electrons, which bend away from the line with fast
-transistors at 85 C, as at ff_hot (sign-off corner). At ff_wcs_hot the gain (9.08 mV/fC) is
+the largest. It is set by the electrons, whose charges bow away from their line (0.30 fC above it
+at code 0, 0.26 fC below at code 16 and 0.23 fC above at code 63) with fast transistors at 85 C. At ff_wcs_hot the gain (9.08 mV/fC) is
 0.58 mV/fC inside its limit and the peaking time (88.4 ns) 5.3 ns.
 
 Not run
