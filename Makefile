@@ -18,10 +18,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
-.PHONY: all venv netlists lvs rtl loops layout layout-plot test tt signoff offset-mismatch crossings crossing-runs plots clean
+.PHONY: all venv netlists lvs rtl loops layout layout-plot model test tt signoff offset-mismatch crossings crossing-runs plots clean
 .DELETE_ON_ERROR:
 
-all: venv netlists lvs rtl loops layout
+all: venv netlists lvs rtl loops layout model
 
 # measurement scripts and their test tools
 venv: $(VENV)/.installed
@@ -61,6 +61,12 @@ build/layout/addqfe_core.gds: layout/addqfe_core.tcl tools/extblock.py
 
 layout-plot: build/layout/addqfe_core.gds
 	$(PYTHON_EXE) tools/plot_layout.py $< doc/addqfe_core_layout.png
+
+# the channel's Verilog-A model for ngspice
+model: build/model/addqfe_channel.osdi
+build/model/addqfe_channel.osdi: model/addqfe_channel.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
 
 build/rtl/addqfe_tpseq.vvp: rtl/addqfe_tpseq.sv
 	@mkdir -p $(@D)

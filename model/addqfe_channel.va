@@ -1,0 +1,135 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module addqfe_channel(in, outp, outn, vdd, vss);
+    inout in, outp, outn, vdd, vss;
+    electrical in, outp, outn, vdd, vss;
+    electrical charge, pre, pre_rate, pz_int, integ, integ_lag, bq, bq_rate, lead1, lead2, band, band_rate;
+
+    // preamplifier and feedback transistor
+    parameter real vin0 = 0.3435 from (0:inf);
+    parameter real gin = 1.0 from (0:inf);
+    parameter real cf = 0.626e-12 from (0:inf);
+    parameter real fpre = 64.4e6 from (0:inf);
+    parameter real qpre = 0.231 from (0:inf);
+    parameter real ispec = 1.694e-8 from (0:inf);
+    parameter real xpinch = 3.18;
+    parameter real uslope = 0.0290 from (0:inf);
+
+    // pole-zero network
+    parameter real cpz = 4.915e-12 from (0:inf);
+    parameter real npz = 8.03 from (0:inf);
+
+    // shaper integrator
+    parameter real rs = 17.31e3 from (0:inf);
+    parameter real cs = 1.797e-12 from (0:inf);
+    parameter real tint = 2.33e-9 from (0:inf);
+    parameter real zint = 3.22e-9 from [0:inf);
+
+    // shaper biquad
+    parameter real kbq = 4.55 from (0:inf);
+    parameter real fbq = 5.144e6 from (0:inf);
+    parameter real qbq = 0.540 from (0:inf);
+    parameter real zbq = 2.47e-9 from [0:inf);
+
+    // buffer
+    parameter real gbuf = 1.960 from (0:inf);
+    parameter real tbuf1 = 25.2e-9 from (0:inf);
+    parameter real tbuf2 = 0.74e-9 from (0:inf);
+    parameter real zbuf = 9.22e-9 from [0:inf);
+    parameter real fbuf = 39.4e6 from (0:inf);
+    parameter real qbuf = 0.869 from (0:inf);
+
+    // output stage
+    parameter real kcm = 0.4766 from (0:1);
+    parameter real voff = 0.39e-3;
+    parameter real kquad = -0.012;
+    parameter real vhigh = 0.984 from (0:inf);
+    parameter real vlow = -0.962 from (-inf:0);
+    parameter real vsoft = 0.066 from (0:inf);
+    parameter real rout = 10.0 from (0:inf);
+
+    // every internal state is a voltage against vss; cnorm scales its equation so that its charge
+    // stays well above ngspice's chgtol and its truncation error is judged
+    parameter real cnorm = 1e-9 from (0:inf);
+
+    real v_fb, i_fb, i_in, i_pz, w_pre, w_bq, w_buf, v_sh, v_lead1, v_lead2, v_lin, v_out;
+
+    // softplus, safe against overflow
+    analog function real softplus;
+        input z;
+        real z;
+        begin
+            if (z > 30.0)
+                softplus = z;
+            else
+                softplus = ln(1.0 + exp(z));
+        end
+    endfunction
+
+    // EKV interpolation of the drain current; weak inversion when x is well below 0
+    analog function real ekv;
+        input x;
+        real x;
+        begin
+            ekv = pow(softplus(x / 2.0), 2.0);
+        end
+    endfunction
+
+    analog begin
+        w_pre = 2.0 * `M_PI * fpre;
+        w_bq = 2.0 * `M_PI * fbq;
+        w_buf = 2.0 * `M_PI * fbuf;
+
+        // preamplifier input, a virtual ground at vin0
+        i_in = gin * (V(in, vss) - vin0);
+        I(in, vss) <+ i_in;
+
+        // feedback transistor Mf, source on in, drain on pre
+        v_fb = V(pre, vss);
+        i_fb = ispec * (ekv(xpinch) - ekv(xpinch - v_fb / uslope));
+
+        // preamplifier integrator on Cf
+        I(charge, vss) <+ cnorm * (ddt(V(charge, vss)) + (i_in + i_fb) / cf);
+
+        // preamplifier rise
+        I(pre, vss) <+ cnorm * (ddt(V(pre, vss)) - w_pre * V(pre_rate, vss));
+        I(pre_rate, vss) <+ cnorm * (ddt(V(pre_rate, vss)) - w_pre * (V(charge, vss) - V(pre, vss)) + w_pre / qpre * V(pre_rate, vss));
+
+        // pole-zero network, Cpz and Mpz of npz times Mf
+        i_pz = cpz * w_pre * V(pre_rate, vss) + npz * i_fb;
+
+        // shaper integrator, Rs and Cs
+        I(pz_int, vss) <+ cnorm * (ddt(V(pz_int, vss)) + (V(pz_int, vss) / rs + i_pz) / cs);
+
+        // shaper integrator amplifier, pole and right-half-plane zero
+        I(integ_lag, vss) <+ cnorm * (tint * ddt(V(integ_lag, vss)) + V(integ_lag, vss) - V(pz_int, vss));
+        I(integ, vss) <+ cnorm * (V(integ, vss) - V(integ_lag, vss) + zint / tint * (V(pz_int, vss) - V(integ_lag, vss)));
+
+        // shaper biquad, complex poles and right-half-plane zero, inverting
+        I(bq, vss) <+ cnorm * (ddt(V(bq, vss)) - w_bq * V(bq_rate, vss));
+        I(bq_rate, vss) <+ cnorm * (ddt(V(bq_rate, vss)) - w_bq * (V(integ, vss) - V(bq, vss)) + w_bq / qbq * V(bq_rate, vss));
+        v_sh = -kbq * (V(bq, vss) - zbq * w_bq * V(bq_rate, vss));
+
+        // buffer, two lead-lag sections with a double zero
+        I(lead1, vss) <+ cnorm * (tbuf1 * ddt(V(lead1, vss)) + V(lead1, vss) - v_sh);
+        v_lead1 = V(lead1, vss) + zbuf / tbuf1 * (v_sh - V(lead1, vss));
+        I(lead2, vss) <+ cnorm * (tbuf2 * ddt(V(lead2, vss)) + V(lead2, vss) - v_lead1);
+        v_lead2 = V(lead2, vss) + zbuf / tbuf2 * (v_lead1 - V(lead2, vss));
+
+        // buffer bandwidth
+        I(band, vss) <+ cnorm * (ddt(V(band, vss)) - w_buf * V(band_rate, vss));
+        I(band_rate, vss) <+ cnorm * (ddt(V(band_rate, vss)) - w_buf * (v_lead2 - V(band, vss)) + w_buf / qbuf * V(band_rate, vss));
+
+        // buffer gain of two and resting offset
+        v_lin = gbuf * V(band, vss) + voff;
+        v_lin = v_lin + kquad * v_lin * v_lin;
+
+        // output swing limits
+        v_out = v_lin - vsoft * softplus((v_lin - vhigh) / vsoft) + vsoft * softplus((vlow - v_lin) / vsoft);
+
+        // differential output around the buffer's common mode
+        I(outp, vss) <+ (V(outp, vss) - kcm * V(vdd, vss) - v_out / 2.0) / rout;
+        I(outn, vss) <+ (V(outn, vss) - kcm * V(vdd, vss) + v_out / 2.0) / rout;
+    end
+endmodule
