@@ -18,6 +18,7 @@ PARAMETER_FILE = "addqfe_channel.json"
 
 # fit bands; the pulse carries little above 50 MHz, and below 10 kHz the reference filters take over
 FIT_BAND = (1e4, 5e7)
+PRE_BAND = (2e5, 5e6)
 LAW_RANGE = 0.2
 FIT_ERROR_LIMIT = 0.08
 LAW_ERROR_LIMIT = 0.05
@@ -38,11 +39,34 @@ START = {
     "qbq": 0.55,
     "zbq": 2.5e-9,
     "gbuf": 1.96,
-    "tbuf1": 25e-9,
-    "tbuf2": 1e-9,
+    "tbuf": 25e-9,
     "zbuf": 9e-9,
     "fbuf": 40e6,
     "qbuf": 0.9,
+}
+
+
+# bounds keep every state of the model within a few decades of the pulse's own time scale, where
+# ngspice can integrate it; a fit that ends on a bound is refused
+BOUNDS = {
+    "cf": (1e-13, 1e-11),
+    "fpre": (5e6, 1e9),
+    "qpre": (0.15, 5.0),
+    "cpz": (1e-13, 1e-10),
+    "npz": (1.0, 30.0),
+    "rs": (1e3, 1e6),
+    "cs": (1e-13, 1e-10),
+    "tint": (0.2e-9, 100e-9),
+    "zint": (0.05e-9, 100e-9),
+    "kbq": (0.5, 50.0),
+    "fbq": (5e5, 5e7),
+    "qbq": (0.2, 5.0),
+    "zbq": (0.05e-9, 100e-9),
+    "gbuf": (0.5, 10.0),
+    "tbuf": (0.3e-9, 1e-6),
+    "zbuf": (0.1e-9, 1e-6),
+    "fbuf": (5e6, 1e9),
+    "qbuf": (0.2, 5.0),
 }
 
 
@@ -75,7 +99,7 @@ def biquad_response(p, s):
 
 
 def buffer_response(p, s):
-    lead = (1 + s * p["zbuf"]) ** 2 / ((1 + s * p["tbuf1"]) * (1 + s * p["tbuf2"]))
+    lead = (1 + s * p["zbuf"]) ** 2 / (1 + s * p["tbuf"])
     return p["gbuf"] * lead * second_order(p["fbuf"], p["qbuf"], s)
 
 
@@ -134,7 +158,7 @@ def fit_feedback_law(v, current, limit=LAW_RANGE):
     start = np.array([np.log(scale / 10), 0.0, np.log(0.03)])
     result = least_squares(residual, start)
     error = float(np.max(np.abs(result.fun)))
-    if not result.success or error > LAW_ERROR_LIMIT:
+    if error > LAW_ERROR_LIMIT:
         raise MeasurementError(f"feedback law: fit error {error:.3g} above {LAW_ERROR_LIMIT}")
     return {"ispec": float(np.exp(result.x[0])), "xpinch": float(result.x[1]), "uslope": float(np.exp(result.x[2]))}
 
@@ -168,7 +192,7 @@ def fit_swing(linear, output):
 
     result = least_squares(residual, [top, bottom, np.log(0.05), 0.0])
     error = float(np.max(np.abs(result.fun)))
-    if not result.success or error > 0.03 * (top - bottom):
+    if error > 0.03 * (top - bottom):
         raise MeasurementError(f"swing: fit error {error * 1e3:.3g} mV")
     return {"vhigh": float(result.x[0]), "vlow": float(result.x[1]), "vsoft": float(np.exp(result.x[2])), "kquad": float(result.x[3])}
 
@@ -199,10 +223,16 @@ def fit_response(model, names, start, frequency, data, weight, band=FIT_BAND, fi
         error = (model(parameters(x), s) / data[inside] - 1) * weight[inside]
         return np.concatenate([error.real, error.imag])
 
-    result = least_squares(residual, np.log([start[name] for name in names]))
+    lower = np.log([BOUNDS[name][0] for name in names])
+    upper = np.log([BOUNDS[name][1] for name in names])
+    first = np.clip(np.log([start[name] for name in names]), lower + 1e-6, upper - 1e-6)
+    result = least_squares(residual, first, bounds=(lower, upper))
     error = float(np.max(np.abs(result.fun)))
-    if not result.success or error > FIT_ERROR_LIMIT:
+    if error > FIT_ERROR_LIMIT:
         raise MeasurementError(f"{label}: fit error {error:.3g} above {FIT_ERROR_LIMIT}")
+    stuck = [name for name, value, low, high in zip(names, result.x, lower, upper) if min(value - low, high - value) < 1e-3]
+    if stuck:
+        raise MeasurementError(f"{label}: {', '.join(stuck)} ended on a bound")
     fitted = parameters(result.x)
     return {name: fitted[name] for name in names}
 
@@ -234,11 +264,15 @@ def fit_blocks(frequency, from_input, from_sum, conductance, start=START):
     def charge_model(q, s):
         return charge_gain(q, s, gf["conductance"])
 
-    p.update(fit_response(pre_model, ["cf", "fpre", "qpre"], p, frequency, from_input["pre"], weight, fixed=p, label="preamplifier"))
-    p.update(fit_response(charge_model, ["cpz", "npz", "fpre", "qpre"], p, frequency, charge, weight, fixed=p, label="pole-zero network"))
+    # the charge gain holds the rise and barely depends on Cf, and pre then gives Cf in the pulse's band;
+    # lower down the gate of Mf follows pre and Cf looks up to 5% smaller
+    charge_names = ["cpz", "npz", "fpre", "qpre"]
+    p.update(fit_response(charge_model, charge_names, p, frequency, charge, weight, fixed=p, label="pole-zero network"))
+    p.update(fit_response(pre_model, ["cf"], p, frequency, from_input["pre"], weight, band=PRE_BAND, fixed=p, label="preamplifier"))
+    p.update(fit_response(charge_model, charge_names, p, frequency, charge, weight, fixed=p, label="pole-zero network"))
     p.update(fit_response(integrator_response, ["rs", "cs", "tint", "zint"], p, frequency, integrator, weight, fixed=p, label="integrator"))
     p.update(fit_response(biquad_response, ["kbq", "fbq", "qbq", "zbq"], p, frequency, biquad, weight, fixed=p, label="biquad"))
-    p.update(fit_response(buffer_response, ["gbuf", "tbuf1", "tbuf2", "zbuf", "fbuf", "qbuf"], p, frequency, buffer, weight, fixed=p, label="buffer"))
+    p.update(fit_response(buffer_response, ["gbuf", "tbuf", "zbuf", "fbuf", "qbuf"], p, frequency, buffer, weight, fixed=p, label="buffer"))
     return p
 
 
@@ -315,11 +349,11 @@ let vin = v(in)
 let vdiff = v(outp) - v(outn)
 wrdata dc_electrons.txt vfb vin vdiff
 
-dc isum 0 8u 0.25u
+dc isum 0 12u 0.4u
 let vdiff = v(outp) - v(outn)
 wrdata dc_swing_up.txt vdiff
 
-dc isum 0 -8u -0.25u
+dc isum 0 -12u -0.4u
 let vdiff = v(outp) - v(outn)
 wrdata dc_swing_down.txt vdiff
 .endc

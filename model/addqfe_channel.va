@@ -4,7 +4,7 @@
 module addqfe_channel(in, outp, outn, vdd, vss);
     inout in, outp, outn, vdd, vss;
     electrical in, outp, outn, vdd, vss;
-    electrical charge, pre, pre_rate, pz_int, integ, integ_lag, bq, bq_rate, lead1, lead2, band, band_rate;
+    electrical charge, pre, pre_rate, pz_int, integ, integ_lag, bq, bq_rate, lead, band, band_rate;
 
     // preamplifier and feedback transistor
     parameter real vin0 = 0.3435 from (0:inf);
@@ -34,11 +34,10 @@ module addqfe_channel(in, outp, outn, vdd, vss);
 
     // buffer
     parameter real gbuf = 1.960 from (0:inf);
-    parameter real tbuf1 = 25.2e-9 from (0:inf);
-    parameter real tbuf2 = 0.74e-9 from (0:inf);
-    parameter real zbuf = 9.22e-9 from [0:inf);
-    parameter real fbuf = 39.4e6 from (0:inf);
-    parameter real qbuf = 0.869 from (0:inf);
+    parameter real tbuf = 24.8e-9 from (0:inf);
+    parameter real zbuf = 8.71e-9 from [0:inf);
+    parameter real fbuf = 36.0e6 from (0:inf);
+    parameter real qbuf = 0.957 from (0:inf);
 
     // output stage
     parameter real kcm = 0.4766 from (0:1);
@@ -53,7 +52,7 @@ module addqfe_channel(in, outp, outn, vdd, vss);
     // stays well above ngspice's chgtol and its truncation error is judged
     parameter real cnorm = 1e-9 from (0:inf);
 
-    real v_fb, i_fb, i_in, i_pz, w_pre, w_bq, w_buf, v_sh, v_lead1, v_lead2, v_lin, v_out;
+    real v_fb, i_fb, i_in, i_pz, w_pre, w_bq, w_buf, v_sh, v_lead, v_lin, v_out;
 
     // softplus, safe against overflow
     analog function real softplus;
@@ -111,18 +110,14 @@ module addqfe_channel(in, outp, outn, vdd, vss);
         I(bq_rate, vss) <+ cnorm * (ddt(V(bq_rate, vss)) - w_bq * (V(integ, vss) - V(bq, vss)) + w_bq / qbq * V(bq_rate, vss));
         v_sh = -kbq * (V(bq, vss) - zbq * w_bq * V(bq_rate, vss));
 
-        // buffer, two lead-lag sections with a double zero
-        I(lead1, vss) <+ cnorm * (tbuf1 * ddt(V(lead1, vss)) + V(lead1, vss) - v_sh);
-        v_lead1 = V(lead1, vss) + zbuf / tbuf1 * (v_sh - V(lead1, vss));
-        I(lead2, vss) <+ cnorm * (tbuf2 * ddt(V(lead2, vss)) + V(lead2, vss) - v_lead1);
-        v_lead2 = V(lead2, vss) + zbuf / tbuf2 * (v_lead1 - V(lead2, vss));
-
-        // buffer bandwidth
+        // buffer, lead-lag and bandwidth with a double zero
+        I(lead, vss) <+ cnorm * (tbuf * ddt(V(lead, vss)) + V(lead, vss) - v_sh);
+        v_lead = V(lead, vss) + zbuf / tbuf * (v_sh - V(lead, vss));
         I(band, vss) <+ cnorm * (ddt(V(band, vss)) - w_buf * V(band_rate, vss));
-        I(band_rate, vss) <+ cnorm * (ddt(V(band_rate, vss)) - w_buf * (v_lead2 - V(band, vss)) + w_buf / qbuf * V(band_rate, vss));
+        I(band_rate, vss) <+ cnorm * (ddt(V(band_rate, vss)) - w_buf * (v_lead - V(band, vss)) + w_buf / qbuf * V(band_rate, vss));
 
         // buffer gain of two and resting offset
-        v_lin = gbuf * V(band, vss) + voff;
+        v_lin = gbuf * (V(band, vss) + zbuf * w_buf * V(band_rate, vss)) + voff;
         v_lin = v_lin + kquad * v_lin * v_lin;
 
         // output swing limits
