@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
-.PHONY: all venv netlists lvs rtl loops layout layout-plot model test tt signoff offset-mismatch crossings crossing-runs plots clean
+.PHONY: all venv netlists lvs rtl loops layout layout-plot model test tt signoff offset-mismatch crossings crossing-runs model-sweeps model-sweep-runs plots clean
 .DELETE_ON_ERROR:
 
 all: venv netlists lvs rtl loops layout model
@@ -109,6 +109,29 @@ crossing-runs: $(CROSSING_RUNS)
 build/crossings/%.txt:
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim sweeps/crossings.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
+
+# the model's long sweeps at every corner, outside CI, each beside the transistor benches of its case;
+# a corner that fails still leaves its text, with each step's exit status
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+MODEL_SWEEP_RUNS := $(CORNERS:%=build/model_sweeps/%.txt)
+
+model-sweeps: all
+	rm -rf build/model_sweeps
+	$(MAKE) -j2 model-sweep-runs
+	@failed=$$(grep -L '^sweeps exit status 0$$' $(MODEL_SWEEP_RUNS)); if [ -n "$$failed" ]; then echo "model-sweeps: corners that did not finish:" $$failed; exit 1; fi
+
+model-sweep-runs: $(MODEL_SWEEP_RUNS)
+
+build/model_sweeps/%.txt:
+	@mkdir -p $(@D)
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with local changes')" > $@.part
+	@for bench in model linearity train; do \
+		folder=$(basename $@)/$$([ $$bench = model ] && echo fit || echo $$bench); \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $* --samples 0 -j 1 --out $$folder > $$folder.log 2>&1; \
+		echo "$$bench exit status $$?" >> $@.part; \
+	done
+	$(PYTHON) -m addqfe.model_sweeps $* $(basename $@) >> $@.part 2>&1; echo "sweeps exit status $$?" >> $@.part
 	mv $@.part $@
 
 # resting offset in 30 fixed-seed samples at tt, outside CI; the spread is written even when a sample fails
