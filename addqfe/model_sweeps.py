@@ -89,7 +89,7 @@ def sweeps(corner, folder):
     """Every long sweep of the model at one corner, with the transistor benches' records beside it."""
     folder = Path(folder)
     fit = folder / "fit" / "spec" / "model" / corner
-    header, card = fit / "header.spice", fit / MODEL_CARD
+    header, card = (fit / "header.spice").resolve(), (fit / MODEL_CARD).resolve()
     for path in (header, card):
         if not path.is_file():
             raise MeasurementError(f"{path}: missing, the model bench did not finish at {corner}")
