@@ -124,7 +124,7 @@ model-sweeps: all
 model-sweep-runs: $(MODEL_SWEEP_RUNS)
 
 build/model_sweeps/%.txt:
-	@mkdir -p $(@D)
+	@mkdir -p $(basename $@)
 	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with local changes')" > $@.part
 	@for bench in model linearity train; do \
 		folder=$(basename $@)/$$([ $$bench = model ] && echo fit || echo $$bench); \
