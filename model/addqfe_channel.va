@@ -9,43 +9,43 @@ module addqfe_channel(in, outp, outn, vdd, vss);
     // preamplifier and feedback transistor
     parameter real vin0 = 0.3435 from (0:inf);
     parameter real gin = 1.0 from (0:inf);
-    parameter real cf = 0.626e-12 from (0:inf);
-    parameter real fpre = 64.4e6 from (0:inf);
-    parameter real qpre = 0.231 from (0:inf);
-    parameter real ispec = 1.694e-8 from (0:inf);
-    parameter real xpinch = 3.18;
-    parameter real uslope = 0.0290 from (0:inf);
+    parameter real cf = 6.327e-13 from (0:inf);
+    parameter real fpre = 6.484e+07 from (0:inf);
+    parameter real qpre = 0.2327 from (0:inf);
+    parameter real ispec = 1.844e-08 from (0:inf);
+    parameter real xpinch = 3.027;
+    parameter real uslope = 0.03011 from (0:inf);
 
     // pole-zero network
-    parameter real cpz = 4.915e-12 from (0:inf);
-    parameter real npz = 8.03 from (0:inf);
+    parameter real cpz = 4.898e-12 from (0:inf);
+    parameter real npz = 8.032 from (0:inf);
 
     // shaper integrator
-    parameter real rs = 17.31e3 from (0:inf);
+    parameter real rs = 1.731e+04 from (0:inf);
     parameter real cs = 1.797e-12 from (0:inf);
-    parameter real tint = 2.33e-9 from (0:inf);
-    parameter real zint = 3.22e-9 from [0:inf);
+    parameter real tint = 2.327e-09 from (0:inf);
+    parameter real zint = 3.218e-09 from [0:inf);
 
     // shaper biquad
     parameter real kbq = 4.55 from (0:inf);
-    parameter real fbq = 5.144e6 from (0:inf);
-    parameter real qbq = 0.540 from (0:inf);
-    parameter real zbq = 2.47e-9 from [0:inf);
+    parameter real fbq = 5.144e+06 from (0:inf);
+    parameter real qbq = 0.5404 from (0:inf);
+    parameter real zbq = 2.471e-09 from [0:inf);
 
     // buffer
-    parameter real gbuf = 1.960 from (0:inf);
-    parameter real tbuf = 24.8e-9 from (0:inf);
-    parameter real zbuf = 8.71e-9 from [0:inf);
-    parameter real fbuf = 36.0e6 from (0:inf);
-    parameter real qbuf = 0.957 from (0:inf);
+    parameter real gbuf = 1.961 from (0:inf);
+    parameter real tbuf = 2.484e-08 from (0:inf);
+    parameter real zbuf = 8.711e-09 from [0:inf);
+    parameter real fbuf = 3.6e+07 from (0:inf);
+    parameter real qbuf = 0.9574 from (0:inf);
 
     // output stage
-    parameter real kcm = 0.4766 from (0:1);
-    parameter real voff = 0.39e-3;
-    parameter real kquad = -0.012;
-    parameter real vhigh = 0.984 from (0:inf);
-    parameter real vlow = -0.962 from (-inf:0);
-    parameter real vsoft = 0.066 from (0:inf);
+    parameter real kcm = 0.4817 from (0:1);
+    parameter real voff = 0.000386;
+    parameter real kquad = -0.0008236;
+    parameter real vhigh = 0.9783 from (0:inf);
+    parameter real vlow = -0.9696 from (-inf:0);
+    parameter real vsoft = 0.06707 from (0:inf);
     parameter real rout = 10.0 from (0:inf);
 
     // every internal state is a voltage against vss; cnorm scales its equation so that its charge
