@@ -67,6 +67,12 @@ turns them into figures.
      - time after 90% of vdd until pre, outp and outn stay within 5 mV of their values before the
        first test charge; given only if both test charges show a gain of 8.5 to 11.5 mV/fC
      - 109 s
+   * - model
+     - a command bench (``python3 -m addqfe.model``): DC and AC runs of the channel testbench
+       fit the model's parameters at the corner, then the model and the transistor channel take
+       10 fC of each polarity (doc/model.rst)
+     - the model's gain and peaking time, its largest peak error against the transistors
+     - about 2 min (doc/model.rst)
    * - function
      - the sequencer in Icarus through d_cosim, code 40 electrons then holes, 13.5 us, past both
        releases

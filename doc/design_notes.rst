@@ -405,3 +405,35 @@ Stale layout after a script error
    ``build/layout`` for LVS and the benches. The script now deletes the old GDS and ``.mag``
    first, so a failed run leaves nothing and ``tools/extblock.py`` stops the build.
 
+
+Model
+-----
+
+Fitted transfer functions put the peak 2% too high
+   The first fits took Mf's current from the ideal preamplifier output, ahead of its rise, while
+   the model takes it from ``pre``, as Mf does in the circuit. At 1 MHz, where Mf's conductance is
+   a fifth of Cf's admittance, the two differ by 1.4%, and the model's pulse came out 2% above the
+   chain of fitted functions. The fit now uses exactly the model's equations.
+
+Peaking time 2 to 3 ns long with poles alone
+   The transistor chain starts with a precursor of opposite sign, about 0.6% of the peak, from
+   the feedthrough of the integrator's and the biquad's feedback capacitors. It delays the 1%
+   point, so block fits built from poles alone, which matched each block within 1% up to 10 MHz,
+   put the 1% point 1 to 2 ns early and the peaking time 2 to 3 ns long. A right-half-plane zero in
+   the integrator and the biquad and a double zero in the buffer bring the model within 0.2 ns
+   at tt. The fits weight each frequency by the pulse's share there.
+
+Cf depends on frequency
+   Below about 200 kHz the gate of Mf follows ``pre`` through its gate capacitance, and Cf seen
+   from ``pre`` is up to 5% smaller than in the pulse's band (0.663 pF at 10 kHz and 0.693 pF at
+   1 MHz at ss_hot). Cf is fitted from 0.2 to 5 MHz.
+
+Model stuck at a rail at ff_cold
+   An unbounded fit of the buffer at ff_cold ended with a time constant of 1e-18 s, and the model's
+   output sat at the rail. Every time constant and frequency now has bounds a few decades around
+   the pulse's time scale, a fit that ends on a bound stops the bench, and the buffer's second
+   lead-lag section, which the fit drove to a bare zero, is a double zero.
+
+Swing sweep short of the limits at ff_cold
+   At 1.32 V and the fast corner a current of 8 uA into ``sum`` did not reach the output's swing
+   limits, and the fit of the clamp was refused. The sweep runs to 12 uA.

@@ -136,3 +136,18 @@ def test_garbled_card_fails():
 def test_card_round_trip(tmp_path):
     model.write_card(tmp_path / "card.model", {"cf": 6.25e-13, "rs": 17300.0})
     assert model.read_card(tmp_path / "card.model") == {"cf": 6.25e-13, "rs": 17300.0}
+
+
+def test_fit_ending_on_a_bound_is_refused():
+    # a buffer with no bandwidth of its own drives fbuf to its upper bound
+    data = 2.0 * np.ones_like(S)
+    with pytest.raises(MeasurementError):
+        model.fit_response(model.buffer_response, ["gbuf", "tbuf", "zbuf", "fbuf", "qbuf"], model.START, FREQUENCY, data, FLAT)
+
+
+def test_downward_sweep_is_read_in_order(tmp_path):
+    path = tmp_path / "dc_electrons.txt"
+    path.write_text(" i-sweep vfb\n 0 0\n -1e-8 0.0125\n -2e-8 0.0271\n -3e-8 0.0453\n")
+    table = model.read_sweep(path, ("vfb",))
+    assert list(table["sweep"]) == [-3e-8, -2e-8, -1e-8, 0.0]
+    assert list(table["vfb"]) == [0.0453, 0.0271, 0.0125, 0.0]
