@@ -104,6 +104,7 @@ netlists, and were drawn from its records by `make plots` (tools/plot_pulses.py)
 | addqfe_core | spice/addqfe_core.spice | in sum vg_fb vin_ref ib_pre ib_fb vdd vss |
 | addqfe_channel | spice/addqfe_channel.spice | in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss |
 | addqfe_tpseq | rtl/addqfe_tpseq.sv | clk rst_n strobe code_in[5:0] pol_in, code[5:0] pol pre fire sel busy |
+| addqfe_channel (model) | model/addqfe_channel.va, doc/model.rst | in outp outn vdd vss |
 
 The 6-bit code of the test-pulse generator is carried as six scalar ports, code5 (most
 significant) to code0, because SPICE node names carry no bus. Electrons from the strip (current out
