@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LOOPS := build/loops/addqfe_preamp_loop.spice build/loops/addqfe_shaper_loop.spice build/loops/addqfe_buffer_loop.spice
 
-.PHONY: all venv netlists lvs rtl loops layout layout-plot test tt signoff offset-mismatch crossings crossing-runs plots clean
+.PHONY: all venv netlists lvs rtl loops layout layout-plot test tt signoff offset-mismatch crossings crossing-runs plots datasheet-plots enc-curve tester-window clean
 .DELETE_ON_ERROR:
 
 all: venv netlists lvs rtl loops layout
@@ -116,6 +116,23 @@ offset-mismatch: all
 plots: venv
 	$(PYTHON) -m pip install -q -e '.[plot]'
 	$(PYTHON) tools/plot_pulses.py build/signoff/addqfe/spec doc
+
+# datasheet plots from a sign-off run's records; COMMIT names the checkout, so set it when the run is older
+RUN ?= build/signoff/addqfe
+COMMIT ?= $(shell git describe --always --dirty --abbrev=7 2>/dev/null)
+ENC_CURVE := build/enc_curve/spec
+datasheet-plots: venv
+	$(PYTHON) -m pip install -q -e '.[plot]'
+	$(PYTHON) tools/plot_datasheet.py $(RUN)/spec doc --commit '$(COMMIT)' $(if $(wildcard $(ENC_CURVE)/enc_cdet),--enc-curve $(ENC_CURVE))
+
+# the tester's window from the same run
+tester-window: venv
+	$(PYTHON) -m addqfe.tester --derive $(RUN)/spec
+
+# ENC against detector capacitance at tt, outside CI
+ENC_CAPACITANCES ?= 5p,10p,15p,20p,30p,40p
+enc-curve: all
+	$(SIGNOFF) sim sweeps/enc.toml enc_cdet --corner tt --samples 0 -j $(JOBS) --at cstrip=$(ENC_CAPACITANCES) --out build/enc_curve
 
 clean:
 	rm -rf build $(VENV)
