@@ -9,6 +9,7 @@ its run and says which cells were extracted, as the run's cells.spice gives
 them. A bench or record that is missing stops the script with exit status 1.
 """
 import argparse
+import io
 import re
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from addqfe import MeasurementError  # noqa: E402
@@ -88,8 +90,12 @@ def finish(figure, title, note, output, legend_title=None):
     figure.suptitle(title, fontsize=9, y=0.97)
     figure.text(0.5, 0.01, note, ha="center", va="bottom", fontsize=6.5, color="0.3")
     figure.subplots_adjust(left=0.1, right=0.8, top=0.88, bottom=0.27, wspace=0.45)
-    figure.savefig(output, metadata={"Software": None})
+    # a 64-colour palette keeps each committed plot to about 20 kB
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(output, optimize=True)
 
 
 def plot_pulses(spec, output, commit):
@@ -148,14 +154,14 @@ def enc_sweep(spec):
     if not root.is_dir():
         raise MeasurementError(f"{root}: the run has no enc_cdet records")
     for folder in sorted(root.iterdir()):
-        match = re.search(r"cstrip=([\d.]+)p", folder.name)
+        match = re.fullmatch(r"(\w+?)_cstrip_([\d.]+)p", folder.name)
         if not folder.is_dir() or not match:
             continue
-        corner = folder.name.split("_cstrip")[0].split("@")[0]
+        corner, capacitance = match[1], float(match[2])
         figures = printed_figures(folder)
         if "enc_e" not in figures:
             raise MeasurementError(f"{folder}: no enc_e")
-        curves.setdefault(corner, []).append((float(match[1]), figures["enc_e"]))
+        curves.setdefault(corner, []).append((capacitance, figures["enc_e"]))
     if not curves:
         raise MeasurementError(f"{root}: no runs at a detector capacitance")
     return {corner: np.array(sorted(points)).T for corner, points in curves.items()}
@@ -175,7 +181,7 @@ def plot_enc(spec, output, commit, curve=None):
     if curve:
         for corner, (capacitance, value) in enc_sweep(curve).items():
             axes.plot(capacitance, value, "s:", color=COLOURS.get(corner), lw=1, ms=3,
-                      label=f"{corner}, enc-curve run")
+                      label=f"{corner}, enc curve")
         title = "ENC from .noise weighted by the shaper, noise and enc_cdet benches"
         note = note.replace("\n", f"; squares from {curve}\n", 1)
     axes.plot([10], [900], "x", color="tab:green", ms=8, mew=2, label="limit, 10 pF")
