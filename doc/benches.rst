@@ -23,6 +23,11 @@ turns them into figures.
      - .noise of outp - outn from 1 kHz to 1 GHz and a 1 fC pulse for the gain, at 10 and 30 pF
      - ENC, the output rms over the peak of one electron
      - 148 s
+   * - enc_cdet
+     - .noise and a 1 fC pulse as in the noise bench, at one detector capacitance a run (``make
+       enc-curve``, sweeps/enc.toml, outside CI, at 5 to 40 pF)
+     - ENC at that capacitance, for the datasheet's curve
+     - 90 s (make enc-curve of commit 71a5b70, beside two other runs)
    * - tail
      - 63 fC of each polarity, 5 us each, also in 8 mismatch samples
      - undershoot, recovery to 5% of the peak, resting offset

@@ -160,7 +160,10 @@ pulse, stability, startup and tpcharge benches at the six crossings of the suppl
 process ranges from `sweeps/crossings.toml`, outside CI, and doc/crossings.rst records its last run.
 `make layout` draws the core (preamplifier and pole-zero network) into
 `build/layout/addqfe_core.gds`, which `signoff/addqfe_core.toml` judges; doc/layout.rst describes
-it. The tools are those of the machine: ngspice 45, xschem, Icarus Verilog with ngspice's d_cosim,
+it. The datasheet is doc/datasheet.rst. After a sign-off run, `make datasheet-plots` draws its
+plots from that run's records and `make tester-window` prints the production tester's window
+(`addqfe/tester.py`). `make enc-curve` runs the ENC at 5 to 40 pF at tt for the datasheet's curve,
+outside CI. The tools are those of the machine: ngspice 45, xschem, Icarus Verilog with ngspice's d_cosim,
 Python 3 with numpy and scipy, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 The project needs the sign-off command `signoff`, which simulates every bench at the five corners
