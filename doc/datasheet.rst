@@ -1,0 +1,487 @@
+addqfe charge-readout channel
+=============================
+
+addqfe is one channel of a strip readout chip for gas detectors, built in IHP SG13G2 on sg13_lv
+devices. It integrates the charge of a strip on a folded-cascode preamplifier with a continuous
+MOS feedback transistor, cancels the preamplifier's decay in a pole-zero network built on an
+eight-times scaled copy of that transistor, shapes the result in a third-order semi-Gaussian
+shaper (one real-pole integrator and a complex-pole biquad) and delivers it differentially to a
+discriminator through a single-ended-to-differential buffer. The nominal gain is 10 mV/fC with a
+peaking time of 75 ns. Electrons from the strip drive ``outp`` above ``outn``.
+
+A test-pulse generator injects a programmed charge of either polarity into the input, about 1 fC a
+code from a 6-bit rppd string DAC. A small sequencer in the 40 MHz clock domain takes the code, the
+polarity and a strobe from the tester pins and times the precharge and the step, so that a
+production tester can screen every channel by sweeping the codes.
+
+Because the pole-zero transistor Mpz sees the same gate, source and drain voltages as the
+feedback transistor Mf, it carries exactly eight times Mf's current, also in Mf's nonlinear range.
+The cancellation therefore follows supply, temperature and signal size without trimming.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Source
+   * - addqfe_preamp
+     - folded-cascode charge preamplifier, NMOS input, Cf with Mf
+     - xschem/addqfe_preamp.sch, drawn in addqfe_core
+   * - addqfe_pz
+     - pole-zero network, 8 Cf units and Mpz
+     - xschem/addqfe_pz.sch, drawn in addqfe_core
+   * - addqfe_shaper
+     - integrator and biquad, third order
+     - xschem/addqfe_shaper.sch
+   * - addqfe_buffer
+     - single-ended to differential, gain of two, common-mode feedback
+     - xschem/addqfe_buffer.sch
+   * - addqfe_tpgen
+     - 64-unit rppd string, one C_code and one Cinj for each polarity
+     - xschem/addqfe_tpgen.sch
+   * - addqfe_tpseq
+     - test-pulse sequencer
+     - rtl/addqfe_tpseq.sv
+   * - addqfe_channel
+     - core, shaper, buffer and test-pulse generator
+     - spice/addqfe_channel.spice
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - in
+     - input
+     - strip input, 10 pF detector capacitance
+   * - outp, outn
+     - output
+     - differential output to the discriminator (1 pF on each side and 40 kOhm across)
+   * - code5 to code0
+     - input
+     - test-pulse code from the sequencer, code5 most significant
+   * - pol
+     - input
+     - test-pulse polarity, 0 for holes and 1 for electrons
+   * - sel, pre, fire
+     - input
+     - select, precharge and step of the test-pulse generator, from the sequencer
+   * - ib_pre, ib_fb, ib_sh, ib_buf, ib_cal
+     - input
+     - bias currents (below)
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+The 6-bit code is carried as six scalar pins because SPICE node names carry no bus.
+
+The sequencer's pins are ``clk`` (40 MHz), ``rst_n``, ``strobe``, ``code_in[5:0]`` and ``pol_in``
+from the tester, and ``code[5:0]``, ``pol``, ``pre``, ``fire``, ``sel`` and ``busy`` towards the
+channel and the tester.
+
+Bias currents
+-------------
+
+Each current flows from a source tied to vdd into its pin.
+
+======= ======= ====================================================================
+Pin     Current Into
+======= ======= ====================================================================
+ib_pre  4 uA    diode of the preamplifier's bias mirrors
+ib_fb   1.5 uA  mirror that sets I_fb (about 45 nA) in the gate-bias copy of Mf
+ib_sh   3.5 uA  diode of the shaper's bias mirrors
+ib_buf  10 uA   diode of the buffer's bias mirrors
+ib_cal  10 uA   top of the 64-unit rppd string (5 mV a unit), with no mirror
+======= ======= ====================================================================
+
+Operating conditions
+--------------------
+
+==================================== =========================================================
+Condition                            Range
+==================================== =========================================================
+supply vdd                           1.08 to 1.32 V
+temperature                          -40 to 85 C
+detector capacitance                 10 pF (ENC also given at 30 pF)
+load                                 1 pF on outp and on outn, 40 kOhm between them
+clock                                40 MHz
+corners                              tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+                                     85 C), ff_cold (1.32 V, -40 C), ff_hot (1.32 V, 85 C)
+==================================== =========================================================
+
+The slow corners use the wcs resistor and capacitor models of the PDK and the fast corners the bcs
+models. The crossings of process, supply and passives beyond these five corners are recorded in
+doc/crossings.rst.
+
+Results
+-------
+
+Every row is held at the five corners and, where the row asks for it, in 8 fixed-seed mismatch
+samples at tt. The core (preamplifier and pole-zero network) is simulated from its extracted layout
+with capacitance. The shaper, buffer and test-pulse generator are schematic netlists with junction
+areas and estimated wire loads. The sequencer runs as RTL in Icarus through d_cosim. The source
+column gives the netlists of each row.
+
+The figures below are the current ones and will be replaced by those of the final sign-off run.
+Rows marked A come from the sign-off run of commit 48ad344 on a clean clone, the run of the README's
+results table. Rows marked B come from ``signoff sim`` runs of single benches on commit c4d36d8,
+whose circuits are those of the final injector: pulse, tpcharge, linearity and noise at the five
+corners, pulse and tpcharge in 8 mismatch samples at tt, and function at tt. Where a row is
+marked with both, the tt figure is B's and the worst corner A's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 10 22 16 6
+
+   * - Row
+     - Limit
+     - tt
+     - Worst corner
+     - Source
+     - Run
+   * - gain, holes / electrons
+     - 8.5 to 11.5 mV/fC
+     - 9.85 / 9.87
+     - 8.57 (ss_hot), 11.29 (ff_cold)
+     - core extracted
+     - B
+   * - peaking time, holes / electrons
+     - 56.25 to 93.75 ns
+     - 73.9 / 73.8
+     - 58.5 (ff_cold), 92.0 (ss_hot)
+     - core extracted
+     - B
+   * - ENC at 10 pF
+     - at most 900 e rms
+     - 729
+     - 858 (ss_hot)
+     - core extracted
+     - B
+   * - ENC at 30 pF (stretch)
+     - at most 2,500 e rms
+     - 1,245
+     - 1,467 (ff_hot)
+     - core extracted
+     - B
+   * - undershoot after 63 fC
+     - at most 2% of peak
+     - 0
+     - 0 at every corner, 0.035% (mismatch)
+     - core extracted
+     - A
+   * - recovery to 5% after 63 fC
+     - at most 3 us
+     - 0.27
+     - 0.34 us (ss_hot), 0.27 us (mismatch)
+     - core extracted
+     - A
+   * - linearity error, 2 to 63 fC
+     - at most 3% of full scale
+     - 0.66
+     - 1.36% (ff_hot)
+     - core extracted
+     - B
+   * - test-pulse charge residual after a gain and offset fit
+     - at most 0.5 fC
+     - 0.030
+     - 0.38 fC (ss_cold), 0.042 fC (mismatch)
+     - injector schematic, core extracted
+     - B
+   * - power, injector idle
+     - at most 2 mW at tt
+     - 1.64
+     -
+     - core extracted
+     - A
+   * - preamplifier phase margin, schematic (Middlebrook)
+     - at least 55 deg
+     - 106.6
+     - 101.6 deg (ff_cold)
+     - schematic
+     - A
+   * - preamplifier phase margin, extracted core (closed loop)
+     - at least 55 deg
+     - 103.7
+     - 99.5 deg (ff_cold)
+     - core extracted
+     - A
+   * - integrator, biquad, buffer, buffer common-mode phase margins
+     - at least 45 deg
+     - 62.7, 58.9, 63.1, 93.4
+     - 49.2, 55.1, 61.1 (ff_cold), 91.6 deg (ss_cold)
+     - schematic
+     - A
+   * - start-up settling, test charges of both polarities after it
+     - at most 20 us
+     - 7.0
+     - 9.0 us (ss_hot)
+     - core extracted
+     - A
+   * - code 40 through sequencer and channel
+     - 15% at tt, 25% at every corner
+     - 4.1
+     - 17.3% (ss_cold)
+     - core extracted, sequencer RTL
+     - B, A
+   * - pulse train, five 63 fC at 400 kHz, change of a peak
+     - at most 2%
+     - 0.12
+     - 0.93% (ff_hot)
+     - core extracted
+     - A
+   * - precharge and hold of each sequence, from the analog edges
+     - 119.5 to 120.5 cycles
+     - 119.97 to 120.04
+     - 119.96 to 120.03
+     - core extracted, sequencer RTL
+     - B, A
+   * - largest output outside the test pulses
+     - at most 2% of the test pulse
+     - 0.55
+     - 0.82% (ff_hot)
+     - core extracted, sequencer RTL
+     - B, A
+   * - resting offset, outp - outn
+     - within 30 mV (mismatch)
+     - 0.4
+     - 10.5 mV (ss_cold), -10.1 to 10.0 mV (mismatch)
+     - core extracted
+     - B
+   * - model against transistors, peak amplitude
+     - at most 3%
+     - not built yet
+     -
+     - model
+     -
+
+The function bench's corners of run A predate the present relaxation resistor of the injector,
+which raised the test charge by about 2% because the tap tree no longer carries the resistor's
+current while C_code charges. They have not been run again on the present injector.
+
+Gain and peaking time are untrimmed. Their margins to the limits are small at ss_hot (gain 0.9%,
+peaking 1.8%) and ff_cold (gain 1.8%, peaking 4.0%), where the MIM corner alone moves the gain by
+-9.1% and +11.1%. ENC is an estimate from .noise weighted by the shaper, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+Curves
+------
+
+The plots are drawn by ``make datasheet-plots`` (tools/plot_datasheet.py) from a sign-off run's
+records. Each names its run and commit and says which cells were extracted. The plots now in
+``doc/`` are drawn from the B runs and will be drawn again from the final sign-off run.
+
+.. image:: datasheet_pulse.png
+
+The 10 fC pulses of both polarities at the five corners (pulse bench). The resting offset is left
+in, so the ss_cold curves start at 10.5 mV.
+
+.. image:: datasheet_linearity.png
+
+Peak against charge from 2 to 63 fC, and the deviation of each peak from the least-squares line in
+percent of the line at 63 fC (linearity bench).
+
+.. image:: datasheet_enc.png
+
+ENC against detector capacitance. The circles are the noise bench at 10 and 30 pF at each corner,
+joined by straight lines. The squares are ``make enc-curve``, which runs the same .noise and 1 fC
+pulse at 5, 10, 15, 20, 30 and 40 pF at tt (enc_cdet bench, ``sweeps/enc.toml``, outside CI), and
+``make datasheet-plots`` adds them when that run is present. The run of commit 71a5b70, whose
+circuits are those of c4d36d8, gives 640, 729, 842, 969, 1,245 and 1,535 e rms, and its 10 and
+30 pF points equal those of the noise bench.
+
+.. image:: datasheet_tpcharge.png
+
+Injected charge against code for both polarities at the five corners, and the residual of each
+polarity's gain and offset fit (tpcharge bench, the injector into the extracted core with the
+shaper's input stood in for by 2 pF). Only codes 0, 1, 8, 16, 31, 32, 48 and 63 are simulated.
+
+Test-pulse sequence
+-------------------
+
+The sequencer synchronises ``strobe`` with two flip-flops and latches ``code`` and ``pol`` on its
+rising edge. It raises ``sel`` with the latches, ``pre`` one cycle later and ``fire`` after 120
+cycles (3 us) of precharge. After another 120 cycles ``sel``, ``pre`` and ``fire`` fall together.
+``busy`` is high from the synchronised strobe to the release.
+
+The injector has one branch for each polarity, each with its own 2 pF C_code and Cinj. Only the
+branch that ``pol`` selects acts, and the plate of its Cinj moves once, at ``fire``.
+
+=== === ==== ================================================== ============================================
+sel pre fire C_code of the selected branch                       plate of its Cinj
+=== === ==== ================================================== ============================================
+0   x   x    on the plate, relaxing to the idle level            idle (vss for holes, tap 63 for electrons)
+1   0   0    floating                                            floating at the idle level
+1   1   0    on tap(code), or tap(63 - code) for electrons       floating at the idle level
+1   x   1    on the plate                                        stepped by code x 5 mV x 0.89, then relaxing
+=== === ==== ================================================== ============================================
+
+Plate and C_code return to the idle level through about 7 MOhm with a time constant of 12 to 31 us
+over the corners, which shows at the output as a tail of about 1% of the test pulse. The sequencer
+therefore refuses a strobe of the polarity that fired last for 7,400 cycles (185 us) after its
+release and keeps ``busy`` high meanwhile. A strobe of the other polarity is taken at once. While
+the plate floats, its switch is a T whose middle node is held at the idle level, so the plate does
+not leak however long the precharge lasts. After power-up the electron branch reaches its idle
+level through the same resistor, so the first electron test pulse must wait about 200 us.
+
+Tester procedure
+----------------
+
+The tester sweeps the codes of each polarity through the sequencer. For every code it waits for
+``busy`` to fall, which includes the relaxation time above, and reads the differential peak
+(``outp - outn`` at the extreme of the pulse, not referred to the baseline). Alternating the
+polarities from one code to the next lets each sequence run inside the other polarity's wait, so a
+sweep of all 64 codes of both polarities takes about 12 ms. A straight line is fitted
+to the peaks against code for each polarity. Its slope is the channel's gain in mV per code, and
+its value at code 0 is the offset in mV. Holes drive ``outp`` below ``outn``, so the gain of pol 0
+is negative. A channel is flagged when the gain or the offset of either polarity lies outside the
+window.
+
+The procedure is ``addqfe/tester.py``. A sweep record holds one line ``polarity code peak_mv`` a
+test pulse (``#`` starts a comment) and at least 3 codes of each polarity that it holds. A window
+file holds one line ``polarity quantity min max`` for ``gain_mv_per_code`` and ``offset_mv`` of each
+polarity::
+
+   python3 -m addqfe.tester RECORD --window WINDOW
+
+prints the fit of each polarity against its window and ends with PASS (exit status 0) or FLAG
+(exit status 1). A record or window that is missing, holds an unparsed line, a code outside 0 to
+63, a repeated code or too few codes stops it with exit status 2. Its tests are in
+``tests/test_tester.py``.
+
+Window
+~~~~~~
+
+The window is derived from the records of a sign-off run by ``python3 -m addqfe.tester --derive
+RUN/spec`` (``make tester-window``), which reads:
+
+- the charge of each code from the tpcharge bench (``tpcharge.txt``, lines ``polarity code
+  charge_in_coulomb``), at the five corners and in 8 mismatch samples, fitted to a charge per code
+  and a charge at code 0 for each polarity;
+- the gain of each polarity (``gain_pos_mv_per_fc`` and ``gain_neg_mv_per_fc``) and the resting
+  offset (``offset_holes_mv``) printed by the pulse bench, at the five corners and in 8 mismatch
+  samples;
+- the linearity bench's peaks at the five corners, whose least-squares line does not pass through
+  zero. The tester's fit moves its offset by the same amount.
+
+Each quantity spans the lowest to the highest of its corner values, widened on each side by four
+times the standard deviation of its mismatch samples (relative for the charge per code and the
+gain, absolute for the charge at code 0 and the resting offset). Four sigma is used because eight
+samples cover only about 1.5 sigma on either side of the mean. The 30-sample record of the resting
+offset (doc/offset_mismatch.rst) reached -21.8 mV, well beyond the -10.1 to 10.0 mV of the eight
+samples in CI.
+
+The gain window is the lowest to the highest product of the two ranges (charge per code times
+channel gain, with the sign of the peak). The offset window is the resting offset's range plus the
+range of the charge at code 0 times the channel gain plus the linearity bench's offsets.
+
+The window below is derived from the B runs at the five corners and from ``signoff sim
+signoff/addqfe.toml pulse tpcharge --corner tt --samples 8`` on commit c4d36d8 for the mismatch
+samples. The corner values it starts from are a charge per code of 0.787 fC (both fast corners) to
+1.172 fC (ss_hot) for holes and -0.784 fC (ff_cold) to -1.177 fC (ss_hot) for electrons, a gain of
+8.57 mV/fC (ss_hot) to 11.26 mV/fC (ff_cold) for holes and 8.62 to 11.29 mV/fC for electrons, and a
+resting offset of -5.0 mV (ff_hot) to 10.5 mV (ss_cold). The mismatch sigmas are 0.11% of the charge
+per code for holes and 0.12% for electrons, 0.018 fC and 0.012 fC at code 0, 0.57% of the gain and
+7.0 mV of the resting offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - pol 0 (holes)
+     - pol 1 (electrons)
+   * - charge per code
+     - 0.783 to 1.177 fC
+     - -1.182 to -0.780 fC
+   * - charge at code 0
+     - -0.199 to 0.282 fC
+     - -0.007 to 0.294 fC
+   * - channel gain
+     - 8.38 to 11.52 mV/fC
+     - 8.43 to 11.55 mV/fC
+   * - resting offset
+     - -33.1 to 38.6 mV
+     - -33.1 to 38.6 mV
+   * - offset of the linearity bench's line
+     - -4.35 to 2.90 mV
+     - -0.87 to 1.32 mV
+   * - **gain window**
+     - **-13.56 to -6.56 mV/code**
+     - **6.58 to 13.65 mV/code**
+   * - **offset window**
+     - **-40.7 to 43.8 mV**
+     - **-37.3 to 40.0 mV**
+
+Halving or doubling the gain of any corner's composed sweep below, or swapping its polarity, takes
+it outside the gain window.
+
+Note that the window is much wider than the spread of the five corners' own products (8.10 to 10.90
+mV/code, in the example below). The charge per code follows the rppd and MIM corners of the
+injector, and the gain follows the MIM corner of Cf, so at each corner the two partly cancel. The
+products of the extremes also cover the crossings in which rppd and MIM corners do not move
+together, which the five corners do not run.
+
+Example
+~~~~~~~
+
+No bench sweeps every code through the whole channel, because each code needs about 3 us of
+sequence and the injector's relaxation. The expected sweep of a corner is therefore composed from
+two benches of the same run and corner: the tpcharge bench's charge at each code times the pulse
+bench's gain, plus the pulse bench's resting offset::
+
+   python3 -m addqfe.tester --derive RUN/spec > window.txt
+   python3 -m addqfe.tester --compose RUN/spec --corner tt > sweep_tt.txt
+   python3 -m addqfe.tester sweep_tt.txt --window window.txt
+
+The composed sweeps of the B runs at each corner, fitted and held to the window above, give:
+
+======== ================== ============== ============ ================== ============== ============ =======
+Corner   gain, pol 0        offset, pol 0  residual     gain, pol 1        offset, pol 1  residual     Verdict
+======== ================== ============== ============ ================== ============== ============ =======
+tt       -9.57 mV/code      -0.5 mV        0.1 mV       9.56 mV/code       0.0 mV         0.3 mV       PASS
+ss_cold  -10.79 mV/code     8.6 mV         3.6 mV       10.90 mV/code      9.8 mV         0.5 mV       PASS
+ss_hot   -10.05 mV/code     -4.5 mV        2.3 mV       10.14 mV/code      -3.6 mV        0.3 mV       PASS
+ff_cold  -8.86 mV/code      2.3 mV         0.0 mV       8.86 mV/code       2.1 mV         0.3 mV       PASS
+ff_hot   -8.10 mV/code      -3.7 mV        0.7 mV       8.21 mV/code       -7.6 mV        1.4 mV       PASS
+======== ================== ============== ============ ================== ============== ============ =======
+
+The residual is the largest distance of a peak from the fitted line. It is the tpcharge bench's
+charge residual (0.38 fC at ss_cold for holes) times the gain.
+
+The composition leaves out the channel's bend (at most 1.36% of full scale, linearity bench). The
+function bench checks it at one code. It runs code 40 of each polarity through the sequencer, the
+injector and the whole channel at each corner. At tt (run B) its peaks are 385.9 mV for electrons
+and 383.7 mV for holes, each from the 200 ns before its step. The composed sweep of the same
+corner gives 382.0 mV and 383.6 mV at code 40 (the fitted charge at code 40 times the pulse
+bench's gain), within 1.0% and 0.03% of the function bench. The other corners of the composition
+have not been checked in this way, because the function bench's corners have not been run on the
+present injector.
+
+Model
+-----
+
+The Verilog-A model of the channel (model/addqfe_channel.va, described in doc/model.rst) and its
+agreement with the transistors on the peak amplitude will be given here.
+
+Sequencer flow
+--------------
+
+The sequencer's run through the PDK's OpenROAD flow, its area, and its setup and hold slack at the
+slow and fast corners will be given here.
+
+Layout
+------
+
+The core (the preamplifier and the pole-zero network) is drawn as one cell, addqfe_core, 90.2 um
+wide and 290.2 um high, by the Magic Tcl script ``layout/addqfe_core.tcl``. Mf, its gate-bias copy
+and the eight Mpz units lie in one common-centroid column under a column of eleven 20 um
+cap_cmim units, which holds Cf in the middle with four Cpz units and a dummy on either side.
+doc/layout.rst describes the floorplan, DRC, LVS and extraction.
+
+.. image:: addqfe_core_layout.png
