@@ -11,7 +11,9 @@ them. A bench or record that is missing stops the script with exit status 1.
 import argparse
 import io
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -225,15 +227,20 @@ def main(argv=None):
     parser.add_argument("--enc-curve", type=Path, help="spec folder of an enc-curve run")
     args = parser.parse_args(argv)
 
+    # every plot is drawn before any is replaced, so that a failed run leaves no mix of runs behind
     args.output.mkdir(parents=True, exist_ok=True)
-    try:
-        plot_pulses(args.spec, args.output / "datasheet_pulse.png", args.commit)
-        plot_linearity(args.spec, args.output / "datasheet_linearity.png", args.commit)
-        plot_enc(args.spec, args.output / "datasheet_enc.png", args.commit, args.enc_curve)
-        plot_tpcharge(args.spec, args.output / "datasheet_tpcharge.png", args.commit)
-    except MeasurementError as error:
-        print(f"plot_datasheet: {error}", file=sys.stderr)
-        return 1
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        try:
+            plot_pulses(args.spec, scratch / "datasheet_pulse.png", args.commit)
+            plot_linearity(args.spec, scratch / "datasheet_linearity.png", args.commit)
+            plot_enc(args.spec, scratch / "datasheet_enc.png", args.commit, args.enc_curve)
+            plot_tpcharge(args.spec, scratch / "datasheet_tpcharge.png", args.commit)
+        except MeasurementError as error:
+            print(f"plot_datasheet: {error}", file=sys.stderr)
+            return 1
+        for plot in sorted(scratch.iterdir()):
+            shutil.copyfile(plot, args.output / plot.name)
     return 0
 
 
