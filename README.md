@@ -180,6 +180,18 @@ The leaf schematics were first drawn from device lists by short scripts that are
 `.sch` files are the sources and are edited in xschem or as text. Devices are joined by net labels
 rather than wires, and each carries a note with the reason for its size.
 
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that sign-off applies to a copy of the project, and
+each must turn a passing row or check into a failing one.
+
+| fault | patch | slip | caught by |
+|---|---|---|---|
+| shaper_reference_wrong_net | shaper_reference_wrong_net.patch | the shaper's reference taken from vg_fb, the core port beside vin_ref | gain_positive (pulse bench) |
+| buffer_feedback_one_unit | buffer_feedback_one_unit.patch | the buffer's feedback resistor on the sh side drawn from one rppd unit instead of two | model_gain_positive (model bench) |
+| tpseq_precharge_short | tpseq_precharge_short.patch | the precharge counter loaded one cycle short | logic_bench (sequencer testbench) |
+| layout fault of addqfe_core | layout_cpz_open.patch | no Cpz unit reaches pre in the drawn core | LVS of signoff/addqfe_core.toml |
+
 ## Files
 
 | folder | content |
@@ -187,12 +199,13 @@ rather than wires, and each carries a note with the reason for its size.
 | xschem | leaf cells |
 | spice | hand-written levels above the leaves |
 | rtl | test-pulse sequencer |
+| model | Verilog-A model of the channel |
 | flow | the sequencer's configuration and constraints for the stock OpenROAD flow, and its timing script |
 | benches | ngspice testbenches and their fixture |
 | addqfe | measurement scripts run after each bench (`python3 -m addqfe.post BENCH`) |
 | tests | pytest cases of the measurement scripts and tools, the sequencer's testbench and reset test (tests/logic), planted faults |
 | tools | loop-opening netlist copies for the stability bench, the GDS layer fix, README and layout plots |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| sweeps | configuration of the crossing sweep, run by hand |
-| doc | design review, design notes, benches and their cost, the core layout, the crossings, the sequencer's logic and flow, README plots |
+| sweeps | configurations of the crossing sweep and the ENC curve, run by hand |
+| doc | datasheet, design review, design notes, benches and their cost, the core layout, the crossings, the model, the sequencer's logic and flow, plots |
 | layout | Magic Tcl script of the drawn core |
