@@ -23,6 +23,10 @@ LAW_RANGE = 0.2
 FIT_ERROR_LIMIT = 0.08
 LAW_ERROR_LIMIT = 0.05
 
+# the pulse of the gain rows and the linearity row's largest
+CHARGE = 10e-15
+FULL_SCALE = 63e-15
+
 # first guesses, the typical corner's values
 START = {
     "cf": 0.62e-12,
@@ -388,7 +392,7 @@ wrdata pulse_electrons.txt vdiff iin
 """
 
 
-def channel_pulse_deck(header, netlist, charge=10e-15):
+def channel_pulse_deck(header, netlist, charge=CHARGE):
     return transistor_head("addqfe model bench: transistor channel, one pulse of each polarity", header, netlist) + PULSE_CONTROL.format(
         charge=f"{charge:.6g}", negative=f"{-charge:.6g}"
     )
@@ -407,7 +411,7 @@ cdet in 0 10p
 """
 
 
-def model_pulse_deck(header, card, charge=10e-15):
+def model_pulse_deck(header, card, charge=CHARGE):
     return model_head("addqfe model bench: the model, one pulse of each polarity", header, card) + PULSE_CONTROL.format(
         charge=f"{charge:.6g}", negative=f"{-charge:.6g}"
     )
@@ -569,6 +573,26 @@ def peak_error(model, channel):
     return max(errors)
 
 
+def gain_error(model, channel):
+    """peak_error over the two polarities of two pulse records measured by addqfe.post."""
+    names = ("gain_pos_mv_per_fc", "gain_neg_mv_per_fc")
+    missing = [name for name in names for record in (model, channel) if name not in record]
+    if missing:
+        raise MeasurementError(f"no figure {', '.join(sorted(set(missing)))}")
+    return peak_error(
+        {"pos": model["gain_pos_mv_per_fc"], "neg": model["gain_neg_mv_per_fc"]},
+        {"pos": channel["gain_pos_mv_per_fc"], "neg": channel["gain_neg_mv_per_fc"]},
+    )
+
+
+def compare(folder, header, netlist, card, charge):
+    """Model and transistors on one pulse of each polarity; the figures of both."""
+    label = f"{charge * 1e15:.0f}fc"
+    run_deck(folder / f"model_{label}", "model_pulse", model_pulse_deck(header, card, charge), model=True)
+    run_deck(folder / f"channel_{label}", "channel_pulse", channel_pulse_deck(header, netlist, charge))
+    return pulse_figures(folder / f"model_{label}"), pulse_figures(folder / f"channel_{label}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
@@ -590,16 +614,14 @@ def main(argv=None):
         write_card(card, parameters)
         (folder / PARAMETER_FILE).write_text(json.dumps(parameters, indent=1) + "\n")
 
-        run_deck(folder / "model", "model_pulse", model_pulse_deck(header, card), model=True)
-        run_deck(folder / "channel", "channel_pulse", channel_pulse_deck(header, netlist))
-        model = pulse_figures(folder / "model")
-        channel = pulse_figures(folder / "channel")
+        model, channel = compare(folder, header, netlist, card, CHARGE)
         figures = {name: model[name] for name in ("gain_pos_mv_per_fc", "gain_neg_mv_per_fc", "peaking_pos_ns", "peaking_neg_ns")}
-        figures["peak_error_pct"] = peak_error(
-            {"pos": model["gain_pos_mv_per_fc"], "neg": model["gain_neg_mv_per_fc"]},
-            {"pos": channel["gain_pos_mv_per_fc"], "neg": channel["gain_neg_mv_per_fc"]},
-        )
+        figures["peak_error_pct"] = gain_error(model, channel)
         figures["peaking_error_ns"] = max(abs(model[name] - channel[name]) for name in ("peaking_pos_ns", "peaking_neg_ns"))
+
+        # full scale, where the chain bends
+        model, channel = compare(folder, header, netlist, card, FULL_SCALE)
+        figures["peak_error_63fc_pct"] = gain_error(model, channel)
         lines = [figure_line(name, value) for name, value in figures.items()]
     except MeasurementError as error:
         print(f"addqfe.model: {error}", file=sys.stderr)

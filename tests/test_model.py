@@ -118,6 +118,20 @@ def test_peak_error_refuses_a_missing_transistor_peak():
         model.peak_error({"pos": 10.0, "neg": 10.0}, {"pos": float("nan"), "neg": 10.0})
 
 
+def pulse_record(pos, neg):
+    return {"gain_pos_mv_per_fc": pos, "gain_neg_mv_per_fc": neg, "peaking_pos_ns": 70.0, "peaking_neg_ns": 70.0}
+
+
+def test_full_scale_error_takes_the_worse_polarity():
+    # holes 5% low, electrons 1% high, as the chain's bend at full scale would show
+    assert model.gain_error(pulse_record(9.5, 10.1), pulse_record(10.0, 10.0)) == pytest.approx(5.0)
+
+
+def test_full_scale_error_needs_both_polarities():
+    with pytest.raises(MeasurementError):
+        model.gain_error({"gain_pos_mv_per_fc": 9.5}, pulse_record(10.0, 10.0))
+
+
 def test_garbled_sweep_fails():
     with pytest.raises(MeasurementError):
         model.read_sweep(CASES / "garbled_sweep.txt", ("vfb",))
