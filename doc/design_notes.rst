@@ -448,3 +448,39 @@ Model stuck at a rail at ff_cold
 Swing sweep short of the limits at ff_cold
    At 1.32 V and the fast corner a current of 8 uA into ``sum`` did not reach the output's swing
    limits, and the fit of the clamp was refused. The sweep runs to 12 uA.
+
+Model more linear than the transistors at full scale
+   The long sweeps on commits cc3de5d and 2c12296 put the model's 63 fC peaks up to 4.77% (holes,
+   ff_hot) and 3.25% (electrons, ss_cold) from the linearity bench's. Decks built like the model
+   bench's transistor run, with the linearity bench's six charges 1.2 us apart and a maximum step
+   of 0.2 ns, were run on commit 4db1630 at ff_hot and ss_cold (extracted core, schematic shaper
+   and buffer). Their gain at 63 fC against 2 fC is 0.949 for holes at ff_hot, 1.006 for
+   electrons at ff_hot, 1.026 for holes at ss_cold and 0.996 for electrons at ss_cold. The model
+   gives 1.005, 0.991, 1.008 and 0.985 on the same charges.
+
+   At ff_hot the holes' bend is spread along the chain. The integrator output falls to 0.964 of
+   linear, sh to 0.955 and the buffer output to 0.949, while the DC transfer from ``sum`` to
+   sh is within 0.3% of linear at the same swing, so the bend is dynamic. The integrator's input
+   ``sum`` leaves its virtual ground by 47 mV in the first 6 ns, and the output outn stops near
+   0.87 V, 0.45 V below vdd, although the same buffer reaches 1.13 V in the DC sweep. The output
+   common mode follows the signal by 0.15 of the differential swing in the pulse's band and by
+   0.065 at DC.
+
+   At ss_cold the holes' bend is in the buffer alone (sh stays within 0.2% of linear). The input
+   common mode falls with sh, the input pair's tail node drops to about 35 mV, and outp reaches
+   20 mV. The common-mode loop then drives outn on a second hump, and the differential peak comes
+   later and 2.6% higher than linear. The DC sweep limits the same output at -0.664 V.
+
+   The linearity bench's own peaks carry up to 1.4% of numerical error at its 1 ns maximum step.
+   At ff_hot it gives 10.33 mV/fC for 10 fC and 10.48 mV/fC for 20 fC of electrons, where a
+   0.2 ns step gives 10.35 and 10.37 mV/fC.
+
+   Two equations were tried on the model and neither was kept. A smooth, asymmetric slew limit on
+   the preamplifier's rate (tanh, 21 to 30 V/us, the transistors' edge at 63 fC is 20 V/us) moved
+   the model's 63 fC hole peak at ff_hot by 0.06%. Mpz seeing the integrator's input excursion,
+   taken as a multiple of the integrator's lag, moved the gain at every charge by up to 0.5% and
+   the ratio at 63 fC by 0.15%. Neither comes near the 5.6% the holes need at ff_hot. The bends
+   found above point to the integrator's transconductance during the edge and the buffer's input
+   common-mode range, which need a sum node and single-ended outputs with a common-mode path in the
+   model. That is not done, and the model's 63 fC figures remain those of the table in
+   doc/model.rst.

@@ -125,9 +125,11 @@ netlists that the sign-off command supplies, and runs ngspice on them one after 
 2. ``blocks/blocks_ac.sp``: the same testbench with an AC current into ``in`` and then into
    ``sum``, from 10 kHz to 200 MHz.
 3. The fit, which writes ``addqfe_channel.model`` (a model card) and ``addqfe_channel.json``.
-4. ``model/model_pulse.sp``: the model with the 10 pF detector, the 2 ns triangular current pulse
-   and the discriminator load of ``benches/pulse.sp``, 10 fC of holes and then of electrons.
-5. ``channel/channel_pulse.sp``: the transistor channel on the same pulses, as ``benches/pulse.sp``.
+4. ``model_10fc/model_pulse.sp``: the model with the 10 pF detector, the 2 ns triangular current
+   pulse and the discriminator load of ``benches/pulse.sp``, 10 fC of holes and then of electrons.
+5. ``channel_10fc/channel_pulse.sp``: the transistor channel on the same pulses, as
+   ``benches/pulse.sp``.
+6. ``model_63fc`` and ``channel_63fc``: both again on 63 fC, the linearity row's largest charge.
 
 Every block is simulated in its place in the channel with its real neighbours, so no ideal source
 stands between blocks. The blocks' responses are ratios of node voltages of these runs. Both pulse
@@ -153,6 +155,9 @@ on its bound, or when a figure cannot be measured.
      - model_peaking_positive, model_peaking_negative, 56.25 to 93.75 ns
    * - peaking_error_ns
      - larger difference of the model's peaking time from the transistors'
+     - none
+   * - peak_error_63fc_pct
+     - peak_error_pct for 63 fC
      - none
 
 Results
@@ -348,6 +353,35 @@ that change.
 Not compared: the fine steps other than the six charges, the 10 fC trains and the pulses 6 to 100
 of the 63 fC trains, for which no transistor run exists (each would take longer than CI allows),
 and the baseline between pulses, the undershoot and the recovery of either sweep.
+
+Full scale
+----------
+
+The ``model`` bench also compares model and transistors on 63 fC. Run with ``signoff sim
+signoff/addqfe.toml model --corner C --samples 0 -j 1`` from the working tree that became commit
+3130731 (which adds only a check for a missing figure), two corners at a time, it gave the figures
+below. The model is that of the tables above, the transistors are the extracted core with the
+schematic shaper and buffer, and the wall time is that of the bench's command. The other corners
+were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - peak_error_pct
+     - peak_error_63fc_pct
+     - Wall time
+   * - ss_cold
+     - 0.99
+     - 2.73
+     - 157 s
+   * - ff_hot
+     - 0.61
+     - 4.37
+     - 152 s
+
+Where the transistor chain bends at full scale, and the equations tried for it, is described in
+the design notes.
 
 Limits of the model
 -------------------
