@@ -26,7 +26,7 @@ cstrip in 0 10p
 xwires in sum vin_ref sh vmid outp outn 0 addqfe_channel_wires
 
 * KLU finds the operating point of the opened copies at ss_cold, where the sparse solver does not
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 
 * the buffer and vmid start mid-rail, without which the operating point at ss_cold is not found
 .nodeset v(vmid)={vdd/2} v(sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}

@@ -189,11 +189,11 @@ The charge runs also print the ranges of the deck's two measures (``holes_before
 which are kept in the text files and judge nothing.
 
 The stability bench at ss_cold_high and ss_bcs_cold found its operating point only through
-ngspice's transient fallback, after gmin and source stepping failed. That bench opens each loop in
-place with the sparse solver (KLU), and its operating point is the one from which the loop gains
-are taken. Its phase margins there lie between those of the other crossings, and the pulse and
-startup benches, which found theirs by stepping, show a working channel at both crossings. No
-other run of the sweep used the fallback.
+ngspice's transient fallback, after gmin and source stepping failed, because it ran on KLU. On the
+default sparse solver the same bench converged by gmin stepping at both crossings, with phase
+margins within 0.3 deg of those above (``signoff sim sweeps/crossings.toml stability --corner C
+--samples 0`` on commit 0c9b042 with KLU removed, which the bench now is). No other run of the
+sweep used the fallback.
 
 Smallest margins
 ----------------

@@ -208,7 +208,7 @@ Operating point at ss_cold
    of vmid, sh, outp and outn at mid-rail let dynamic gmin stepping converge in every bench. The
    stability bench's copies with 0 V sources in the loops still failed with the sparse solver,
    whatever the nodesets and stepping options, and converge with KLU, which the stability bench
-   now uses. KLU is not used for .noise. The function bench at ss_cold still reaches its operating
+   then used (see "KLU in the stability bench" below). KLU is not used for .noise. The function bench at ss_cold still reaches its operating
    point only through ngspice's transient fallback (the sign-off run says so in a note), so a slow
    node may not have settled before the first test pulse. Each block alone and each pair of blocks
    converged by gmin stepping, and the channel without the sequencer's bridges did not, so the
@@ -334,6 +334,14 @@ Resting offset with mismatch
    With the later feedback change the eight samples of the offset_mismatch row lie between -10.1
    and +10.0 mV and the corners between -5.0 and +10.5 mV (sign-off run of commit 48ad344). The
    30-sample run is recorded in doc/offset_mismatch.rst (mean -0.9 mV, sigma 9.0 mV).
+
+KLU in the stability bench
+   After the 1 TOhm shunt, the stability bench on KLU again needed ngspice's transient fallback for
+   every loop's operating point at ss_cold, ss_cold_high and ss_bcs_cold, where gmin and source
+   stepping failed. With the default sparse solver and the shunt, dynamic gmin stepping converges
+   at all three, and the phase margins move by 0.3 deg at most (103.1, 56.9 and 57.5 deg for the
+   preamplifier, integrator and biquad at ss_cold, against 103.0, 56.7 and 57.8 deg on KLU). The
+   bench no longer uses KLU.
 
 Sequencer in d_cosim
 --------------------
