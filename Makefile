@@ -161,9 +161,10 @@ datasheet-plots: venv
 	$(PYTHON) -m pip install -q -e '.[plot]'
 	$(PYTHON) tools/plot_datasheet.py $(RUN)/spec doc --commit '$(COMMIT)' $(if $(wildcard $(ENC_CURVE)/enc_cdet),--enc-curve $(ENC_CURVE))
 
-# the tester's window from the same run
+# the tester's window from the same run, with the crossings when their records are there
+CROSSING_RECORDS ?= build/crossings
 tester-window: venv
-	$(PYTHON) -m addqfe.tester --derive $(RUN)/spec
+	$(PYTHON) -m addqfe.tester --derive $(RUN)/spec $(if $(wildcard $(CROSSING_RECORDS)),--crossings $(CROSSING_RECORDS))
 
 # ENC against detector capacitance at tt, outside CI
 ENC_CAPACITANCES ?= 5p,10p,15p,20p,30p,40p

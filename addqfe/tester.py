@@ -1,8 +1,8 @@
 """Production test of a channel: fit its test-pulse sweep and hold it to the window.
 
     python3 -m addqfe.tester RECORD --window WINDOW
-    python3 -m addqfe.tester --derive RUN_SPEC [--sigmas K] > WINDOW
-    python3 -m addqfe.tester --compose RUN_SPEC --corner CORNER > RECORD
+    python3 -m addqfe.tester --derive RUN_SPEC [--crossings FOLDER] [--sigmas K] > WINDOW
+    python3 -m addqfe.tester --compose RUN_SPEC [--crossings FOLDER] --corner CONDITION > RECORD
 
 A sweep record holds one line `polarity code peak_mv` for each test pulse,
 where peak_mv is outp - outn at the pulse's extreme, not referred to any
@@ -29,6 +29,7 @@ UNITS = {"gain_mv_per_code": "mV/code", "offset_mv": "mV"}
 CODES = range(64)
 SIGMAS = 4.0
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+BENCHES = ("tpcharge", "pulse")
 
 
 def parse_lines(path, fields):
@@ -168,6 +169,58 @@ def run_folders(spec, bench):
     return corners, samples
 
 
+def crossing_folders(root):
+    """Folders of the tpcharge and pulse runs of each crossing that `make crossings` left, {crossing: {bench: folder}}.
+
+    A crossing with only one of the two benches fails, because its product
+    of charge per code and gain cannot be formed.
+    """
+    root = Path(root)
+    if not root.is_dir():
+        raise MeasurementError(f"{root}: no such crossings folder")
+    runs = {}
+    for folder in sorted(root.iterdir()):
+        bench, _, crossing = folder.name.partition(".")
+        if not folder.is_dir() or bench not in BENCHES or not crossing:
+            continue
+        if SAMPLE.match(crossing):
+            raise MeasurementError(f"{folder}: a crossing cannot be named as a mismatch sample")
+        runs.setdefault(crossing, {})[bench] = folder / "spec" / bench / crossing
+    if not runs:
+        raise MeasurementError(f"{root}: no tpcharge or pulse runs of a crossing")
+    for crossing, benches in sorted(runs.items()):
+        missing = [bench for bench in BENCHES if bench not in benches]
+        if missing:
+            raise MeasurementError(f"{root}: crossing {crossing} has no {' or '.join(missing)} run")
+        for bench, folder in benches.items():
+            if not folder.is_dir():
+                raise MeasurementError(f"{folder}: the {bench} run of crossing {crossing} left no records")
+    return runs
+
+
+def condition_folders(spec, crossings=None):
+    """Folders of the tpcharge and pulse runs of every condition, {name: {bench: folder}}.
+
+    The names are the run's corners, its mismatch samples and, with
+    `crossings`, the crossings of that folder.
+    """
+    folders = {}
+    for bench in BENCHES:
+        corners, samples = run_folders(spec, bench)
+        for name, folder in {**corners, **samples}.items():
+            folders.setdefault(name, {})[bench] = folder
+    for name, benches in sorted(folders.items()):
+        missing = [bench for bench in BENCHES if bench not in benches]
+        if missing and not SAMPLE.match(name):
+            raise MeasurementError(f"{spec}: corner {name} has no {' or '.join(missing)} run")
+    if crossings is not None:
+        for name, benches in crossing_folders(crossings).items():
+            if name in folders:
+                raise MeasurementError(f"{crossings}: crossing {name} is also a corner of {spec}")
+            folders[name] = benches
+    return folders
+
+
 def printed_figures(folder):
     """Figures that the bench's script printed for one run, from its post.log."""
     path = Path(folder) / "post.log"
@@ -181,6 +234,15 @@ def printed_figures(folder):
     if not figures:
         raise MeasurementError(f"{path}: no figures")
     return figures
+
+
+def pulse_figures(folder):
+    """Channel gain of each polarity (mV/fC) and resting offset (mV) of a pulse run."""
+    figures = printed_figures(folder)
+    missing = {"gain_pos_mv_per_fc", "gain_neg_mv_per_fc", "offset_holes_mv"} - set(figures)
+    if missing:
+        raise MeasurementError(f"{folder}: no {', '.join(sorted(missing))}")
+    return {0: figures["gain_pos_mv_per_fc"], 1: figures["gain_neg_mv_per_fc"]}, figures["offset_holes_mv"]
 
 
 def charge_line(folder):
@@ -229,25 +291,18 @@ def bend_offset(folder):
     return bends
 
 
-def spread(corner_values, sample_values, sigmas, relative):
-    """Lowest and highest of the corner values, widened by `sigmas` times the mismatch spread."""
-    corner_values = np.asarray(list(corner_values), dtype=float)
-    if corner_values.size == 0:
-        raise MeasurementError("no corner values")
-    sample_values = np.asarray(list(sample_values), dtype=float)
-    if sample_values.size < 2:
-        raise MeasurementError(f"a mismatch spread needs at least 2 samples, got {sample_values.size}")
-    sigma = float(np.std(sample_values, ddof=1))
-    low, high = float(np.min(corner_values)), float(np.max(corner_values))
+def sigma_of(values, what, relative):
+    """Standard deviation of the mismatch samples, over the magnitude of their mean when `relative`."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size < 2:
+        raise MeasurementError(f"the mismatch spread of the {what} needs at least 2 samples, got {values.size}")
+    sigma = float(np.std(values, ddof=1))
     if relative:
-        sigma /= abs(float(np.mean(sample_values)))
-        return low * (1 - np.sign(low) * sigmas * sigma), high * (1 + np.sign(high) * sigmas * sigma)
-    return low - sigmas * sigma, high + sigmas * sigma
-
-
-def products(first, second):
-    values = [a * b for a in first for b in second]
-    return min(values), max(values)
+        mean = abs(float(np.mean(values)))
+        if mean == 0:
+            raise MeasurementError(f"the mean {what} of the mismatch samples is zero")
+        sigma /= mean
+    return sigma
 
 
 def derive_window(charges, gains, resting, bends, sigmas=SIGMAS):
@@ -257,84 +312,106 @@ def derive_window(charges, gains, resting, bends, sigmas=SIGMAS):
     gains: {run: {polarity: mV/fC}} of the pulse bench
     resting: {run: mV} resting differential offset of the pulse bench
     bends: {run: {polarity: mV}} fitted offsets of the linearity bench's peaks
-    Runs named CORNER_sample_N are mismatch samples, every other run a corner.
-    Each quantity spans its corner extremes widened by `sigmas` times its
-    mismatch spread, and the window spans the products of those extremes.
+    Runs named CORNER_sample_N are mismatch samples, every other run a
+    condition (a corner or a crossing), which needs both a tpcharge and a
+    pulse run. A chip sits at one condition, so the charge per code and the
+    gain are multiplied condition by condition and the window spans those
+    products, widened by `sigmas` times the mismatch spread of the product.
     """
-    def split(table):
-        corners = {name: value for name, value in table.items() if not SAMPLE.match(name)}
-        samples = {name: value for name, value in table.items() if SAMPLE.match(name)}
-        if not corners:
-            raise MeasurementError("no corner runs")
-        return corners, samples
+    def conditions(table):
+        return {name for name in table if not SAMPLE.match(name)}
 
-    charge_corners, charge_samples = split(charges)
-    gain_corners, gain_samples = split(gains)
-    rest_corners, rest_samples = split(resting)
+    def samples(table):
+        return [value for name, value in sorted(table.items()) if SAMPLE.match(name)]
+
+    names = conditions(charges) | conditions(gains) | conditions(resting)
+    if not names:
+        raise MeasurementError("no conditions")
+    for table, bench in ((charges, "tpcharge"), (gains, "pulse"), (resting, "pulse")):
+        missing = names - conditions(table)
+        if missing:
+            raise MeasurementError(f"no {bench} run at {', '.join(sorted(missing))}")
     if not bends:
         raise MeasurementError("no linearity runs")
+    names = sorted(names)
+    rest_sigma = sigma_of(samples(resting), "resting offset", False)
 
     window, basis = {}, {}
     for polarity in POLARITIES:
-        per_code = spread((run[polarity][0] for run in charge_corners.values()),
-                          (run[polarity][0] for run in charge_samples.values()), sigmas, True)
-        at_zero = spread((run[polarity][1] for run in charge_corners.values()),
-                         (run[polarity][1] for run in charge_samples.values()), sigmas, False)
-        gain = spread((run[polarity] for run in gain_corners.values()),
-                      (run[polarity] for run in gain_samples.values()), sigmas, True)
-        if min(gain) <= 0:
-            raise MeasurementError(f"polarity {polarity}: a channel gain is not positive")
-        rest = spread(rest_corners.values(), rest_samples.values(), sigmas, False)
+        per_code_sigma = sigma_of((run[polarity][0] for run in samples(charges)), "charge per code", True)
+        at_zero_sigma = sigma_of((run[polarity][1] for run in samples(charges)), "charge at code 0", False)
+        gain_sigma = sigma_of((run[polarity] for run in samples(gains)), "channel gain", True)
+        nominal_gain = float(np.mean([run[polarity] for run in samples(gains)]))
+        # the two benches' samples are separate draws, so their spreads add in quadrature
+        product_sigma = float(np.hypot(per_code_sigma, gain_sigma))
+        offset_sigma = float(np.hypot(rest_sigma, nominal_gain * at_zero_sigma))
 
-        # holes (positive charge) drive outp below outn, so the peak is -gain * charge
-        slope = products(per_code, [-value for value in gain])
-        injected = products(at_zero, [-value for value in gain])
+        table = {}
+        for name in names:
+            per_code, at_zero = charges[name][polarity]
+            gain = gains[name][polarity]
+            if gain <= 0:
+                raise MeasurementError(f"{name}: the channel gain of polarity {polarity} is not positive")
+            # holes (positive charge) drive outp below outn, so the peak is -gain * charge
+            table[name] = {"charge_fc_per_code": per_code, "charge_fc_at_code_0": at_zero, "gain_mv_per_fc": gain,
+                           "gain_mv_per_code": -gain * per_code, "offset_mv": resting[name] - gain * at_zero}
+
+        slopes = [row["gain_mv_per_code"] for row in table.values()]
+        offsets = [row["offset_mv"] for row in table.values()]
         bend = [run[polarity] for run in bends.values()] + [0.0]
-        offset = (rest[0] + injected[0] + min(bend), rest[1] + injected[1] + max(bend))
+        low, high = min(slopes), max(slopes)
+        slope = (low - sigmas * product_sigma * abs(low), high + sigmas * product_sigma * abs(high))
+        offset = (min(offsets) - sigmas * offset_sigma + min(bend), max(offsets) + sigmas * offset_sigma + max(bend))
         window[polarity] = {"gain_mv_per_code": slope, "offset_mv": offset}
-        basis[polarity] = {"charge_fc_per_code": per_code, "charge_fc_at_code_0": at_zero,
-                           "gain_mv_per_fc": gain, "resting_mv": rest, "bend_mv": (min(bend), max(bend))}
+        basis[polarity] = {
+            "conditions": table,
+            "ranges": {"gain_mv_per_code": (low, high), "offset_mv": (min(offsets), max(offsets)),
+                       "bend_mv": (min(bend), max(bend))},
+            "sigmas": {"charge_per_code_pct": 100 * per_code_sigma, "gain_pct": 100 * gain_sigma,
+                       "product_pct": 100 * product_sigma, "resting_mv": rest_sigma,
+                       "charge_at_code_0_fc": at_zero_sigma, "offset_mv": offset_sigma},
+            "bends": sorted(bends),
+        }
     return window, basis
 
 
-def read_run(spec):
-    """Charges, gains, resting offsets and bends of a sign-off run's spec folder, for derive_window."""
+def read_run(spec, crossings=None):
+    """Charges, gains, resting offsets and bends of a sign-off run's spec folder and its crossings, for derive_window."""
     charges, gains, resting, bends = {}, {}, {}, {}
-    corners, samples = run_folders(spec, "tpcharge")
-    for name, folder in {**corners, **samples}.items():
-        charges[name] = charge_line(folder)
-    corners, samples = run_folders(spec, "pulse")
-    for name, folder in {**corners, **samples}.items():
-        figures = printed_figures(folder)
-        missing = {"gain_pos_mv_per_fc", "gain_neg_mv_per_fc", "offset_holes_mv"} - set(figures)
-        if missing:
-            raise MeasurementError(f"{folder}: no {', '.join(sorted(missing))}")
-        gains[name] = {0: figures["gain_pos_mv_per_fc"], 1: figures["gain_neg_mv_per_fc"]}
-        resting[name] = figures["offset_holes_mv"]
+    for name, folders in condition_folders(spec, crossings).items():
+        if "tpcharge" in folders:
+            charges[name] = charge_line(folders["tpcharge"])
+        if "pulse" in folders:
+            gains[name], resting[name] = pulse_figures(folders["pulse"])
+    for table, bench in ((charges, "tpcharge"), (gains, "pulse")):
+        if not any(SAMPLE.match(name) for name in table):
+            raise MeasurementError(f"{spec}: the {bench} bench has no mismatch samples")
     corners, _ = run_folders(spec, "linearity")
+    signoff_corners, _ = run_folders(spec, "pulse")
+    if set(corners) != set(signoff_corners):
+        raise MeasurementError(f"{spec}: the linearity bench ran at {', '.join(sorted(corners))}, "
+                               f"the pulse bench at {', '.join(sorted(signoff_corners))}")
     for name, folder in corners.items():
         bends[name] = bend_offset(folder)
-    for name in ("tpcharge", "pulse"):
-        if not any(SAMPLE.match(run) for run in (charges if name == "tpcharge" else gains)):
-            raise MeasurementError(f"{spec}: the {name} bench has no mismatch samples")
-    if set(c for c in charges if not SAMPLE.match(c)) != set(g for g in gains if not SAMPLE.match(g)):
-        raise MeasurementError(f"{spec}: the tpcharge and pulse benches ran at different corners")
     return charges, gains, resting, bends
 
 
-def compose(spec, corner):
-    """Expected sweep at one corner: the tpcharge bench's charges times the pulse bench's gain, plus the resting offset.
+def compose(spec, corner, crossings=None):
+    """Expected sweep at one condition: the tpcharge bench's charges times the pulse bench's gain, plus the resting offset.
 
     No bench sweeps the codes through the whole channel, so this joins two
-    benches of the same corner and leaves out the channel's bend.
+    benches of the same condition and leaves out the channel's bend.
     """
-    figures = printed_figures(Path(spec) / "pulse" / corner)
-    gain = {0: figures["gain_pos_mv_per_fc"], 1: figures["gain_neg_mv_per_fc"]}
-    rest = figures["offset_holes_mv"]
-    lines = [f"# tpcharge and pulse benches at {corner}, {spec}", "# polarity code peak_mv"]
-    for polarity, (codes, charges) in sorted(read_sweep_charges(Path(spec) / "tpcharge" / corner / "tpcharge.txt").items()):
-        for code, charge in zip(codes, charges):
-            lines.append(f"{polarity} {int(code)} {rest - gain[polarity] * charge * 1e15:.4f}")
+    folders = condition_folders(spec, crossings)
+    if corner not in folders:
+        raise MeasurementError(f"{spec}: no condition {corner}")
+    gain, rest = pulse_figures(folders[corner]["pulse"])
+    charges = read_sweep_charges(Path(folders[corner]["tpcharge"]) / "tpcharge.txt")
+    lines = [f"# tpcharge and pulse benches at {corner}, {folders[corner]['pulse'].parent.parent}",
+             "# polarity code peak_mv"]
+    for polarity, (codes, charge) in sorted(charges.items()):
+        for code, value in zip(codes, charge):
+            lines.append(f"{polarity} {int(code)} {rest - gain[polarity] * value * 1e15:.4f}")
     return "\n".join(lines) + "\n"
 
 
@@ -354,28 +431,50 @@ def report(results, window):
     return "\n".join(lines), flagged
 
 
+def describe(spec, crossings, window, basis, sigmas):
+    """Comment lines that give the conditions and figures a derived window came from."""
+    corners = [name for name in basis[0]["conditions"] if name in basis[0]["bends"]]
+    others = [name for name in basis[0]["conditions"] if name not in corners]
+    lines = [f"# corners of {spec}: {' '.join(corners)}"]
+    lines.append(f"# crossings of {crossings}: {' '.join(others)}" if crossings else "# no crossings")
+    lines.append(f"# per-condition products widened by {sigmas:g} mismatch sigmas of the tt samples")
+    lines.append(f"# linearity bend from the corners only: {' '.join(basis[0]['bends'])}")
+    lines.append("# polarity condition fc_per_code fc_at_code_0 mv_per_fc mv_per_code offset_mv")
+    for polarity, terms in basis.items():
+        for name, row in terms["conditions"].items():
+            lines.append(f"# {polarity} {name} {row['charge_fc_per_code']:.4f} {row['charge_fc_at_code_0']:.4f} "
+                         f"{row['gain_mv_per_fc']:.4f} {row['gain_mv_per_code']:.4f} {row['offset_mv']:.3f}")
+    for polarity, terms in basis.items():
+        for name, (low, high) in terms["ranges"].items():
+            lines.append(f"# {polarity} range {name} {low:.4g} {high:.4g}")
+        for name, value in terms["sigmas"].items():
+            lines.append(f"# {polarity} sigma {name} {value:.4g}")
+    return "\n".join(lines) + "\n" + format_window(window)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m addqfe.tester")
     parser.add_argument("record", nargs="?", help="sweep record, lines `polarity code peak_mv`")
     parser.add_argument("--window", help="window file, lines `polarity quantity min max`")
     parser.add_argument("--derive", metavar="RUN_SPEC", help="print the window derived from a run's spec folder")
-    parser.add_argument("--sigmas", type=float, default=SIGMAS, help="mismatch sigmas added to the corner extremes")
-    parser.add_argument("--compose", metavar="RUN_SPEC", help="print the expected sweep of one corner of a run")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossings", metavar="FOLDER", help="records of `make crossings`, taken as further conditions")
+    parser.add_argument("--sigmas", type=float, default=SIGMAS, help="mismatch sigmas added to the per-condition range")
+    parser.add_argument("--compose", metavar="RUN_SPEC", help="print the expected sweep of one condition of a run")
+    parser.add_argument("--corner", default="tt", help="corner or crossing to compose")
     args = parser.parse_args(argv)
 
     try:
         if args.derive:
-            window, basis = derive_window(*read_run(args.derive), sigmas=args.sigmas)
-            print(f"# derived from {args.derive}, corner extremes widened by {args.sigmas:g} mismatch sigmas")
-            for polarity, terms in basis.items():
-                for name, (low, high) in terms.items():
-                    print(f"# {polarity} {name} {low:.4g} {high:.4g}")
-            print(format_window(window), end="")
+            if not args.sigmas >= 0:
+                raise MeasurementError(f"--sigmas {args.sigmas} is negative")
+            window, basis = derive_window(*read_run(args.derive, args.crossings), sigmas=args.sigmas)
+            print(describe(args.derive, args.crossings, window, basis, args.sigmas), end="")
             return 0
         if args.compose:
-            print(compose(args.compose, args.corner), end="")
+            print(compose(args.compose, args.corner, args.crossings), end="")
             return 0
+        if args.crossings:
+            parser.error("--crossings goes with --derive or --compose")
         if not args.record or not args.window:
             parser.error("a record and --window are needed")
         window = read_window(args.window)

@@ -179,52 +179,85 @@ def test_missing_or_garbled_window_fails(tmp_path):
 
 # window from the sign-off records
 
-def charge_runs(per_code, at_zero):
-    """tpcharge fits of corners tt and ss_hot and two tt samples; electrons mirror the holes."""
-    return {name: {0: (q, q0), 1: (-q, -q0)} for name, q, q0 in zip(
-        ("tt", "ss_hot", "tt_sample_1", "tt_sample_2"), per_code, at_zero)}
+def condition_runs(conditions, samples=((1.0, 0.0, 10.0, 0.0), (1.0, 0.0, 10.0, 0.0))):
+    """Tables for derive_window from {name: (fC per code, fC at code 0, mV/fC, resting mV)}; electrons mirror holes."""
+    charges, gains, resting = {}, {}, {}
+    named = list(conditions.items()) + [(f"tt_sample_{n}", row) for n, row in enumerate(samples, 1)]
+    for name, (per_code, at_zero, gain, rest) in named:
+        charges[name] = {0: (per_code, at_zero), 1: (-per_code, -at_zero)}
+        gains[name] = {0: gain, 1: gain}
+        resting[name] = rest
+    return charges, gains, resting
 
 
-def test_window_is_the_product_of_the_extremes_in_either_order():
-    # samples equal to each other add no spread, so the window is the corners' products alone
-    for corners in ((0.9, 1.1), (1.1, 0.9)):
-        charges = charge_runs(corners + (1.0, 1.0), (0.1, -0.2, 0.0, 0.0))
-        gains = {name: {0: g, 1: g} for name, g in zip(("tt", "ss_hot", "tt_sample_1", "tt_sample_2"), (11.0, 9.0, 10.0, 10.0))}
-        resting = {"tt": 2.0, "ss_hot": -3.0, "tt_sample_1": 0.0, "tt_sample_2": 0.0}
-        bends = {"tt": {0: 0.5, 1: -0.25}, "ss_hot": {0: 0.0, 1: 0.0}}
-        window, basis = tester.derive_window(charges, gains, resting, bends, sigmas=4)
-        assert window[0]["gain_mv_per_code"] == pytest.approx((-1.1 * 11.0, -0.9 * 9.0))
-        assert window[1]["gain_mv_per_code"] == pytest.approx((0.9 * 9.0, 1.1 * 11.0))
-        # offsets: resting -3 to 2, injected -gain * q0 with q0 from -0.2 to 0.1, bends
-        assert window[0]["offset_mv"] == pytest.approx((-3.0 - 1.1 + 0.0, 2.0 + 2.2 + 0.5))
-        assert window[1]["offset_mv"] == pytest.approx((-3.0 - 2.2 - 0.25, 2.0 + 1.1 + 0.0))
-        assert basis[0]["gain_mv_per_fc"] == pytest.approx((9.0, 11.0))
+# the products at each condition are 10.0, 10.2 and 9.6 mV/code, the products of the extremes 6.8 and 14.4
+CONDITIONS = {
+    "tt": (1.0, 0.1, 10.0, 2.0),
+    "ss_hot": (1.2, -0.2, 8.5, -3.0),
+    "ff_cold": (0.8, 0.3, 12.0, 1.0),
+}
+BENDS = {"tt": {0: 0.5, 1: -0.25}, "ss_hot": {0: 0.0, 1: 0.0}, "ff_cold": {0: 0.0, 1: 0.0}}
 
 
-def test_window_widens_by_the_mismatch_spread():
-    charges = charge_runs((1.0, 1.0, 0.99, 1.01), (0.0, 0.0, -0.01, 0.01))
-    gains = {name: {0: 10.0, 1: 10.0} for name in ("tt", "ss_hot", "tt_sample_1", "tt_sample_2")}
-    resting = {"tt": 0.0, "ss_hot": 0.0, "tt_sample_1": -5.0, "tt_sample_2": 5.0}
-    bends = {"tt": {0: 0.0, 1: 0.0}}
-    sigma_q = np.std([0.99, 1.01], ddof=1)
-    window, _ = tester.derive_window(charges, gains, resting, bends, sigmas=3)
-    assert window[1]["gain_mv_per_code"] == pytest.approx((10 * (1 - 3 * sigma_q), 10 * (1 + 3 * sigma_q)))
-    rest = 3 * np.std([-5.0, 5.0], ddof=1)
-    injected = 10 * 3 * np.std([-0.01, 0.01], ddof=1)
-    assert window[0]["offset_mv"] == pytest.approx((-rest - injected, rest + injected))
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_spans_the_products_of_each_condition(order):
+    # identical samples add no spread
+    conditions = dict(list(CONDITIONS.items())[::order])
+    window, basis = tester.derive_window(*condition_runs(conditions), BENDS, sigmas=4)
+    assert window[0]["gain_mv_per_code"] == pytest.approx((-10.2, -9.6))
+    assert window[1]["gain_mv_per_code"] == pytest.approx((9.6, 10.2))
+    # offsets rest - gain * charge at code 0: holes 1.0, -1.3, -2.6 and electrons 3.0, -4.7, 4.6
+    assert window[0]["offset_mv"] == pytest.approx((-2.6 + 0.0, 1.0 + 0.5))
+    assert window[1]["offset_mv"] == pytest.approx((-4.7 - 0.25, 4.6 + 0.0))
+    assert set(basis[0]["conditions"]) == set(CONDITIONS)
+    assert basis[1]["conditions"]["ss_hot"]["gain_mv_per_code"] == pytest.approx(10.2)
 
 
-def test_window_needs_samples_corners_and_the_right_sign():
-    charges = charge_runs((1.0, 1.0, 1.0, 1.0), (0.0, 0.0, 0.0, 0.0))
-    gains = {name: {0: 10.0, 1: 10.0} for name in charges}
-    resting = {name: 0.0 for name in charges}
-    bends = {"tt": {0: 0.0, 1: 0.0}}
-    with pytest.raises(MeasurementError):
-        tester.derive_window({k: v for k, v in charges.items() if "sample" not in k}, gains, resting, bends)
-    with pytest.raises(MeasurementError):
+def test_window_follows_the_condition_that_holds_each_value():
+    # the same numbers at other conditions give the same window, and a swap of the factors between conditions moves it
+    swapped = {"tt": (1.0, 0.1, 10.0, 2.0), "ss_hot": (1.2, -0.2, 12.0, -3.0), "ff_cold": (0.8, 0.3, 8.5, 1.0)}
+    window, _ = tester.derive_window(*condition_runs(swapped), BENDS, sigmas=0)
+    assert window[0]["gain_mv_per_code"] == pytest.approx((-14.4, -6.8))
+    assert window[1]["gain_mv_per_code"] == pytest.approx((6.8, 14.4))
+
+
+def test_window_widens_by_the_mismatch_spread_of_the_product():
+    # relative sigmas 0.01414 (charge per code) and 0.02828 (gain) give 0.03162 for the product
+    samples = ((0.99, -0.01, 9.8, -5.0), (1.01, 0.01, 10.2, 5.0))
+    window, basis = tester.derive_window(*condition_runs({"tt": (1.0, 0.0, 10.0, 0.0)}, samples),
+                                         {"tt": {0: 0.0, 1: 0.0}}, sigmas=3)
+    assert basis[0]["sigmas"]["product_pct"] == pytest.approx(100 * np.sqrt(0.001))
+    assert window[0]["gain_mv_per_code"] == pytest.approx((-10.0 - 3 * 0.316228, -10.0 + 3 * 0.316228), abs=1e-5)
+    assert window[1]["gain_mv_per_code"] == pytest.approx((10.0 - 3 * 0.316228, 10.0 + 3 * 0.316228), abs=1e-5)
+    # resting sigma 7.0711 mV and 0.01414 fC at code 0 times the samples' 10 mV/fC, in quadrature
+    offset = 3 * np.sqrt(50.0 + 0.02)
+    assert basis[0]["sigmas"]["offset_mv"] == pytest.approx(np.sqrt(50.02))
+    assert window[0]["offset_mv"] == pytest.approx((-offset, offset))
+    assert window[1]["offset_mv"] == pytest.approx((-offset, offset))
+
+
+def test_window_scales_with_the_number_of_sigmas():
+    samples = ((0.99, 0.0, 10.0, -1.0), (1.01, 0.0, 10.0, 1.0))
+    runs = condition_runs({"tt": (1.0, 0.0, 10.0, 0.0)}, samples)
+    narrow, _ = tester.derive_window(*runs, {"tt": {0: 0.0, 1: 0.0}}, sigmas=2)
+    wide, _ = tester.derive_window(*runs, {"tt": {0: 0.0, 1: 0.0}}, sigmas=4)
+    assert narrow[1]["gain_mv_per_code"][1] - 10.0 == pytest.approx(2 * 10 * 0.0141421, rel=1e-4)
+    assert wide[1]["gain_mv_per_code"][1] - 10.0 == pytest.approx(4 * 10 * 0.0141421, rel=1e-4)
+
+
+def test_window_needs_samples_both_benches_and_the_right_sign():
+    charges, gains, resting = condition_runs(CONDITIONS)
+    with pytest.raises(MeasurementError, match="samples"):
+        tester.derive_window({k: v for k, v in charges.items() if "sample" not in k}, gains, resting, BENDS)
+    with pytest.raises(MeasurementError, match="linearity"):
         tester.derive_window(charges, gains, resting, {})
-    with pytest.raises(MeasurementError):
-        tester.derive_window(charges, {name: {0: -10.0, 1: -10.0} for name in charges}, resting, bends)
+    with pytest.raises(MeasurementError, match="not positive"):
+        tester.derive_window(charges, {name: {0: -10.0, 1: -10.0} for name in charges}, resting, BENDS)
+    for table in (charges, gains, resting):
+        short = {k: v for k, v in table.items() if k != "ss_hot"}
+        tables = [short if other is table else other for other in (charges, gains, resting)]
+        with pytest.raises(MeasurementError, match="ss_hot"):
+            tester.derive_window(*tables, BENDS)
 
 
 def fake_run(root, corners=("tt", "ss_hot"), samples=2):
@@ -290,17 +323,113 @@ def test_window_from_a_run_folder(tmp_path):
     linearity_records(spec / "linearity" / "ss_hot", (0.0, 0.0))
     window, basis = tester.derive_window(*tester.read_run(spec), sigmas=0)
     # corners tt and ss_hot are runs 0 and 1
-    assert basis[0]["charge_fc_per_code"] == pytest.approx((1.0, 1.02), rel=1e-5)
-    assert basis[0]["gain_mv_per_fc"] == pytest.approx((10.0, 11.0))
-    assert basis[1]["gain_mv_per_fc"] == pytest.approx((9.0, 10.0))
+    tt, ss_hot = basis[1]["conditions"]["tt"], basis[1]["conditions"]["ss_hot"]
+    assert (tt["charge_fc_per_code"], ss_hot["charge_fc_per_code"]) == pytest.approx((-1.0, -1.02), rel=1e-5)
+    assert (tt["gain_mv_per_fc"], ss_hot["gain_mv_per_fc"]) == pytest.approx((10.0, 9.0))
     assert window[0]["gain_mv_per_code"] == pytest.approx((-1.02 * 11, -10.0), rel=1e-5)
-    assert window[1]["gain_mv_per_code"] == pytest.approx((9.0, 10.2), rel=1e-5)
-    assert window[0]["offset_mv"] == pytest.approx((-1.5 - 0.55 - 1.0, -0.5 - 0.5), abs=0.05)
+    # the extremes' products would give 9.0 to 10.2
+    assert window[1]["gain_mv_per_code"] == pytest.approx((1.02 * 9, 10.0), rel=1e-5)
+    # holes: -1.5 - 10 * 0.05 and -0.5 - 11 * 0.05, bent 1 mV further down at tt
+    assert window[0]["offset_mv"] == pytest.approx((-2.0 - 1.0, -1.05), abs=0.05)
+    assert window[1]["offset_mv"] == pytest.approx((-1.5, -0.5 + 1.0), abs=0.05)
     result = run("--derive", spec, "--sigmas", "0")
     assert result.returncode == 0, result.stderr
+    assert "# no crossings" in result.stdout
     record = tmp_path / "window.txt"
     record.write_text(result.stdout)
-    assert tester.read_window(record)[1]["gain_mv_per_code"] == pytest.approx((9.0, 10.2), abs=1e-3)
+    assert tester.read_window(record)[1]["gain_mv_per_code"] == pytest.approx((9.18, 10.0), abs=1e-3)
+
+
+def signoff_and_crossings(tmp_path):
+    spec = fake_run(tmp_path / "run")
+    linearity_records(spec / "linearity" / "tt", (0.0, 0.0))
+    linearity_records(spec / "linearity" / "ss_hot", (0.0, 0.0))
+    crossings = tmp_path / "crossings"
+    shutil.copytree(CASES / "crossings", crossings)
+    return spec, crossings
+
+
+def test_window_with_the_crossings(tmp_path):
+    spec, crossings = signoff_and_crossings(tmp_path)
+    window, basis = tester.derive_window(*tester.read_run(spec, crossings), sigmas=0)
+    assert sorted(basis[0]["conditions"]) == ["ff_hot_low", "ss_cold_high", "ss_hot", "tt"]
+    # holes: tt -10.0, ss_hot -11.22, ss_cold_high -9.9, ff_hot_low -9.45
+    assert window[0]["gain_mv_per_code"] == pytest.approx((-11.22, -9.45), rel=1e-5)
+    # electrons: tt 10.0, ss_hot 9.18, ss_cold_high 10.45, ff_hot_low 9.2
+    assert window[1]["gain_mv_per_code"] == pytest.approx((9.18, 10.45), rel=1e-5)
+    # holes: ff_hot_low -6 - 10.5 * 0.1, ss_cold_high 4 - 9 * 0.05
+    assert window[0]["offset_mv"] == pytest.approx((-7.05, 3.55), abs=0.05)
+    # electrons: ff_hot_low -6 + 10 * 0.03, ss_cold_high 4 - 9.5 * 0.02
+    assert window[1]["offset_mv"] == pytest.approx((-5.7, 3.81), abs=0.05)
+
+    result = run("--derive", spec, "--crossings", crossings, "--sigmas", "0")
+    assert result.returncode == 0, result.stderr
+    assert f"# crossings of {crossings}: ff_hot_low ss_cold_high" in result.stdout
+    assert "# linearity bend from the corners only: ss_hot tt" in result.stdout
+    record = tmp_path / "window.txt"
+    record.write_text(result.stdout)
+    assert tester.read_window(record)[1]["gain_mv_per_code"] == pytest.approx((9.18, 10.45), abs=1e-3)
+
+
+def test_compose_at_a_crossing(tmp_path):
+    spec, crossings = signoff_and_crossings(tmp_path)
+    record = tmp_path / "composed.txt"
+    record.write_text(tester.compose(spec, "ff_hot_low", crossings))
+    sweeps = tester.read_sweep(record)
+    holes, electrons = tester.fit_sweep(*sweeps[0]), tester.fit_sweep(*sweeps[1])
+    assert holes["gain_mv_per_code"] == pytest.approx(-0.90 * 10.5, rel=1e-5)
+    assert holes["offset_mv"] == pytest.approx(-6.0 - 0.10 * 10.5, abs=1e-3)
+    assert electrons["gain_mv_per_code"] == pytest.approx(0.92 * 10.0, rel=1e-5)
+    assert electrons["offset_mv"] == pytest.approx(-6.0 + 0.03 * 10.0, abs=1e-3)
+    with pytest.raises(MeasurementError, match="ff_hot_low"):
+        tester.compose(spec, "ff_hot_low")
+
+
+def break_crossing(crossings, how):
+    if how == "no pulse run":
+        shutil.rmtree(crossings / "pulse.ss_cold_high")
+    elif how == "no tpcharge run":
+        shutil.rmtree(crossings / "tpcharge.ff_hot_low")
+    elif how == "no records":
+        shutil.rmtree(crossings / "pulse.ff_hot_low" / "spec")
+    elif how == "garbled charge":
+        shutil.copy(CASES / "garbled_tpcharge.txt", crossings / "tpcharge.ss_cold_high/spec/tpcharge/ss_cold_high/tpcharge.txt")
+    elif how == "garbled figures":
+        shutil.copy(CASES / "garbled_post.log", crossings / "pulse.ss_cold_high/spec/pulse/ss_cold_high/post.log")
+    elif how == "no gain":
+        log = crossings / "pulse.ff_hot_low/spec/pulse/ff_hot_low/post.log"
+        log.write_text("".join(line for line in log.read_text().splitlines(True) if "gain_neg" not in line))
+    elif how == "named as a corner":
+        for bench in ("tpcharge", "pulse"):
+            (crossings / f"{bench}.ss_cold_high/spec/{bench}/ss_cold_high").rename(crossings / f"{bench}.ss_cold_high/spec/{bench}/tt")
+            (crossings / f"{bench}.ss_cold_high").rename(crossings / f"{bench}.tt")
+    elif how == "empty":
+        shutil.rmtree(crossings)
+        crossings.mkdir()
+    elif how == "absent":
+        shutil.rmtree(crossings)
+
+
+@pytest.mark.parametrize("how", ["no pulse run", "no tpcharge run", "no records", "garbled charge", "garbled figures",
+                                 "no gain", "named as a corner", "empty", "absent"])
+def test_broken_crossings_fail(tmp_path, how):
+    spec, crossings = signoff_and_crossings(tmp_path)
+    break_crossing(crossings, how)
+    with pytest.raises(MeasurementError):
+        tester.derive_window(*tester.read_run(spec, crossings))
+    result = run("--derive", spec, "--crossings", crossings)
+    assert result.returncode == 2
+    assert "addqfe.tester" in result.stderr
+    assert "gain_mv_per_code" not in result.stdout
+
+
+@pytest.mark.parametrize("bench", ["tpcharge", "pulse", "linearity"])
+def test_run_with_a_corner_missing_from_one_bench_fails(tmp_path, bench):
+    spec, _ = signoff_and_crossings(tmp_path)
+    shutil.rmtree(spec / bench / "ss_hot")
+    with pytest.raises(MeasurementError, match="ss_hot"):
+        tester.read_run(spec)
+    assert run("--derive", spec).returncode == 2
 
 
 def test_run_without_linearity_or_with_a_garbled_charge_record_fails(tmp_path):
