@@ -134,7 +134,8 @@ Rows marked A come from the sign-off run of commit 48ad344 on a clean clone, the
 results table. Rows marked B come from ``signoff sim`` runs of single benches on commit c4d36d8,
 whose circuits are those of the final injector: pulse, tpcharge, linearity and noise at the five
 corners, pulse and tpcharge in 8 mismatch samples at tt, and function at tt. Where a row is
-marked with both, the tt figure is B's and the worst corner A's.
+marked with both, the tt figure is B's and the worst corner A's. The row marked M comes from the
+model bench's runs in the section on the model below.
 
 .. list-table::
    :header-rows: 1
@@ -256,10 +257,10 @@ marked with both, the tt figure is B's and the worst corner A's.
      - B
    * - model against transistors, peak amplitude
      - at most 3%
-     - not built yet
-     -
-     - model
-     -
+     - 0.79
+     - 0.99% (ss_cold)
+     - model, core extracted
+     - M
 
 The function bench's corners of run A predate the present relaxation resistor of the injector,
 which raised the test charge by about 2% because the tap tree no longer carries the resistor's
@@ -466,14 +467,101 @@ present injector.
 Model
 -----
 
-The Verilog-A model of the channel (model/addqfe_channel.va, described in doc/model.rst) and its
-agreement with the transistors on the peak amplitude will be given here.
+The Verilog-A model ``model/addqfe_channel.va`` describes the channel from the strip input to the
+differential output as the equations of its blocks. Mf's current follows the EKV interpolation, the
+pole-zero network adds Cpz and eight times Mf's current, the integrator, biquad and buffer are
+transfer functions, and the output carries the resting offset, a second-order bend and a soft
+clamp. OpenVAF compiles it for ngspice (``make model``). The test-pulse generator is not part of
+the model. The equations, parameters and bench are described in doc/model.rst.
 
-Sequencer flow
---------------
+The parameters are fitted at each corner by the ``model`` bench, from DC and AC runs of the
+extracted core with the schematic shaper and buffer at that corner, with the 10 pF detector and
+the discriminator load. The same bench then drives 10 fC of each polarity into the model and into
+the transistors. The figures below come from ``make model-sweeps`` on commit cc3de5d (tt, ss_cold)
+and 2c12296 (the other corners, which differs from cc3de5d in documents, tests and CI only).
 
-The sequencer's run through the PDK's OpenROAD flow, its area, and its setup and hold slack at the
-slow and fast corners will be given here.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, model, holes / electrons (mV/fC)
+     - Gain, transistors (mV/fC)
+     - Peaking, model (ns)
+     - Peaking, transistors (ns)
+     - Peak error (%)
+   * - tt
+     - 9.815 / 9.791
+     - 9.852 / 9.868
+     - 73.87 / 73.84
+     - 73.94 / 73.75
+     - 0.79
+   * - ss_cold
+     - 9.294 / 9.251
+     - 9.311 / 9.344
+     - 86.40 / 86.38
+     - 87.07 / 86.28
+     - 0.99
+   * - ss_hot
+     - 8.559 / 8.548
+     - 8.574 / 8.619
+     - 91.84 / 91.80
+     - 92.03 / 91.43
+     - 0.83
+   * - ff_cold
+     - 11.218 / 11.183
+     - 11.263 / 11.292
+     - 58.59 / 58.55
+     - 58.70 / 58.51
+     - 0.96
+   * - ff_hot
+     - 10.307 / 10.289
+     - 10.301 / 10.352
+     - 62.60 / 62.56
+     - 62.56 / 62.40
+     - 0.61
+
+The peak error is the larger of the two polarities' difference between the model's and the
+transistors' peak, and the row model_agreement holds it to at most 3%.
+
+A parameter set holds for the corner, supply and 10 pF detector it was fitted at. The model is more
+linear than the transistors, because their bend at full scale comes from inside the shaper and
+buffer. Up to 20 fC its peaks agree with theirs within 3% at every corner, but at 40 and 63 fC they
+differ by up to 3.25% for electrons (ss_cold) and 4.77% for holes (ff_hot). In a train of 63 fC
+pulses at 400 kHz its peaks stay within 0.09% of the first, where the transistors' change by up to
+0.96% (holes at ff_hot). The model has no noise and no swing limit or slew inside the channel.
+
+Sequencer logic and flow
+------------------------
+
+The sequencer is judged outside ngspice at tt alone, because it has no analog corner. The ``logic``
+bench runs a self-checking testbench and a reset test in Icarus, and the ``flow`` bench runs the
+ihp-sg13g2 platform's OpenROAD flow and times the routed block at the platform's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners against a 25 ns clock. The function bench runs the
+same RTL with the channel through d_cosim. doc/logic.rst describes the checks, the coverage and the
+flow's settings.
+
+The testbench holds two copies of the sequencer, one with the lockout shortened to 300 cycles and
+3,000 random operations, and one at the default 7,400 cycles with directed lockout cases. Each copy
+compares every output with a reference model written from the sequence above, at every clock cycle,
+and a coverage item that no run reaches counts as a failure. The reset test counts the output bits
+that are ever unknown while ``rst_n`` is low and for 600 cycles after its release.
+
+``signoff sim signoff/addqfe.toml logic`` and ``flow`` on commit acd89fe gave:
+
+======================== ============== =========================================================
+Figure                   Value          Where
+======================== ============== =========================================================
+logic.failures           0              1,385,398 cycles in both copies
+logic.reset_unknowns     0
+flow.setup_slack_ns      13.734         slow corner, pol_in to busy (fast: 14.422)
+flow.hold_slack_ns       0.098          fast corner, code[4] to itself (slow: 0.157)
+flow.route_violations    0
+======================== ============== =========================================================
+
+The routed block has 260 cells and 48 flip-flops in a core of 13,172 um2. The flow's own LVS is
+not run, and the block has no sign-off configuration of its own, so no DRC or LVS of the routed
+block is part of the sign-off. With the precharge counter loaded one short (the planted fault
+``tests/faults/tpseq_precharge_short.patch``), the logic bench printed 83,051 failures.
 
 Layout
 ------
