@@ -359,37 +359,54 @@ prints the fit of each polarity against its window and ends with PASS (exit stat
 Window
 ~~~~~~
 
-The window is derived from the records of a sign-off run by ``python3 -m addqfe.tester --derive
-RUN/spec`` (``make tester-window``), which reads:
+The window is derived from the records of a sign-off run and, when they are given, of ``make
+crossings``::
+
+   python3 -m addqfe.tester --derive RUN/spec --crossings build/crossings > window.txt
+
+``make tester-window`` runs it on ``build/signoff/addqfe`` (``RUN``) and adds ``--crossings
+build/crossings`` when that folder exists. It reads:
 
 - the charge of each code from the tpcharge bench (``tpcharge.txt``, lines ``polarity code
-  charge_in_coulomb``), at the five corners and in 8 mismatch samples, fitted to a charge per code
-  and a charge at code 0 for each polarity;
+  charge_in_coulomb``), fitted to a charge per code and a charge at code 0 for each polarity;
 - the gain of each polarity (``gain_pos_mv_per_fc`` and ``gain_neg_mv_per_fc``) and the resting
-  offset (``offset_holes_mv``) printed by the pulse bench, at the five corners and in 8 mismatch
-  samples;
+  offset (``offset_holes_mv``) printed by the pulse bench in its ``post.log``;
 - the linearity bench's peaks at the five corners, whose least-squares line does not pass through
   zero. The tester's fit moves its offset by the same amount.
 
-Each quantity spans the lowest to the highest of its corner values, widened on each side by four
-times the standard deviation of its mismatch samples (relative for the charge per code and the
-gain, absolute for the charge at code 0 and the resting offset). Four sigma is used because eight
-samples cover only about 1.5 sigma on either side of the mean. The 30-sample record of the resting
-offset (doc/offset_mismatch.rst) reached -21.8 mV, well beyond the -10.1 to 10.0 mV of the eight
-samples in CI.
+A condition is a corner of the sign-off run or a crossing, whose records ``make crossings`` leaves
+in ``build/crossings/BENCH.CROSSING/spec/BENCH/CROSSING/``. Every condition must have both a
+tpcharge and a pulse run. A chip sits at one condition, and there the charge per code and the gain
+partly cancel, because the MIM corner moves Cinj and Cf together and the rppd corner moves the DAC
+step and the shaper together. The two are therefore multiplied condition by condition, and the
+gain window spans the lowest to the highest of these products (with the sign of the peak). It is
+widened on each side by four relative sigmas of the product's mismatch spread, which combines the
+relative sigmas of the charge per code and of the gain over the 8 tt samples in quadrature,
+because the two benches' samples are separate draws.
 
-The gain window is the lowest to the highest product of the two ranges (charge per code times
-channel gain, with the sign of the peak). The offset window is the resting offset's range plus the
-range of the charge at code 0 times the channel gain plus the linearity bench's offsets.
+The offset of a condition is its resting offset plus its charge at code 0 times its gain. The
+offset window spans the lowest to the highest of these offsets, widened on each side by four
+sigmas of the resting offset over the tt samples (with the sigma of the charge at code 0 times the
+samples' mean gain added in quadrature) and then by the most negative and the most positive
+offset of the linearity bench's line (zero where there is none). The linearity bench runs at the
+five corners only, so the bend of the crossings is taken to be that of the corners.
 
-The window below is derived from the B runs at the five corners and from ``signoff sim
-signoff/addqfe.toml pulse tpcharge --corner tt --samples 8`` on commit c4d36d8 for the mismatch
-samples. The corner values it starts from are a charge per code of 0.787 fC (both fast corners) to
-1.172 fC (ss_hot) for holes and -0.784 fC (ff_cold) to -1.177 fC (ss_hot) for electrons, a gain of
-8.57 mV/fC (ss_hot) to 11.26 mV/fC (ff_cold) for holes and 8.62 to 11.29 mV/fC for electrons, and a
-resting offset of -5.0 mV (ff_hot) to 10.5 mV (ss_cold). The mismatch sigmas are 0.11% of the charge
-per code for holes and 0.12% for electrons, 0.018 fC and 0.012 fC at code 0, 0.57% of the gain and
-7.0 mV of the resting offset.
+Four sigma is used because eight samples cover only about 1.5 sigma on either side of the mean.
+The 30-sample record of the resting offset (doc/offset_mismatch.rst) has a sigma of 9.0 mV, so
+the widening of 28 mV from the 8 samples below is 3.1 sigma of that record.
+
+The derivation stops with exit status 2 when a condition lacks either bench, when a record is
+missing or holds an unparsed line, when a crossing bears the name of a corner, when the
+linearity bench did not run at exactly the pulse bench's corners, or when a bench has fewer than 2
+mismatch samples. The window file begins with comment lines that name the run and crossings
+folders and list every condition's charge per code, charge at code 0, gain, product and offset,
+followed by the ranges and sigmas.
+
+The window below comes from the sign-off run of commit 4db1630 on a clean checkout
+(``build/signoff/addqfe/spec``, corners and 8 tt samples) and from ``make crossings`` on commit
+339e2c9, whose circuits are those of 4db1630 (``build/crossings``). The core is its extracted
+layout, and the shaper, buffer and injector are schematic netlists. The tpcharge bench runs the
+injector into the extracted core alone, with the shaper's input stood in for by 2 pF.
 
 .. list-table::
    :header-rows: 1
@@ -397,72 +414,102 @@ per code for holes and 0.12% for electrons, 0.018 fC and 0.012 fC at code 0, 0.5
    * - Quantity
      - pol 0 (holes)
      - pol 1 (electrons)
-   * - charge per code
-     - 0.783 to 1.177 fC
-     - -1.182 to -0.780 fC
-   * - charge at code 0
-     - -0.199 to 0.282 fC
-     - -0.007 to 0.294 fC
-   * - channel gain
-     - 8.38 to 11.52 mV/fC
-     - 8.43 to 11.55 mV/fC
-   * - resting offset
-     - -33.1 to 38.6 mV
-     - -33.1 to 38.6 mV
-   * - offset of the linearity bench's line
+   * - conditions
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot and the six crossings
+     - the same
+   * - products, five corners
+     - -10.79 (ss_cold) to -8.10 (ff_hot) mV/code
+     - 8.21 (ff_hot) to 10.90 (ss_cold) mV/code
+   * - products, with the crossings
+     - -11.35 (ff_wcs_cold) to -7.54 (ss_bcs_hot) mV/code
+     - 7.57 (ss_bcs_hot) to 11.34 (ff_wcs_cold) mV/code
+   * - mismatch sigma, charge per code and gain
+     - 0.11% and 0.57%, 0.58% for the product
+     - 0.12% and 0.56%, 0.58% for the product
+   * - offsets, with the crossings
+     - -8.2 (ff_hot_low) to 10.1 (ss_bcs_cold) mV
+     - -10.7 (ff_hot_low) to 10.9 (ss_bcs_cold) mV
+   * - mismatch sigma, resting offset and charge at code 0
+     - 7.01 mV and 0.018 fC, 7.01 mV for the offset
+     - 7.01 mV and 0.012 fC, 7.01 mV for the offset
+   * - offset of the linearity bench's line, five corners
      - -4.35 to 2.90 mV
      - -0.87 to 1.32 mV
    * - **gain window**
-     - **-13.56 to -6.56 mV/code**
-     - **6.58 to 13.65 mV/code**
+     - **-11.61 to -7.37 mV/code**
+     - **7.40 to 11.61 mV/code**
    * - **offset window**
-     - **-40.7 to 43.8 mV**
-     - **-37.3 to 40.0 mV**
+     - **-40.6 to 41.1 mV**
+     - **-39.7 to 40.2 mV**
 
-Halving or doubling the gain of any corner's composed sweep below, or swapping its polarity, takes
-it outside the gain window.
+The five corners alone would give a gain window of -11.03 to -7.92 mV/code for holes and 8.02 to
+11.15 mV/code for electrons, which four of the six crossings leave. Every condition with the wcs
+passives gives a hole product of 10.05 to 11.35 mV/code and every one with the bcs passives 7.54 to
+8.86 mV/code. Within each group the product rises with the supply and with fast transistors. The
+corners pair the wcs passives with the low supply and slow transistors, so there the two partly
+cancel, and the crossings pair them the other way. The rppd and MIM corners are the same in every
+condition (doc/crossings.rst), so a chip whose resistors and capacitors lie at opposite corners is
+not covered by any condition.
 
-Note that the window is much wider than the spread of the five corners' own products (8.10 to 10.90
-mV/code, in the example below). The charge per code follows the rppd and MIM corners of the
-injector, and the gain follows the MIM corner of Cf, so at each corner the two partly cancel. The
-products of the extremes also cover the crossings in which rppd and MIM corners do not move
-together, which the five corners do not run.
+The upper end of each gain window is less than twice its lower end, so a channel whose gain is
+doubled or halved leaves the window wherever in it it started, and so does one whose polarity is
+swapped.
 
 Example
 ~~~~~~~
 
 No bench sweeps every code through the whole channel, because each code needs about 3 us of
-sequence and the injector's relaxation. The expected sweep of a corner is therefore composed from
-two benches of the same run and corner: the tpcharge bench's charge at each code times the pulse
+sequence and the injector's relaxation. The expected sweep of a condition is therefore composed
+from two benches of that condition: the tpcharge bench's charge at each code times the pulse
 bench's gain, plus the pulse bench's resting offset::
 
-   python3 -m addqfe.tester --derive RUN/spec > window.txt
-   python3 -m addqfe.tester --compose RUN/spec --corner tt > sweep_tt.txt
+   python3 -m addqfe.tester --derive RUN/spec --crossings build/crossings > window.txt
+   python3 -m addqfe.tester --compose RUN/spec --crossings build/crossings --corner tt > sweep_tt.txt
    python3 -m addqfe.tester sweep_tt.txt --window window.txt
 
-The composed sweeps of the B runs at each corner, fitted and held to the window above, give:
+The composed sweeps of the runs above at each condition, fitted and held to the window above, give:
 
-======== ================== ============== ============ ================== ============== ============ =======
-Corner   gain, pol 0        offset, pol 0  residual     gain, pol 1        offset, pol 1  residual     Verdict
-======== ================== ============== ============ ================== ============== ============ =======
-tt       -9.57 mV/code      -0.5 mV        0.1 mV       9.56 mV/code       0.0 mV         0.3 mV       PASS
-ss_cold  -10.79 mV/code     8.6 mV         3.6 mV       10.90 mV/code      9.8 mV         0.5 mV       PASS
-ss_hot   -10.05 mV/code     -4.5 mV        2.3 mV       10.14 mV/code      -3.6 mV        0.3 mV       PASS
-ff_cold  -8.86 mV/code      2.3 mV         0.0 mV       8.86 mV/code       2.1 mV         0.3 mV       PASS
-ff_hot   -8.10 mV/code      -3.7 mV        0.7 mV       8.21 mV/code       -7.6 mV        1.4 mV       PASS
-======== ================== ============== ============ ================== ============== ============ =======
+============ =========== ======== ======== =========== ======== ======== =======
+Condition    Gain, pol 0 Offset   Residual Gain, pol 1 Offset   Residual Verdict
+============ =========== ======== ======== =========== ======== ======== =======
+tt           -9.57       -0.5     0.1      9.56        0.0      0.3      PASS
+ss_cold      -10.79      8.6      3.6      10.90       9.8      0.5      PASS
+ss_hot       -10.05      -4.5     2.3      10.14       -3.6     0.3      PASS
+ff_cold      -8.86       2.3      0.0      8.85        2.1      0.3      PASS
+ff_hot       -8.10       -3.7     0.7      8.21        -7.6     1.4      PASS
+ss_cold_high -11.21      9.1      0.2      11.19       9.8      0.2      PASS
+ff_hot_low   -7.72       -8.2     0.6      7.82        -10.7    1.3      PASS
+ss_bcs_cold  -8.37       10.1     0.3      8.40        10.9     0.2      PASS
+ss_bcs_hot   -7.54       -3.7     0.2      7.57        -3.0     0.3      PASS
+ff_wcs_cold  -11.35      3.8      0.1      11.34       2.4      0.2      PASS
+ff_wcs_hot   -10.62      -1.3     1.2      10.81       -9.2     2.7      PASS
+============ =========== ======== ======== =========== ======== ======== =======
 
-The residual is the largest distance of a peak from the fitted line. It is the tpcharge bench's
-charge residual (0.38 fC at ss_cold for holes) times the gain.
+Gains are in mV/code, offsets and residuals in mV. The residual is the largest distance of a peak
+from the fitted line, and it is the tpcharge bench's charge residual (0.38 fC at ss_cold for
+holes) times the gain.
 
 The composition leaves out the channel's bend (at most 1.36% of full scale, linearity bench). The
 function bench checks it at one code. It runs code 40 of each polarity through the sequencer, the
-injector and the whole channel at each corner. At tt (run B) its peaks are 385.9 mV for electrons
-and 383.7 mV for holes, each from the 200 ns before its step. The composed sweep of the same
-corner gives 382.0 mV and 383.6 mV at code 40 (the fitted charge at code 40 times the pulse
-bench's gain), within 1.0% and 0.03% of the function bench. The other corners of the composition
-have not been checked in this way, because the function bench's corners have not been run on the
-present injector.
+injector and the whole channel at each corner, and each peak is measured from the 200 ns before its
+step. The peaks of the sign-off run above are compared below with the composed sweep's value at
+code 40, which is the fitted charge at code 40 times the pulse bench's gain.
+
+======== ================ ================ =================== ===================
+Corner   Holes, function  Holes, composed  Electrons, function Electrons, composed
+======== ================ ================ =================== ===================
+tt       383.8 mV         383.6 mV         385.9 mV            382.0 mV
+ss_cold  459.4 mV         433.4 mV         437.0 mV            435.3 mV
+ss_hot   395.1 mV         403.5 mV         407.3 mV            405.2 mV
+ff_cold  356.2 mV         354.6 mV         358.8 mV            353.7 mV
+ff_hot   323.9 mV         322.8 mV         328.9 mV            325.8 mV
+======== ================ ================ =================== ===================
+
+The two agree within 1.5% at every corner but for holes at ss_cold, where the function bench's
+peak is 5.7% above the composed one, and for holes at ss_hot, where it is 2.1% below. The cause
+has not been found. If the hole gain at ss_cold were 5.7% above its composed value it would be
+-11.40 mV/code and still inside the window, but the same shift at ss_cold_high would give
+-11.85 mV/code, outside it. The crossings have no function runs.
 
 Model
 -----

@@ -166,10 +166,11 @@ outside CI, and doc/crossings.rst records its last run.
 `build/layout/addqfe_core.gds`, which `signoff/addqfe_core.toml` judges; doc/layout.rst describes
 it. The datasheet is doc/datasheet.rst. After a sign-off run, `make datasheet-plots` draws its
 plots from that run's records and `make tester-window` prints the production tester's window
-(`addqfe/tester.py`). `make enc-curve` runs the ENC at 5 to 40 pF at tt for the datasheet's curve,
-outside CI. The tools are those of the machine: ngspice 45, xschem, Icarus Verilog with ngspice's
-d_cosim, OpenVAF, Python 3 with numpy and scipy, yosys and OpenROAD with OpenROAD-flow-scripts
-under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
+(`addqfe/tester.py`), from that run and from the crossings when `build/crossings` holds them.
+`make enc-curve` runs the ENC at 5 to 40 pF at tt for the datasheet's curve, outside CI. The
+tools are those of the machine: ngspice 45, xschem, Icarus Verilog with ngspice's d_cosim,
+OpenVAF, Python 3 with numpy and scipy, yosys and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 The project needs the sign-off command `signoff`, which simulates every bench at the five corners
 of `signoff/addqfe.limits.toml` and with fixed-seed mismatch, and holds each figure to the
