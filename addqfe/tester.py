@@ -268,8 +268,19 @@ def read_sweep_charges(path):
         polarity = polarity_of(polarity, where)
         if not re.fullmatch(r"\d+", code) or int(code) not in CODES:
             raise MeasurementError(f"{where}: code {code!r} is not 0 to 63")
-        points.setdefault(polarity, []).append((int(code), number_of(charge, where)))
-    return {polarity: tuple(np.array(column, dtype=float) for column in zip(*rows)) for polarity, rows in points.items()}
+        code = int(code)
+        if code in points.setdefault(polarity, {}):
+            raise MeasurementError(f"{where}: code {code} of polarity {polarity} appears twice")
+        points[polarity][code] = number_of(charge, where)
+
+    # a run cut short leaves the top codes out, and the line through the rest would pass
+    codes = {polarity: sorted(charges) for polarity, charges in points.items()}
+    for polarity, swept in codes.items():
+        if swept != codes[min(codes)] or swept[0] != CODES[0] or swept[-1] != CODES[-1]:
+            raise MeasurementError(f"{path}: polarity {polarity} holds codes {swept}, not those of the other "
+                                   f"polarity from {CODES[0]} to {CODES[-1]}")
+    return {polarity: (np.array(codes[polarity], dtype=float), np.array([charges[code] for code in codes[polarity]]))
+            for polarity, charges in sorted(points.items())}
 
 
 def bend_offset(folder):

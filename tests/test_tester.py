@@ -394,6 +394,8 @@ def break_crossing(crossings, how):
         shutil.rmtree(crossings / "pulse.ff_hot_low" / "spec")
     elif how == "garbled charge":
         shutil.copy(CASES / "garbled_tpcharge.txt", crossings / "tpcharge.ss_cold_high/spec/tpcharge/ss_cold_high/tpcharge.txt")
+    elif how == "truncated charge":
+        shutil.copy(CASES / "truncated_tpcharge.txt", crossings / "tpcharge.ss_cold_high/spec/tpcharge/ss_cold_high/tpcharge.txt")
     elif how == "garbled figures":
         shutil.copy(CASES / "garbled_post.log", crossings / "pulse.ss_cold_high/spec/pulse/ss_cold_high/post.log")
     elif how == "no gain":
@@ -410,8 +412,8 @@ def break_crossing(crossings, how):
         shutil.rmtree(crossings)
 
 
-@pytest.mark.parametrize("how", ["no pulse run", "no tpcharge run", "no records", "garbled charge", "garbled figures",
-                                 "no gain", "named as a corner", "empty", "absent"])
+@pytest.mark.parametrize("how", ["no pulse run", "no tpcharge run", "no records", "garbled charge", "truncated charge",
+                                 "garbled figures", "no gain", "named as a corner", "empty", "absent"])
 def test_broken_crossings_fail(tmp_path, how):
     spec, crossings = signoff_and_crossings(tmp_path)
     break_crossing(crossings, how)
@@ -421,6 +423,19 @@ def test_broken_crossings_fail(tmp_path, how):
     assert result.returncode == 2
     assert "addqfe.tester" in result.stderr
     assert "gain_mv_per_code" not in result.stdout
+
+
+@pytest.mark.parametrize("cut", ["0 63", "1 63", "1 0", "repeat"])
+def test_charge_record_without_the_full_code_range_fails(tmp_path, cut):
+    lines = (CASES / "crossings/tpcharge.ff_hot_low/spec/tpcharge/ff_hot_low/tpcharge.txt").read_text().splitlines()
+    if cut == "repeat":
+        lines.append(lines[-1])
+    else:
+        lines = [line for line in lines if not line.startswith(cut + " ")]
+    record = tmp_path / "tpcharge.txt"
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        tester.charge_line(tmp_path)
 
 
 @pytest.mark.parametrize("bench", ["tpcharge", "pulse", "linearity"])
