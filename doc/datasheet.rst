@@ -396,11 +396,12 @@ The 30-sample record of the resting offset (doc/offset_mismatch.rst) has a sigma
 the widening of 28 mV from the 8 samples below is 3.1 sigma of that record.
 
 The derivation stops with exit status 2 when a condition lacks either bench, when a record is
-missing or holds an unparsed line, when a crossing bears the name of a corner, when the
-linearity bench did not run at exactly the pulse bench's corners, or when a bench has fewer than 2
-mismatch samples. The window file begins with comment lines that name the run and crossings
-folders and list every condition's charge per code, charge at code 0, gain, product and offset,
-followed by the ranges and sigmas.
+missing or holds an unparsed line, when the two polarities of a charge record do not hold the
+same codes from 0 to 63, when a crossing bears the name of a corner, when the linearity bench did
+not run at exactly the pulse bench's corners, or when a bench has fewer than 2 mismatch samples.
+The window file begins with comment lines that name the run and crossings folders and list every
+condition's charge per code, charge at code 0, gain, product and offset, followed by the ranges and
+sigmas.
 
 The window below comes from the sign-off run of commit 4db1630 on a clean checkout
 (``build/signoff/addqfe/spec``, corners and 8 tt samples) and from ``make crossings`` on commit
