@@ -507,10 +507,10 @@ ff_hot   323.9 mV         322.8 mV         328.9 mV            325.8 mV
 ======== ================ ================ =================== ===================
 
 The two agree within 1.5% at every corner but for holes at ss_cold, where the function bench's
-peak is 5.7% above the composed one, and for holes at ss_hot, where it is 2.1% below. The cause
-has not been found. If the hole gain at ss_cold were 5.7% above its composed value it would be
--11.40 mV/code and still inside the window, but the same shift at ss_cold_high would give
--11.85 mV/code, outside it. The crossings have no function runs.
+peak is 6.0% above the composed one, and for holes at ss_hot, where it is 2.1% below. The cause
+has not been found. If the hole gain at ss_cold were 6.0% above its composed value it would be
+-11.43 mV/code and still inside the window, but the same shift at ss_cold_high would give
+-11.88 mV/code, outside it. The crossings have no function runs.
 
 Model
 -----
