@@ -507,10 +507,19 @@ ff_hot   323.9 mV         322.8 mV         328.9 mV            325.8 mV
 ======== ================ ================ =================== ===================
 
 The two agree within 1.5% at every corner but for holes at ss_cold, where the function bench's
-peak is 6.0% above the composed one, and for holes at ss_hot, where it is 2.1% below. The cause
-has not been found. If the hole gain at ss_cold were 6.0% above its composed value it would be
--11.43 mV/code and still inside the window, but the same shift at ss_cold_high would give
--11.88 mV/code, outside it. The crossings have no function runs.
+peak is 6.0% above the composed one, and for holes at ss_hot, where it is 2.1% below. Most of this
+is the bend of the hole channel at the slow corners. In the linearity bench the hole peak at 40 fC
+is 9.62 mV/fC at ss_cold, 3.3% above the pulse bench's 9.31 mV/fC at 10 fC, and 8.42 mV/fC at
+ss_hot, 1.8% below its 8.57 mV/fC. The rest at ss_cold has not been explained. The crossings have
+no function or linearity runs.
+
+The bend also changes the slope that a tester fits. The least-squares line through the linearity
+bench's peaks from 2 to 63 fC has a slope of 0.963 (ff_hot) to 1.041 (ss_cold) times the pulse
+bench's gain for holes and 0.994 (ss_hot) to 1.016 (ff_hot) times for electrons. The window above
+leaves this out, because it multiplies the pulse bench's gain. The composed hole products at the
+corners stay inside it with their own ratios applied, but the crossings' products with the corners'
+largest ratios would reach -11.82 mV/code (ff_wcs_cold) and -7.26 mV/code (ss_bcs_hot), outside
+it.
 
 Model
 -----
