@@ -302,6 +302,27 @@ def bend_offset(folder):
     return bends
 
 
+def bend_ratio(folder, gains):
+    """Slope of the line through the linearity bench's peaks over the pulse bench's gain, {polarity: ratio}.
+
+    The pulse bench's gain is that of 10 fC, while a tester fits its slope
+    over the whole code range, so the channel's bend scales the fitted slope
+    by this ratio.
+    """
+    ratios = {}
+    for polarity, name in POLARITIES.items():
+        table = read_table(Path(folder) / f"linearity_{name}.txt", ("vdiff", "iin"))
+        pulses = injections(table["time"], table["iin"])
+        if len(pulses) < 3:
+            raise MeasurementError(f"{folder}/linearity_{name}: {len(pulses)} injections, at least 3 needed")
+        charges, heights = pulse_heights(table["time"], table["vdiff"], pulses)
+        slope, _, _ = line_residuals(np.abs(charges) * 1e15, np.abs(heights) * 1e3)
+        if gains[polarity] <= 0 or slope <= 0:
+            raise MeasurementError(f"{folder}/linearity_{name}: the slope or the gain is not positive")
+        ratios[polarity] = slope / gains[polarity]
+    return ratios
+
+
 def sigma_of(values, what, relative):
     """Standard deviation of the mismatch samples, over the magnitude of their mean when `relative`."""
     values = np.asarray(list(values), dtype=float)
@@ -316,18 +337,20 @@ def sigma_of(values, what, relative):
     return sigma
 
 
-def derive_window(charges, gains, resting, bends, sigmas=SIGMAS):
+def derive_window(charges, gains, resting, bends, ratios, sigmas=SIGMAS):
     """The tester's window from the sign-off records.
 
     charges: {run: {polarity: (fC per code, fC at code 0)}} of the tpcharge bench
     gains: {run: {polarity: mV/fC}} of the pulse bench
     resting: {run: mV} resting differential offset of the pulse bench
     bends: {run: {polarity: mV}} fitted offsets of the linearity bench's peaks
+    ratios: {run: {polarity: ratio}} slope of the linearity bench's line over the pulse bench's gain
     Runs named CORNER_sample_N are mismatch samples, every other run a
     condition (a corner or a crossing), which needs both a tpcharge and a
     pulse run. A chip sits at one condition, so the charge per code and the
     gain are multiplied condition by condition and the window spans those
-    products, widened by `sigmas` times the mismatch spread of the product.
+    products, scaled by the lowest and highest bend ratio (and 1) and widened
+    by `sigmas` times the mismatch spread of the product.
     """
     def conditions(table):
         return {name for name in table if not SAMPLE.match(name)}
@@ -342,8 +365,10 @@ def derive_window(charges, gains, resting, bends, sigmas=SIGMAS):
         missing = names - conditions(table)
         if missing:
             raise MeasurementError(f"no {bench} run at {', '.join(sorted(missing))}")
-    if not bends:
+    if not bends or not ratios:
         raise MeasurementError("no linearity runs")
+    if set(bends) != set(ratios):
+        raise MeasurementError("bends and bend ratios come from different linearity runs")
     names = sorted(names)
     rest_sigma = sigma_of(samples(resting), "resting offset", False)
 
@@ -370,14 +395,20 @@ def derive_window(charges, gains, resting, bends, sigmas=SIGMAS):
         slopes = [row["gain_mv_per_code"] for row in table.values()]
         offsets = [row["offset_mv"] for row in table.values()]
         bend = [run[polarity] for run in bends.values()] + [0.0]
-        low, high = min(slopes), max(slopes)
+        ratio = [run[polarity] for run in ratios.values()] + [1.0]
+        if min(ratio) <= 0:
+            raise MeasurementError(f"polarity {polarity}: a bend ratio is not positive")
+        # the bend ran at the corners only, so its range scales the slopes of every condition
+        scaled = [value * factor for value in (min(slopes), max(slopes)) for factor in (min(ratio), max(ratio))]
+        low, high = min(scaled), max(scaled)
         slope = (low - sigmas * product_sigma * abs(low), high + sigmas * product_sigma * abs(high))
         offset = (min(offsets) - sigmas * offset_sigma + min(bend), max(offsets) + sigmas * offset_sigma + max(bend))
         window[polarity] = {"gain_mv_per_code": slope, "offset_mv": offset}
         basis[polarity] = {
             "conditions": table,
-            "ranges": {"gain_mv_per_code": (low, high), "offset_mv": (min(offsets), max(offsets)),
-                       "bend_mv": (min(bend), max(bend))},
+            "ranges": {"gain_mv_per_code": (min(slopes), max(slopes)), "bent_gain_mv_per_code": (low, high),
+                       "offset_mv": (min(offsets), max(offsets)), "bend_mv": (min(bend), max(bend)),
+                       "bend_ratio": (min(ratio), max(ratio))},
             "sigmas": {"charge_per_code_pct": 100 * per_code_sigma, "gain_pct": 100 * gain_sigma,
                        "product_pct": 100 * product_sigma, "resting_mv": rest_sigma,
                        "charge_at_code_0_fc": at_zero_sigma, "offset_mv": offset_sigma},
@@ -402,9 +433,11 @@ def read_run(spec, crossings=None):
     if set(corners) != set(signoff_corners):
         raise MeasurementError(f"{spec}: the linearity bench ran at {', '.join(sorted(corners))}, "
                                f"the pulse bench at {', '.join(sorted(signoff_corners))}")
+    ratios = {}
     for name, folder in corners.items():
         bends[name] = bend_offset(folder)
-    return charges, gains, resting, bends
+        ratios[name] = bend_ratio(folder, gains[name])
+    return charges, gains, resting, bends, ratios
 
 
 def compose(spec, corner, crossings=None):

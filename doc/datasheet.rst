@@ -379,7 +379,10 @@ in ``build/crossings/BENCH.CROSSING/spec/BENCH/CROSSING/``. Every condition must
 tpcharge and a pulse run. A chip sits at one condition, and there the charge per code and the gain
 partly cancel, because the MIM corner moves Cinj and Cf together and the rppd corner moves the DAC
 step and the shaper together. The two are therefore multiplied condition by condition, and the
-gain window spans the lowest to the highest of these products (with the sign of the peak). It is
+gain window spans the lowest to the highest of these products (with the sign of the peak). The
+pulse bench's gain is that of 10 fC, while a tester fits its slope over the whole code range, so
+the span is then scaled by the lowest and the highest ratio of the linearity bench's fitted slope
+(2 to 63 fC) to the pulse bench's gain over the five corners, or by 1 where that is wider. It is
 widened on each side by four relative sigmas of the product's mismatch spread, which combines the
 relative sigmas of the charge per code and of the gain over the 8 tt samples in quadrature,
 because the two benches' samples are separate draws.
@@ -436,9 +439,15 @@ injector into the extracted core alone, with the shaper's input stood in for by 
    * - offset of the linearity bench's line, five corners
      - -4.35 to 2.90 mV
      - -0.87 to 1.32 mV
+   * - slope of the linearity bench's line over the gain, five corners
+     - 0.963 (ff_hot) to 1.041 (ss_cold)
+     - 0.994 to 1.016
+   * - products scaled by those ratios
+     - -11.82 to -7.26 mV/code
+     - 7.53 to 11.52 mV/code
    * - **gain window**
-     - **-11.61 to -7.37 mV/code**
-     - **7.40 to 11.61 mV/code**
+     - **-12.09 to -7.09 mV/code**
+     - **7.36 to 11.79 mV/code**
    * - **offset window**
      - **-40.6 to 41.1 mV**
      - **-39.7 to 40.2 mV**
@@ -513,13 +522,9 @@ is 9.62 mV/fC at ss_cold, 3.3% above the pulse bench's 9.31 mV/fC at 10 fC, and 
 ss_hot, 1.8% below its 8.57 mV/fC. The rest at ss_cold has not been explained. The crossings have
 no function or linearity runs.
 
-The bend also changes the slope that a tester fits. The least-squares line through the linearity
-bench's peaks from 2 to 63 fC has a slope of 0.963 (ff_hot) to 1.041 (ss_cold) times the pulse
-bench's gain for holes and 0.994 (ss_hot) to 1.016 (ff_hot) times for electrons. The window above
-leaves this out, because it multiplies the pulse bench's gain. The composed hole products at the
-corners stay inside it with their own ratios applied, but the crossings' products with the corners'
-largest ratios would reach -11.82 mV/code (ff_wcs_cold) and -7.26 mV/code (ss_bcs_hot), outside
-it.
+The bend also changes the slope that a tester fits, which is why the window scales the products
+by the linearity bench's ratios. The crossings have no linearity runs, so their bend is taken to
+lie within that of the corners.
 
 Model
 -----

@@ -197,13 +197,14 @@ CONDITIONS = {
     "ff_cold": (0.8, 0.3, 12.0, 1.0),
 }
 BENDS = {"tt": {0: 0.5, 1: -0.25}, "ss_hot": {0: 0.0, 1: 0.0}, "ff_cold": {0: 0.0, 1: 0.0}}
+STRAIGHT = {name: {0: 1.0, 1: 1.0} for name in BENDS}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_window_spans_the_products_of_each_condition(order):
     # identical samples add no spread
     conditions = dict(list(CONDITIONS.items())[::order])
-    window, basis = tester.derive_window(*condition_runs(conditions), BENDS, sigmas=4)
+    window, basis = tester.derive_window(*condition_runs(conditions), BENDS, STRAIGHT, sigmas=4)
     assert window[0]["gain_mv_per_code"] == pytest.approx((-10.2, -9.6))
     assert window[1]["gain_mv_per_code"] == pytest.approx((9.6, 10.2))
     # offsets rest - gain * charge at code 0: holes 1.0, -1.3, -2.6 and electrons 3.0, -4.7, 4.6
@@ -216,7 +217,7 @@ def test_window_spans_the_products_of_each_condition(order):
 def test_window_follows_the_condition_that_holds_each_value():
     # the same numbers at other conditions give the same window, and a swap of the factors between conditions moves it
     swapped = {"tt": (1.0, 0.1, 10.0, 2.0), "ss_hot": (1.2, -0.2, 12.0, -3.0), "ff_cold": (0.8, 0.3, 8.5, 1.0)}
-    window, _ = tester.derive_window(*condition_runs(swapped), BENDS, sigmas=0)
+    window, _ = tester.derive_window(*condition_runs(swapped), BENDS, STRAIGHT, sigmas=0)
     assert window[0]["gain_mv_per_code"] == pytest.approx((-14.4, -6.8))
     assert window[1]["gain_mv_per_code"] == pytest.approx((6.8, 14.4))
 
@@ -225,7 +226,7 @@ def test_window_widens_by_the_mismatch_spread_of_the_product():
     # relative sigmas 0.01414 (charge per code) and 0.02828 (gain) give 0.03162 for the product
     samples = ((0.99, -0.01, 9.8, -5.0), (1.01, 0.01, 10.2, 5.0))
     window, basis = tester.derive_window(*condition_runs({"tt": (1.0, 0.0, 10.0, 0.0)}, samples),
-                                         {"tt": {0: 0.0, 1: 0.0}}, sigmas=3)
+                                         {"tt": {0: 0.0, 1: 0.0}}, {"tt": {0: 1.0, 1: 1.0}}, sigmas=3)
     assert basis[0]["sigmas"]["product_pct"] == pytest.approx(100 * np.sqrt(0.001))
     assert window[0]["gain_mv_per_code"] == pytest.approx((-10.0 - 3 * 0.316228, -10.0 + 3 * 0.316228), abs=1e-5)
     assert window[1]["gain_mv_per_code"] == pytest.approx((10.0 - 3 * 0.316228, 10.0 + 3 * 0.316228), abs=1e-5)
@@ -239,25 +240,38 @@ def test_window_widens_by_the_mismatch_spread_of_the_product():
 def test_window_scales_with_the_number_of_sigmas():
     samples = ((0.99, 0.0, 10.0, -1.0), (1.01, 0.0, 10.0, 1.0))
     runs = condition_runs({"tt": (1.0, 0.0, 10.0, 0.0)}, samples)
-    narrow, _ = tester.derive_window(*runs, {"tt": {0: 0.0, 1: 0.0}}, sigmas=2)
-    wide, _ = tester.derive_window(*runs, {"tt": {0: 0.0, 1: 0.0}}, sigmas=4)
+    narrow, _ = tester.derive_window(*runs, {"tt": {0: 0.0, 1: 0.0}}, {"tt": {0: 1.0, 1: 1.0}}, sigmas=2)
+    wide, _ = tester.derive_window(*runs, {"tt": {0: 0.0, 1: 0.0}}, {"tt": {0: 1.0, 1: 1.0}}, sigmas=4)
     assert narrow[1]["gain_mv_per_code"][1] - 10.0 == pytest.approx(2 * 10 * 0.0141421, rel=1e-4)
     assert wide[1]["gain_mv_per_code"][1] - 10.0 == pytest.approx(4 * 10 * 0.0141421, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_scales_by_the_bend_of_the_corners(order):
+    # products 9.6 to 10.2 mV/code; line slopes 4% above and 2% below the 10 fC gain at two corners
+    ratios = dict(list({"tt": {0: 1.04, 1: 1.0}, "ss_hot": {0: 0.98, 1: 1.0}, "ff_cold": {0: 1.0, 1: 0.5}}.items())[::order])
+    window, basis = tester.derive_window(*condition_runs(CONDITIONS), BENDS, ratios, sigmas=0)
+    assert window[0]["gain_mv_per_code"] == pytest.approx((-10.2 * 1.04, -9.6 * 0.98))
+    # a slope of half the gain is caught as a factor of 2
+    assert window[1]["gain_mv_per_code"] == pytest.approx((9.6 * 0.5, 10.2))
+    assert basis[0]["ranges"]["bend_ratio"] == pytest.approx((0.98, 1.04))
 
 
 def test_window_needs_samples_both_benches_and_the_right_sign():
     charges, gains, resting = condition_runs(CONDITIONS)
     with pytest.raises(MeasurementError, match="samples"):
-        tester.derive_window({k: v for k, v in charges.items() if "sample" not in k}, gains, resting, BENDS)
+        tester.derive_window({k: v for k, v in charges.items() if "sample" not in k}, gains, resting, BENDS, STRAIGHT)
     with pytest.raises(MeasurementError, match="linearity"):
-        tester.derive_window(charges, gains, resting, {})
+        tester.derive_window(charges, gains, resting, {}, {})
+    with pytest.raises(MeasurementError, match="linearity"):
+        tester.derive_window(charges, gains, resting, BENDS, {})
     with pytest.raises(MeasurementError, match="not positive"):
-        tester.derive_window(charges, {name: {0: -10.0, 1: -10.0} for name in charges}, resting, BENDS)
+        tester.derive_window(charges, {name: {0: -10.0, 1: -10.0} for name in charges}, resting, BENDS, STRAIGHT)
     for table in (charges, gains, resting):
         short = {k: v for k, v in table.items() if k != "ss_hot"}
         tables = [short if other is table else other for other in (charges, gains, resting)]
         with pytest.raises(MeasurementError, match="ss_hot"):
-            tester.derive_window(*tables, BENDS)
+            tester.derive_window(*tables, BENDS, STRAIGHT)
 
 
 def fake_run(root, corners=("tt", "ss_hot"), samples=2):
@@ -293,17 +307,17 @@ def test_compose_gives_charge_times_gain_plus_rest(tmp_path):
     assert electrons["offset_mv"] == pytest.approx(-0.5, abs=1e-3)
 
 
-def linearity_records(folder, bend_mv, order=1):
-    """Linearity records whose peaks lie on 10 mV/fC plus a known offset, holes first or last."""
+def linearity_records(folder, bend_mv, order=1, gains=(10.0, 10.0)):
+    """Linearity records whose peaks lie on a line of known slope (mV/fC) and offset, holes first or last."""
     folder.mkdir(parents=True, exist_ok=True)
     t = np.arange(0, 3.2e-6, 0.5e-9)
     charges = np.array([2, 5, 10, 20, 40, 63])[::order] * 1e-15
-    for polarity, sign, bend in (("holes", 1, bend_mv[0]), ("electrons", -1, bend_mv[1])):
+    for polarity, sign, bend, gain in (("holes", 1, bend_mv[0], gains[0]), ("electrons", -1, bend_mv[1], gains[1])):
         vdiff = np.full_like(t, 0.004)
         iin = np.zeros_like(t)
         for number, charge in enumerate(charges):
             start = 100e-9 + number * 500e-9
-            vdiff += -sign * semi_gaussian(t, start + 1e-9, 24.5e-9, 10e-3 / 1e-15 * charge + bend * 1e-3)
+            vdiff += -sign * semi_gaussian(t, start + 1e-9, 24.5e-9, gain * 1e-3 / 1e-15 * charge + bend * 1e-3)
             iin += triangle(t, start, 2e-9, sign * charge)
         write_record(folder / f"linearity_{polarity}.txt", {"time": t, "vdiff": vdiff, "iin": iin})
 
@@ -317,18 +331,29 @@ def test_bend_offset_of_known_records(tmp_path, order):
     assert bends[1] == pytest.approx(-2.0, abs=0.05)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_bend_ratio_of_known_records(tmp_path, order):
+    # lines of 10.4 and 9.8 mV/fC against 10 fC gains of 10 and 9.8 mV/fC
+    linearity_records(tmp_path, (0.0, 0.0), order, gains=(10.4, 9.8))
+    ratios = tester.bend_ratio(tmp_path, {0: 10.0, 1: 9.8})
+    assert ratios[0] == pytest.approx(1.04, abs=0.002)
+    assert ratios[1] == pytest.approx(1.0, abs=0.002)
+    with pytest.raises(MeasurementError):
+        tester.bend_ratio(tmp_path, {0: 10.0, 1: -9.8})
+
+
 def test_window_from_a_run_folder(tmp_path):
     spec = fake_run(tmp_path)
     linearity_records(spec / "linearity" / "tt", (1.0, 1.0))
-    linearity_records(spec / "linearity" / "ss_hot", (0.0, 0.0))
+    linearity_records(spec / "linearity" / "ss_hot", (0.0, 0.0), gains=(11.0, 9.0))
     window, basis = tester.derive_window(*tester.read_run(spec), sigmas=0)
     # corners tt and ss_hot are runs 0 and 1
     tt, ss_hot = basis[1]["conditions"]["tt"], basis[1]["conditions"]["ss_hot"]
     assert (tt["charge_fc_per_code"], ss_hot["charge_fc_per_code"]) == pytest.approx((-1.0, -1.02), rel=1e-5)
     assert (tt["gain_mv_per_fc"], ss_hot["gain_mv_per_fc"]) == pytest.approx((10.0, 9.0))
-    assert window[0]["gain_mv_per_code"] == pytest.approx((-1.02 * 11, -10.0), rel=1e-5)
+    assert window[0]["gain_mv_per_code"] == pytest.approx((-1.02 * 11, -10.0), rel=1e-4)
     # the extremes' products would give 9.0 to 10.2
-    assert window[1]["gain_mv_per_code"] == pytest.approx((1.02 * 9, 10.0), rel=1e-5)
+    assert window[1]["gain_mv_per_code"] == pytest.approx((1.02 * 9, 10.0), rel=1e-4)
     # holes: -1.5 - 10 * 0.05 and -0.5 - 11 * 0.05, bent 1 mV further down at tt
     assert window[0]["offset_mv"] == pytest.approx((-2.0 - 1.0, -1.05), abs=0.05)
     assert window[1]["offset_mv"] == pytest.approx((-1.5, -0.5 + 1.0), abs=0.05)
@@ -343,7 +368,7 @@ def test_window_from_a_run_folder(tmp_path):
 def signoff_and_crossings(tmp_path):
     spec = fake_run(tmp_path / "run")
     linearity_records(spec / "linearity" / "tt", (0.0, 0.0))
-    linearity_records(spec / "linearity" / "ss_hot", (0.0, 0.0))
+    linearity_records(spec / "linearity" / "ss_hot", (0.0, 0.0), gains=(11.0, 9.0))
     crossings = tmp_path / "crossings"
     shutil.copytree(CASES / "crossings", crossings)
     return spec, crossings
@@ -354,9 +379,9 @@ def test_window_with_the_crossings(tmp_path):
     window, basis = tester.derive_window(*tester.read_run(spec, crossings), sigmas=0)
     assert sorted(basis[0]["conditions"]) == ["ff_hot_low", "ss_cold_high", "ss_hot", "tt"]
     # holes: tt -10.0, ss_hot -11.22, ss_cold_high -9.9, ff_hot_low -9.45
-    assert window[0]["gain_mv_per_code"] == pytest.approx((-11.22, -9.45), rel=1e-5)
+    assert window[0]["gain_mv_per_code"] == pytest.approx((-11.22, -9.45), rel=1e-4)
     # electrons: tt 10.0, ss_hot 9.18, ss_cold_high 10.45, ff_hot_low 9.2
-    assert window[1]["gain_mv_per_code"] == pytest.approx((9.18, 10.45), rel=1e-5)
+    assert window[1]["gain_mv_per_code"] == pytest.approx((9.18, 10.45), rel=1e-4)
     # holes: ff_hot_low -6 - 10.5 * 0.1, ss_cold_high 4 - 9 * 0.05
     assert window[0]["offset_mv"] == pytest.approx((-7.05, 3.55), abs=0.05)
     # electrons: ff_hot_low -6 + 10 * 0.03, ss_cold_high 4 - 9.5 * 0.02
