@@ -15,18 +15,20 @@ cdet in 0 10p
 csum sum 0 2p
 
 * tester pins through 1 kOhm; one code a transient, holes then electrons, because each branch
-* relaxes for about 100 us after its step, and fire comes 875 ns after pre for C_code to settle
-* through the tap tree
+* relaxes for about 100 us after its step
+* pre and fire keep the sequencer's timing (sel, pre one cycle later, fire 3 us after pre), because
+* C_code settles through the tap tree; the hold is cut to 75 ns since the charge is read 70 ns after
+* the step and the release moves nothing
 vc5 c5 0 {vdd*b5}
 vc4 c4 0 {vdd*b4}
 vc3 c3 0 {vdd*b3}
 vc2 c2 0 {vdd*b2}
 vc1 c1 0 {vdd*b1}
 vc0 c0 0 {vdd*b0}
-vpol p0 0 pwl(0 0 1200n 0 1201n {vdd})
-vsel s0 0 pwl(0 0 100n 0 101n {vdd} 1100n {vdd} 1101n 0 1300n 0 1301n {vdd})
-vpre r0 0 pwl(0 0 125n 0 126n {vdd} 1100n {vdd} 1101n 0 1325n 0 1326n {vdd})
-vfire f0 0 pwl(0 0 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0 2200n 0 2201n {vdd})
+vpol p0 0 pwl(0 0 3300n 0 3301n {vdd})
+vsel s0 0 pwl(0 0 100n 0 101n {vdd} 3200n {vdd} 3201n 0 3400n 0 3401n {vdd})
+vpre r0 0 pwl(0 0 125n 0 126n {vdd} 3200n {vdd} 3201n 0 3425n 0 3426n {vdd})
+vfire f0 0 pwl(0 0 3125n 0 3126n {vdd} 3200n {vdd} 3201n 0 6425n 0 6426n {vdd})
 r5 c5 code5 1k
 r4 c4 code4 1k
 r3 c3 code3 1k
@@ -60,17 +62,17 @@ foreach code 0 1 8 16 31 32 48 63
   alterparam b0 = $&b0
   reset
   save v(in) v(xtpgen.plate_h) v(xtpgen.plate_e)
-  tran 1n 2300n 0 5n
+  tran 1n 6530n 0 5n
   let cinj = @c.xtpgen.xcinjh.c1[capacitance]
   let across = v(xtpgen.plate_h) - v(in)
-  meas tran holes_before find across at=995n
-  meas tran holes_after find across at=1095n
+  meas tran holes_before find across at=3120n
+  meas tran holes_after find across at=3195n
   let charge = cinj * (holes_after - holes_before)
   echo "0 $code $&charge" >> tpcharge.txt
   let cinj = @c.xtpgen.xcinje.c1[capacitance]
   let across = v(xtpgen.plate_e) - v(in)
-  meas tran electrons_before find across at=2195n
-  meas tran electrons_after find across at=2295n
+  meas tran electrons_before find across at=6420n
+  meas tran electrons_after find across at=6495n
   let charge = cinj * (electrons_after - electrons_before)
   echo "1 $code $&charge" >> tpcharge.txt
   unlet holes_before holes_after electrons_before electrons_after

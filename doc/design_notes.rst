@@ -356,6 +356,15 @@ Clock edges counted twice
    the supply, and the function bench measures the precharge and the hold from the analog pre and
    fire edges in clock cycles: 119.97 to 120.01 at tt.
 
+Short precharge in the charge bench
+   The charge bench raised fire 875 ns after pre, where the sequencer waits 3 us. At ss_cold C_code
+   had not settled through the tap tree by then, and the shortfall grew unevenly with the code, so
+   the residual read 0.38 fC. With the sequencer's timing in the bench the residual is 0.023 fC at
+   ss_cold and 0.134 fC at ff_hot, against 0.137 fC before (``signoff sim signoff/addqfe.toml
+   tpcharge --corner C --samples 0`` on commit 0c9b042 with the new timing). The runs took about
+   3 minutes each, as before. The 0.57 fC of the clean-clone sign-off of commit 48ad344 at ss_cold
+   therefore came mostly from the bench's own timing, not from the tap tree's drop alone.
+
 Clock breakpoints in the function bench
    The function bench took 22 minutes at tt. Over its first 1.5 us it accepted 5,108 time points,
    about 85 for each clock cycle, because the clock's pulse source sets four breakpoints a cycle
