@@ -168,8 +168,7 @@ them at the worst corner, with short decks of the injector and the core.
      - serious
      - The sequencer refuses a strobe of that polarity, with busy high, for 7,400 cycles (185 us,
        six time constants at ss_cold) after its release. The other polarity is taken at once.
-     - sequencer smoke run in Icarus (three of four strobes fire); the logic bench is not built
-       yet
+     - logic bench (lockout cases at the default 7,400 cycles, both polarities), row logic_bench
    * - P2
      - The floating plate leaked through its open switch at ff_hot (0.37 nA at 0.315 V), 7.6 mV in
        the sequencer's 3 us of float at code 63 of electrons. The charge bench floated the plate for
@@ -178,7 +177,8 @@ them at the worst corner, with short decks of the injector and the core.
      - serious
      - The plate switch is a T whose middle node is held at the idle level while it is open, with
        a half-size dummy on the plate.
-     - tpcharge at ff_hot with the bench's and the sequencer's float lengths
+     - tpcharge bench, which keeps the sequencer's 3 us precharge, rows tp_charge and
+       tp_charge_mismatch
    * - P3
      - After power-up the electron plate reaches tap 63 only through the 7 MOhm resistor: 48 to
        168 mV short at 20 us, so a code-40 electron pulse at 20 us is 27 to 78% low.
@@ -209,3 +209,49 @@ them at the worst corner, with short decks of the injector and the core.
      - The claim is dropped. Mismatch runs before and after a change are compared only as
        sample sets, not sample by sample.
      - none
+
+Findings of the model and sequencer work
+----------------------------------------
+
+Fitting the model, the long sweeps and the tester window took the benches apart once more. The
+cases below were found there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - M1
+     - The charge bench raised fire 875 ns after pre, where the sequencer waits 3 us. At ss_cold
+       C_code had not settled through the tap tree, and the residual read 0.38 fC instead of
+       0.023 fC.
+     - moderate
+     - The bench keeps the sequencer's precharge.
+     - tpcharge bench, rows tp_charge and tp_charge_mismatch
+   * - M2
+     - The stability bench on KLU took every loop's operating point from ngspice's transient
+       fallback at ss_cold, ss_cold_high and ss_bcs_cold.
+     - moderate
+     - The bench runs on the default sparse solver, on which gmin stepping converges with the
+       shunt.
+     - stability bench at every corner of the sign-off run, read for the fallback note
+   * - M3
+     - At 63 fC of holes at ss_cold the buffer's input pair runs out of headroom (its tail node at
+       about 35 mV, outp at 20 mV) and the common-mode loop pushes outn into a second hump, so the
+       differential peak comes late and 2.6% above the line. Seen in scratch runs of the
+       linearity bench's pulses with the internal nodes saved.
+     - moderate
+     - None yet. The linearity row holds (0.77% at ss_cold), but the buffer's swing at full scale
+       at the low supply is to be reworked.
+     - linearity bench at ss_cold
+   * - M4
+     - The model is more linear than the transistors at full scale and misses their 63 fC peak by
+       up to 4.4% (holes, ff_hot), because the dynamic bend of the shaper and buffer is not in it.
+     - moderate
+     - Two equations were tried without effect (doc/design_notes.rst). The row stays open.
+     - model bench, row model_agreement_full_scale (pending)
+
