@@ -4,7 +4,7 @@
     python3 tools/plot_pulses.py RUN_FOLDER OUTPUT_FOLDER
 
 RUN_FOLDER is a sign-off run's spec folder (build/signoff/addqfe/spec). The
-plots name that folder and the corner, and show schematic simulations.
+plots name the corner and the netlists (the core extracted, the other cells schematic).
 """
 import sys
 from pathlib import Path
@@ -43,9 +43,9 @@ def main(argv):
     run, output = Path(argv[0]), Path(argv[1])
     output.mkdir(parents=True, exist_ok=True)
     draw(run, output / "pulse_10fc.png", "pulse", ("pulse_holes", "pulse_electrons"),
-         "10 fC at the strip input, schematic, pulse bench of a sign-off run", 400)
+         "10 fC at the strip input, pulse bench, extracted core, schematic shaper and buffer", 400)
     draw(run, output / "tail_63fc.png", "tail", ("tail_holes", "tail_electrons"),
-         "63 fC at the strip input, schematic, tail bench of a sign-off run", 3000)
+         "63 fC at the strip input, tail bench, extracted core, schematic shaper and buffer", 3000)
     return 0
 
 

@@ -31,12 +31,13 @@ few microseconds.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 48ad344, which ends
-with `signoff run` on both configurations. The core (preamplifier and pole-zero network) is its
-drawn layout, extracted with capacitance, and the shaper, buffer and test-pulse generator are
-schematic netlists with junction areas. Every row is run at the five corners of the specification
-and, where a row asks for it, in 8 fixed-seed mismatch samples at tt. No figure comes from the
-model, which is not built yet.
+The figures below come from one run of `.ci/run` on a clean clone of commit 6478332 with an empty
+HOME, which took 27.5 minutes on eight cores and ends with `signoff run` on both configurations.
+The core (preamplifier and pole-zero network) is its drawn layout, extracted with capacitance, and
+the shaper, buffer and test-pulse generator are schematic netlists with junction areas. Every row
+is run at the five corners of the specification and, where a row asks for it, in 8 fixed-seed
+mismatch samples at tt. The model rows come from the Verilog-A model with its parameters fitted at
+each corner, the sequencer rows from Icarus and the OpenROAD flow.
 
 | row | limit | tt | worst over corners (where) |
 |---|---|---|---|
@@ -47,46 +48,48 @@ model, which is not built yet.
 | undershoot after 63 fC | at most 2% | 0 | 0 at every corner, 0.035% (mismatch) |
 | recovery to 5% after 63 fC | at most 3 us | 0.27 | 0.34 us (ss_hot), 0.27 us (mismatch) |
 | linearity, 2 to 63 fC | at most 3% | 0.66 | 1.36% (ff_hot) |
-| test-pulse charge residual | at most 0.5 fC | 0.08 | 0.57 fC (ss_cold), unmet, see below; 0.11 fC (mismatch) |
+| test-pulse charge residual | at most 0.5 fC | 0.029 | 0.134 fC (ff_hot), 0.041 fC (mismatch) |
 | power, injector idle | at most 2 mW at tt | 1.64 | |
 | start-up settling, with test charges of both polarities after it | at most 20 us | 7.0 | 9.0 us (ss_hot) |
-| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.12 | 0.93% (ff_hot) |
-| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 1.9 | 17.3% (ss_cold) |
-| precharge and hold of each sequence, from the analog edges | 119.5 to 120.5 cycles | 119.96 to 120.02 | 119.96 to 120.03 |
-| largest output outside the test pulses | at most 2% of the test pulse | 0.56 | 0.82% (ff_hot) |
+| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.12 | 0.96% (ff_hot) |
+| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 4.1 | 19.0% (ff_hot) |
+| precharge and hold of each sequence, from the analog edges | 119.5 to 120.5 cycles | 120.00 | 119.96 (ss_cold) |
+| largest output outside the test pulses | at most 2% of the test pulse | 0.55 | 0.81% (ff_hot) |
 | preamplifier phase margin, schematic (Middlebrook) | at least 55 deg | 106.6 | 101.6 deg (ff_cold) |
 | preamplifier phase margin, extracted core (closed loop) | at least 55 deg | 103.7 | 99.5 deg (ff_cold) |
 | integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62.7, 58.9, 63.1, 93.4 | 49.2, 55.1, 61.1 (ff_cold) and 91.6 deg (ss_cold) |
+| shaper reference copy phase margin | at least 45 deg | 74.8 | 65.6 deg (ff_hot) |
 | resting offset, corners and 8 mismatch samples | within 30 mV (mismatch) | 0.4 | 10.5 mV (ss_cold), -10.1 to 10.0 mV (mismatch) |
+| model against transistors, peak at 10 fC | at most 3% | 0.79 | 0.99% (ss_cold) |
+| model against transistors, peak at 63 fC (project row) | at most 3% | 2.15 | 4.37% (ff_hot), unmet |
+| model gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.81 / 9.79 | 8.55 (ss_hot), 11.22 (ff_cold) |
+| model peaking time, holes / electrons | 56.25 to 93.75 ns | 73.9 / 73.8 | 58.5 (ff_cold), 91.8 (ss_hot) |
+| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
+| sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.73, 0.098 | |
+| sequencer routing violations | 0 | 0 | |
 
-The test-pulse charge residual of that run was 0.04 to 0.14 fC at tt and the fast corners and
-0.11 fC at most over the mismatch samples, but 0.57 fC at ss_cold and 0.45 fC at ss_hot. Its
-relaxation resistor then hung on C_code, so the tap tree carried its current while C_code charged,
-and the drop across the tree's switches bent the hole line. Commit 11512f7 moves the resistor to
-the middle node of the T switch, which is held at the idle level during the precharge. `signoff
-sim` of the charge bench on that commit gives 0.030 fC at tt, 0.042 fC at most over the 8
-mismatch samples, 0.38 fC at ss_cold, 0.27 fC at ss_hot, 0.025 fC at ff_cold and 0.14 fC at ff_hot;
-the function bench at tt gives 4.1% (the test charge is about 2% higher without the drop in the
-tree), a largest output outside the test pulses of 0.55% and 119.97 to 120.04 cycles. The other
-rows were not run again on it. The resting offset over 30 mismatch samples is recorded in
-doc/offset_mismatch.rst (mean -0.9 mV, sigma 9.0 mV).
+`signoff/addqfe.toml` ends SIGNOFF OPEN on one row, the model's agreement at 63 fC, which is
+listed in `signoff/pending` with its best figure. The model misses the transistors' full-scale
+peak at ff_hot because the dynamic bend of the shaper and buffer is not in it (doc/model.rst and
+the design notes). The three planted faults of that configuration are each caught. The drawn core
+alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the extracted loop's phase margin and the
+layout fault) ends SIGNOFF PASS.
 
 The gain margin is 0.9% at ss_hot and 1.8% at ff_cold, and the peaking margin 1.8% at ss_hot and
-4.0% at ff_cold, short of the 3% and 4% aimed at. The MIM corner alone moves the gain by -9.1% and
-+11.1%, and the extracted capacitance between `in` and `pre` (5.3 fF, 0.9% of Cf) is mostly the
-edge term of the Cf unit itself, matched in every Cpz unit. The test-pulse charge per code is not
-trimmed and follows the rppd and MIM corners, which the function rows include. The model, the
-sequencer's own bench, reset test and flow, the circuit and logic faults and the datasheet are not
-built yet, so the run ends SIGNOFF OPEN with those rows in `signoff/pending`. The drawn core alone
-(`signoff/addqfe_core.toml`, DRC, LVS, extraction, the extracted loop's phase margin and the layout
-fault) ends SIGNOFF PASS.
+4.0% at ff_cold. The MIM corner alone moves the gain by -9.1% and +11.1%, and the extracted
+capacitance between `in` and `pre` (5.3 fF, 0.9% of Cf) is mostly the edge term of the Cf unit
+itself, matched in every Cpz unit. The test-pulse charge per code is not trimmed and follows the
+rppd and MIM corners (0.79 to 1.18 fC a code), which the function rows include. The resting offset
+over 30 mismatch samples is recorded in doc/offset_mismatch.rst (mean -0.9 mV, sigma 9.0 mV), and
+the shortest benches at the six crossings of the ranges in doc/crossings.rst. The datasheet
+(doc/datasheet.rst) gives the same figures with the tester procedure and its window.
 
 The core is 90.2 um wide and 290.2 um high (doc/layout.rst):
 
 ![drawn core](doc/addqfe_core_layout.png)
 
-The two plots below are from the first channel's sign-off run of commit ae71553, on the schematic
-netlists, and were drawn from its records by `make plots` (tools/plot_pulses.py).
+The two plots below are from the CI run of commit 6478332 above (extracted core, schematic shaper,
+buffer and injector), drawn from its records by `make plots` (tools/plot_pulses.py).
 
 ![10 fC pulses](doc/pulse_10fc.png)
 
