@@ -129,142 +129,152 @@ with capacitance. The shaper, buffer and test-pulse generator are schematic netl
 areas and estimated wire loads. The sequencer runs as RTL in Icarus through d_cosim. The source
 column gives the netlists of each row.
 
-The figures below are the current ones and will be replaced by those of the final sign-off run.
-Rows marked A come from the sign-off run of commit 48ad344 on a clean clone, the run of the README's
-results table. Rows marked B come from ``signoff sim`` runs of single benches on commit c4d36d8,
-whose circuits are those of the final injector: pulse, tpcharge, linearity and noise at the five
-corners, pulse and tpcharge in 8 mismatch samples at tt, and function at tt. Where a row is
-marked with both, the tt figure is B's and the worst corner A's. The row marked M comes from the
-model bench's runs in the section on the model below.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 6478332 with an
+empty HOME, which ends with ``signoff run`` on both configurations. The README's results table
+comes from the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 10 22 16 6
+   :widths: 32 18 12 24 14
 
    * - Row
      - Limit
      - tt
      - Worst corner
      - Source
-     - Run
    * - gain, holes / electrons
      - 8.5 to 11.5 mV/fC
      - 9.85 / 9.87
      - 8.57 (ss_hot), 11.29 (ff_cold)
      - core extracted
-     - B
    * - peaking time, holes / electrons
      - 56.25 to 93.75 ns
      - 73.9 / 73.8
      - 58.5 (ff_cold), 92.0 (ss_hot)
      - core extracted
-     - B
    * - ENC at 10 pF
      - at most 900 e rms
      - 729
      - 858 (ss_hot)
      - core extracted
-     - B
    * - ENC at 30 pF (stretch)
      - at most 2,500 e rms
      - 1,245
      - 1,467 (ff_hot)
      - core extracted
-     - B
    * - undershoot after 63 fC
      - at most 2% of peak
      - 0
      - 0 at every corner, 0.035% (mismatch)
      - core extracted
-     - A
    * - recovery to 5% after 63 fC
      - at most 3 us
      - 0.27
      - 0.34 us (ss_hot), 0.27 us (mismatch)
      - core extracted
-     - A
    * - linearity error, 2 to 63 fC
      - at most 3% of full scale
      - 0.66
      - 1.36% (ff_hot)
      - core extracted
-     - B
    * - test-pulse charge residual after a gain and offset fit
      - at most 0.5 fC
-     - 0.030
-     - 0.38 fC (ss_cold), 0.042 fC (mismatch)
+     - 0.029
+     - 0.134 fC (ff_hot), 0.041 fC (mismatch)
      - injector schematic, core extracted
-     - B
    * - power, injector idle
      - at most 2 mW at tt
      - 1.64
      -
      - core extracted
-     - A
    * - preamplifier phase margin, schematic (Middlebrook)
      - at least 55 deg
      - 106.6
      - 101.6 deg (ff_cold)
      - schematic
-     - A
    * - preamplifier phase margin, extracted core (closed loop)
      - at least 55 deg
      - 103.7
      - 99.5 deg (ff_cold)
      - core extracted
-     - A
    * - integrator, biquad, buffer, buffer common-mode phase margins
      - at least 45 deg
      - 62.7, 58.9, 63.1, 93.4
      - 49.2, 55.1, 61.1 (ff_cold), 91.6 deg (ss_cold)
      - schematic
-     - A
+   * - shaper reference copy phase margin
+     - at least 45 deg
+     - 74.8
+     - 65.6 deg (ff_hot)
+     - schematic
    * - start-up settling, test charges of both polarities after it
      - at most 20 us
      - 7.0
      - 9.0 us (ss_hot)
      - core extracted
-     - A
    * - code 40 through sequencer and channel
      - 15% at tt, 25% at every corner
      - 4.1
-     - 17.3% (ss_cold)
+     - 19.0% (ff_hot)
      - core extracted, sequencer RTL
-     - B, A
    * - pulse train, five 63 fC at 400 kHz, change of a peak
      - at most 2%
      - 0.12
-     - 0.93% (ff_hot)
+     - 0.96% (ff_hot)
      - core extracted
-     - A
    * - precharge and hold of each sequence, from the analog edges
      - 119.5 to 120.5 cycles
-     - 119.97 to 120.04
-     - 119.96 to 120.03
+     - 120.00
+     - 119.96 (ss_cold)
      - core extracted, sequencer RTL
-     - B, A
    * - largest output outside the test pulses
      - at most 2% of the test pulse
      - 0.55
-     - 0.82% (ff_hot)
+     - 0.81% (ff_hot)
      - core extracted, sequencer RTL
-     - B, A
    * - resting offset, outp - outn
      - within 30 mV (mismatch)
      - 0.4
      - 10.5 mV (ss_cold), -10.1 to 10.0 mV (mismatch)
      - core extracted
-     - B
-   * - model against transistors, peak amplitude
+   * - model against transistors, peak amplitude at 10 fC
      - at most 3%
      - 0.79
      - 0.99% (ss_cold)
      - model, core extracted
-     - M
+   * - model against transistors, peak amplitude at 63 fC (project row)
+     - at most 3%
+     - 2.15
+     - 4.37% (ff_hot), unmet
+     - model, core extracted
+   * - model gain, holes / electrons
+     - 8.5 to 11.5 mV/fC
+     - 9.81 / 9.79
+     - 8.55 (ss_hot), 11.22 (ff_cold)
+     - model
+   * - model peaking time, holes / electrons
+     - 56.25 to 93.75 ns
+     - 73.9 / 73.8
+     - 58.5 (ff_cold), 91.8 (ss_hot)
+     - model
+   * - sequencer testbench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     - RTL in Icarus
+   * - sequencer setup and hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 13.73, 0.098
+     -
+     - routed netlist
+   * - sequencer routing violations
+     - 0
+     - 0
+     -
+     - routed layout
 
-The function bench's corners of run A predate the present relaxation resistor of the injector,
-which raised the test charge by about 2% because the tap tree no longer carries the resistor's
-current while C_code charges. They have not been run again on the present injector.
+Every row is met but the model's agreement at 63 fC, a row of the project's own that is listed in
+``signoff/pending``. The sequencer's rows have no analog corner.
 
 Gain and peaking time are untrimmed. Their margins to the limits are small at ss_hot (gain 0.9%,
 peaking 1.8%) and ff_cold (gain 1.8%, peaking 4.0%), where the MIM corner alone moves the gain by
@@ -275,8 +285,8 @@ Curves
 ------
 
 The plots are drawn by ``make datasheet-plots`` (tools/plot_datasheet.py) from a sign-off run's
-records. Each names its run and commit and says which cells were extracted. The plots now in
-``doc/`` are drawn from the B runs and will be drawn again from the final sign-off run.
+records. Each names its run and commit and says which cells were extracted. The plots in ``doc/``
+are drawn from the CI run of commit 6478332.
 
 .. image:: datasheet_pulse.png
 
