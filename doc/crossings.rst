@@ -56,7 +56,8 @@ Results
 The figures below come from one ``make crossings`` on the circuits of commit 339e2c9, which are
 those of the sign-off configuration. The core is its extracted layout, and the shaper, buffer and
 generator are schematics with junction areas and estimated wire loads. The charge bench runs the
-core and the generator alone, as in sign-off. The sweep took 16 minutes with two runs at a time
+core and the generator alone, as in sign-off. Its six runs were made again on commit 0c9b042 with
+the sequencer's 3 us precharge, which the bench now keeps, and their figures are those below. The sweep took 16 minutes with two runs at a time
 on a shared machine, and every run ended with exit status 0.
 
 .. list-table::
@@ -177,11 +178,11 @@ on a shared machine, and every run ended with exit status 0.
    * - test-pulse charge residual (fC)
      - at most 0.5
      - 0.026
-     - 0.136
-     - 0.030
-     - 0.033
-     - 0.022
-     - 0.299
+     - 0.133
+     - 0.020
+     - 0.028
+     - 0.027
+     - 0.303
 
 ``signoff sim`` printed every row of the configuration as met at every crossing. The reference
 copy's phase margin is a row of the sign-off configuration only and is listed here as printed.
@@ -199,7 +200,7 @@ Smallest margins
 ----------------
 
 The integrator's phase margin at ss_bcs_cold (46.7 deg) is 1.7 deg above its limit, and the
-biquad's at ff_wcs_cold (55.0 deg) 10 deg. The test-pulse residual at ff_wcs_hot (0.299 fC) is
+biquad's at ff_wcs_cold (55.0 deg) 10 deg. The test-pulse residual at ff_wcs_hot (0.303 fC) is
 the largest. It is set by the electrons, whose charges bow away from their line (0.30 fC above it
 at code 0, 0.26 fC below at code 16 and 0.23 fC above at code 63) with fast transistors at 85 C. At ff_wcs_hot the gain (9.08 mV/fC) is
 0.58 mV/fC inside its limit and the peaking time (88.4 ns) 5.3 ns.
