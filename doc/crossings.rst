@@ -56,7 +56,7 @@ Results
 The figures below come from one ``make crossings`` on the circuits of commit 339e2c9, which are
 those of the sign-off configuration. The core is its extracted layout, and the shaper, buffer and
 generator are schematics with junction areas and estimated wire loads. The charge bench runs the
-core and the generator alone, as in sign-off. Its six runs were made again on commit 0c9b042 with
+core and the generator alone, as in sign-off. Its six runs were made again on commit 6478332 with
 the sequencer's 3 us precharge, which the bench now keeps, and their figures are those below. The sweep took 16 minutes with two runs at a time
 on a shared machine, and every run ended with exit status 0.
 
