@@ -96,7 +96,7 @@ on a clean clone, with the core extracted and up to eight runs sharing eight cor
 times of each run's files. The sign-off of signoff/addqfe.toml took 19 minutes for its rows and 7
 more for its faults, and the core's configuration under a minute. The enc_cdet figure is from its
 own run. The linearity bench runs at a 1 ns maximum step. At ff_hot its figure was 1.355% there,
-1.272% at 0.5 ns and 1.275% at 0.2 ns (``signoff sim`` on commit 0c9b042), so the step adds less
+1.272% at 0.5 ns and 1.275% at 0.2 ns (``signoff sim`` on the circuits of commit 6478332), so the step adds less
 than 0.1 point to a limit of 3%.
 
 The core_loop figure rests on the closed-loop relation alone, so it was compared with the

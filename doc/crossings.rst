@@ -193,7 +193,7 @@ The stability bench at ss_cold_high and ss_bcs_cold found its operating point on
 ngspice's transient fallback, after gmin and source stepping failed, because it ran on KLU. On the
 default sparse solver the same bench converged by gmin stepping at both crossings, with phase
 margins within 0.3 deg of those above (``signoff sim sweeps/crossings.toml stability --corner C
---samples 0`` on commit 0c9b042 with KLU removed, which the bench now is). No other run of the
+--samples 0`` on the circuits of commit 6478332 with KLU removed, which the bench now is). No other run of the
 sweep used the fallback.
 
 Smallest margins

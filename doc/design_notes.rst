@@ -361,7 +361,7 @@ Short precharge in the charge bench
    had not settled through the tap tree by then, and the shortfall grew unevenly with the code, so
    the residual read 0.38 fC. With the sequencer's timing in the bench the residual is 0.023 fC at
    ss_cold and 0.134 fC at ff_hot, against 0.137 fC before (``signoff sim signoff/addqfe.toml
-   tpcharge --corner C --samples 0`` on commit 0c9b042 with the new timing). The runs took about
+   tpcharge --corner C --samples 0`` on the circuits of commit 6478332 with the new timing). The runs took about
    3 minutes each, as before. The 0.57 fC of the clean-clone sign-off of commit 48ad344 at ss_cold
    therefore came mostly from the bench's own timing, not from the tap tree's drop alone.
 
