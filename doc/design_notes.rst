@@ -499,5 +499,44 @@ Model more linear than the transistors at full scale
    the ratio at 63 fC by 0.15%. Neither comes near the 5.6% the holes need at ff_hot. The bends
    found above point to the integrator's transconductance during the edge and the buffer's input
    common-mode range, which need a sum node and single-ended outputs with a common-mode path in the
-   model. That is not done, and the model's 63 fC figures remain those of the table in
-   doc/model.rst.
+   model.
+
+   A third equation, tried on commit 6478332, gave the integrator a ``sum`` node of its own and was
+   not kept either. Rs and Cs sit between ``sum`` and the integrator output, the pole-zero current
+   enters ``sum``, and an amplifier drives a load capacitance at the output with a current that
+   saturates as a tanh of the ``sum`` excursion, with one limit for each sign (vsat_pos, vsat_neg).
+   Rs, Cs, the transconductance and the load were derived from the fitted rs, cs, tint and zint, so
+   the small-signal response stays the fitted one. With both limits at 100 V the model's 10 fC gains
+   at ff_hot moved by 0.3% (10.338 and 10.320 mV/fC against 10.308 and 10.289 mV/fC). The limits
+   were fitted, with bounds of 2 mV and 5 V, to the transistors' integrator output on the 63 fC
+   pulse of each polarity, through a step-by-step integration of the model's equations from the
+   input current to the integrator output.
+
+   At ff_hot the fit gave 0.19 V for electrons and 0.40 V for holes and missed the integrator output
+   by up to 8.6%, more than the 8% the bench accepts. With those limits the model's 63 fC peaks were
+   4.24% above the transistors' for holes and 3.59% below for electrons, against 4.37% and 1.82%
+   without them. At ss_cold the holes' limit ended on its 5 V bound with 13% of error, and the 63 fC
+   figures became 2.42% and 2.21% (2.73% and 1.88% without). Limits set by hand to bring both
+   integrator peaks at ff_hot down to the transistors' (0.12 V and 0.09 V) gave -9.1% and -7.7%,
+   because the slower edge takes more from the shaped peak than from the integrator's own.
+
+   The transistor runs show why. At ff_hot, with a 0 V source placed in the deck between the core's
+   ``sum`` and the shaper's, the charge into the shaper in the first 50 ns of the 63 fC hole pulse
+   is 0.974 of that of the 10 fC pulse scaled by 6.3. The integrator's peak is also 0.974 of the 10
+   fC peak scaled, and the ``sum`` excursion is 0.989 of linear (7.4 mV and 46.3 mV). The
+   integrator's amplifier therefore passes the charge it is given and does not limit. The missing
+   current is delivered later (over 300 ns the charge is 1.002 of linear). ``pre`` is 0.96 to 0.97
+   of linear in the first 4 ns and within 1.3% of it from 6 to 20 ns. The bend thus comes from the
+   pole-zero network's current during the edge, most likely from Mpz, whose source sits on ``sum``
+   and not on ``in``. These runs do not separate Mpz from Cpz. For electrons the charge in the first
+   10 ns is 0.943 of linear and 1.021 over 50 ns, and the integrator's peak is 0.990 of linear.
+
+   The transistor runs were decks built like the model bench's transistor run, on commit 6478332 at
+   ff_hot (63 fC and 10 fC of each polarity over 400 ns, and holes again with ``pre`` saved over 250
+   ns, all at a 0.2 ns maximum step) and at ss_cold (63 fC), with the extracted core and the
+   schematic shaper and buffer. The model figures come from the model on the parameter sets of
+   ``signoff sim signoff/addqfe.toml model --corner C --samples 0 -j 1`` on commit 6478332, with the
+   two limits added and the pulses measured by ``addqfe.post`` as the bench measures them. That
+   bench run itself gave peak_error_63fc_pct 4.37 at ff_hot and 2.73 at ss_cold, with peak_error_pct
+   0.61 and 0.99, in 124 s and 123 s. The other corners were not run. The model's 63 fC figures
+   remain those of the table in doc/model.rst.
