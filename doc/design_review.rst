@@ -250,8 +250,10 @@ cases below were found there.
      - linearity bench at ss_cold
    * - M4
      - The model is more linear than the transistors at full scale and misses their 63 fC peak by
-       up to 4.4% (holes, ff_hot), because the dynamic bend of the shaper and buffer is not in it.
+       up to 4.4% (holes, ff_hot). The charge that reaches the shaper in the first 50 ns of the
+       edge is 0.974 of linear there, which points to the pole-zero network's current, and the
+       model does not carry it.
      - moderate
-     - Two equations were tried without effect (doc/design_notes.rst). The row stays open.
+     - Three equations were tried without effect (doc/design_notes.rst). The row stays open.
      - model bench, row model_agreement_full_scale (pending)
 

@@ -70,8 +70,9 @@ each corner, the sequencer rows from Icarus and the OpenROAD flow.
 
 `signoff/addqfe.toml` ends SIGNOFF OPEN on one row, the model's agreement at 63 fC, which is
 listed in `signoff/pending` with its best figure. The model misses the transistors' full-scale
-peak at ff_hot because the dynamic bend of the shaper and buffer is not in it (doc/model.rst and
-the design notes). The three planted faults of that configuration are each caught. The drawn core
+peak at ff_hot because it does not carry the bend of the pole-zero network's current during a
+63 fC edge, which three equations tried on the model did not reach (doc/model.rst and the design
+notes). The three planted faults of that configuration are each caught. The drawn core
 alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the extracted loop's phase margin and the
 layout fault) ends SIGNOFF PASS.
 
