@@ -416,11 +416,12 @@ The window file begins with comment lines that name the run and crossings folder
 condition's charge per code, charge at code 0, gain, product and offset, followed by the ranges and
 sigmas.
 
-The window below comes from the sign-off run of commit 4db1630 on a clean checkout
-(``build/signoff/addqfe/spec``, corners and 8 tt samples) and from ``make crossings`` on commit
-339e2c9, whose circuits are those of 4db1630 (``build/crossings``). The core is its extracted
-layout, and the shaper, buffer and injector are schematic netlists. The tpcharge bench runs the
-injector into the extracted core alone, with the shaper's input stood in for by 2 pF.
+The window below comes from the CI run of commit 6478332 on a clean clone
+(``build/signoff/addqfe/spec``, corners and 8 tt samples) and from the six tpcharge and pulse runs
+of ``make crossings`` (``build/crossings``, doc/crossings.rst), whose tpcharge runs were made on
+the circuits of the same commit. The core is its extracted layout, and the shaper, buffer and
+injector are schematic netlists. The tpcharge bench runs the injector into the extracted core
+alone, with the shaper's input stood in for by 2 pF, on the sequencer's 3 us precharge.
 
 .. list-table::
    :header-rows: 1
@@ -432,44 +433,43 @@ injector into the extracted core alone, with the shaper's input stood in for by 
      - tt, ss_cold, ss_hot, ff_cold, ff_hot and the six crossings
      - the same
    * - products, five corners
-     - -10.79 (ss_cold) to -8.10 (ff_hot) mV/code
-     - 8.21 (ff_hot) to 10.90 (ss_cold) mV/code
+     - -10.90 (ss_cold) to -8.14 (ff_hot) mV/code
+     - 8.25 (ff_hot) to 10.92 (ss_cold) mV/code
    * - products, with the crossings
-     - -11.35 (ff_wcs_cold) to -7.54 (ss_bcs_hot) mV/code
-     - 7.57 (ss_bcs_hot) to 11.34 (ff_wcs_cold) mV/code
-   * - mismatch sigma, charge per code and gain
-     - 0.11% and 0.57%, 0.58% for the product
-     - 0.12% and 0.56%, 0.58% for the product
-   * - offsets, with the crossings
-     - -8.2 (ff_hot_low) to 10.1 (ss_bcs_cold) mV
-     - -10.7 (ff_hot_low) to 10.9 (ss_bcs_cold) mV
-   * - mismatch sigma, resting offset and charge at code 0
-     - 7.01 mV and 0.018 fC, 7.01 mV for the offset
-     - 7.01 mV and 0.012 fC, 7.01 mV for the offset
-   * - offset of the linearity bench's line, five corners
-     - -4.35 to 2.90 mV
-     - -0.87 to 1.32 mV
+     - -11.38 (ff_wcs_cold) to -7.58 (ss_bcs_hot) mV/code
+     - 7.62 (ss_bcs_hot) to 11.37 (ff_wcs_cold) mV/code
    * - slope of the linearity bench's line over the gain, five corners
      - 0.963 (ff_hot) to 1.041 (ss_cold)
      - 0.994 to 1.016
    * - products scaled by those ratios
-     - -11.82 to -7.26 mV/code
-     - 7.53 to 11.52 mV/code
+     - -11.85 to -7.30 mV/code
+     - 7.57 to 11.55 mV/code
+   * - mismatch sigma, charge per code and gain
+     - 0.11% and 0.57%, 0.58% for the product
+     - 0.12% and 0.56%, 0.57% for the product
+   * - offsets, with the crossings
+     - -8.1 (ff_hot_low) to 10.2 (ss_bcs_cold) mV
+     - -10.8 (ff_hot_low) to 10.9 (ss_bcs_cold) mV
+   * - mismatch sigma, resting offset and charge at code 0
+     - 7.01 mV and 0.018 fC, 7.02 mV for the offset
+     - 7.01 mV and 0.012 fC, 7.01 mV for the offset
+   * - offset of the linearity bench's line, five corners
+     - -4.35 to 2.90 mV
+     - -0.87 to 1.32 mV
    * - **gain window**
-     - **-12.09 to -7.09 mV/code**
-     - **7.36 to 11.79 mV/code**
+     - **-12.12 to -7.13 mV/code**
+     - **7.40 to 11.82 mV/code**
    * - **offset window**
-     - **-40.6 to 41.1 mV**
+     - **-40.5 to 41.2 mV**
      - **-39.7 to 40.2 mV**
 
-The five corners alone would give a gain window of -11.03 to -7.92 mV/code for holes and 8.02 to
-11.15 mV/code for electrons, which four of the six crossings leave. Every condition with the wcs
-passives gives a hole product of 10.05 to 11.35 mV/code and every one with the bcs passives 7.54 to
-8.86 mV/code. Within each group the product rises with the supply and with fast transistors. The
-corners pair the wcs passives with the low supply and slow transistors, so there the two partly
-cancel, and the crossings pair them the other way. The rppd and MIM corners are the same in every
-condition (doc/crossings.rst), so a chip whose resistors and capacitors lie at opposite corners is
-not covered by any condition.
+The five corners alone span 8.1 to 10.9 mV/code. Every condition with the wcs passives gives a
+product of 10.1 to 11.4 mV/code and every one with the bcs passives 7.6 to 8.9 mV/code. Within each
+group the product rises with the supply and with fast transistors. The corners pair the wcs
+passives with the low supply and slow transistors, so there the two partly cancel, and the
+crossings pair them the other way. The rppd and MIM corners are the same in every condition
+(doc/crossings.rst), so a chip whose resistors and capacitors lie at opposite corners is not
+covered by any condition.
 
 The upper end of each gain window is less than twice its lower end, so a channel whose gain is
 doubled or halved leaves the window wherever in it it started, and so does one whose polarity is
@@ -492,45 +492,44 @@ The composed sweeps of the runs above at each condition, fitted and held to the 
 ============ =========== ======== ======== =========== ======== ======== =======
 Condition    Gain, pol 0 Offset   Residual Gain, pol 1 Offset   Residual Verdict
 ============ =========== ======== ======== =========== ======== ======== =======
-tt           -9.57       -0.5     0.1      9.56        0.0      0.3      PASS
-ss_cold      -10.79      8.6      3.6      10.90       9.8      0.5      PASS
-ss_hot       -10.05      -4.5     2.3      10.14       -3.6     0.3      PASS
-ff_cold      -8.86       2.3      0.0      8.85        2.1      0.3      PASS
-ff_hot       -8.10       -3.7     0.7      8.21        -7.6     1.4      PASS
-ss_cold_high -11.21      9.1      0.2      11.19       9.8      0.2      PASS
-ff_hot_low   -7.72       -8.2     0.6      7.82        -10.7    1.3      PASS
-ss_bcs_cold  -8.37       10.1     0.3      8.40        10.9     0.2      PASS
-ss_bcs_hot   -7.54       -3.7     0.2      7.57        -3.0     0.3      PASS
-ff_wcs_cold  -11.35      3.8      0.1      11.34       2.4      0.2      PASS
-ff_wcs_hot   -10.62      -1.3     1.2      10.81       -9.2     2.7      PASS
+tt           -9.60       -0.4     0.03     9.59        0.0      0.29     PASS
+ss_cold      -10.90      9.7      0.18     10.92       10.3     0.22     PASS
+ss_hot       -10.14      -3.8     0.14     10.17       -3.3     0.29     PASS
+ff_cold      -8.89       2.7      0.02     8.89        2.2      0.25     PASS
+ff_hot       -8.14       -3.1     0.61     8.25        -7.5     1.38     PASS
+ss_cold_high -11.24      9.2      0.03     11.22       9.9      0.25     PASS
+ff_hot_low   -7.76       -8.1     0.58     7.86        -10.8    1.32     PASS
+ss_bcs_cold  -8.41       10.2     0.10     8.43        10.9     0.21     PASS
+ss_bcs_hot   -7.58       -3.6     0.07     7.62        -3.0     0.27     PASS
+ff_wcs_cold  -11.38      4.1      0.02     11.37       2.5      0.26     PASS
+ff_wcs_hot   -10.66      -0.8     1.16     10.84       -9.1     2.76     PASS
 ============ =========== ======== ======== =========== ======== ======== =======
 
 Gains are in mV/code, offsets and residuals in mV. The residual is the largest distance of a peak
-from the fitted line, and it is the tpcharge bench's charge residual (0.38 fC at ss_cold for
-holes) times the gain.
+from the fitted line, which is the tpcharge bench's charge residual times the gain.
 
 The composition leaves out the channel's bend (at most 1.36% of full scale, linearity bench). The
 function bench checks it at one code. It runs code 40 of each polarity through the sequencer, the
 injector and the whole channel at each corner, and each peak is measured from the 200 ns before its
-step. The peaks of the sign-off run above are compared below with the composed sweep's value at
-code 40, which is the fitted charge at code 40 times the pulse bench's gain.
+step. The peaks of the CI run above are compared below with the composed sweep's value at code 40,
+which is the fitted charge at code 40 times the pulse bench's gain.
 
 ======== ================ ================ =================== ===================
 Corner   Holes, function  Holes, composed  Electrons, function Electrons, composed
 ======== ================ ================ =================== ===================
-tt       383.8 mV         383.6 mV         385.9 mV            382.0 mV
-ss_cold  459.4 mV         433.4 mV         437.0 mV            435.3 mV
-ss_hot   395.1 mV         403.5 mV         407.3 mV            405.2 mV
-ff_cold  356.2 mV         354.6 mV         358.8 mV            353.7 mV
-ff_hot   323.9 mV         322.8 mV         328.9 mV            325.8 mV
+tt       383.8 mV         384.9 mV         385.9 mV            383.4 mV
+ss_cold  459.4 mV         436.8 mV         437.0 mV            436.5 mV
+ss_hot   395.1 mV         406.2 mV         407.3 mV            406.5 mV
+ff_cold  356.2 mV         355.7 mV         358.8 mV            355.3 mV
+ff_hot   323.9 mV         323.9 mV         328.9 mV            327.7 mV
 ======== ================ ================ =================== ===================
 
-The two agree within 1.5% at every corner but for holes at ss_cold, where the function bench's
-peak is 6.0% above the composed one, and for holes at ss_hot, where it is 2.1% below. Most of this
-is the bend of the hole channel at the slow corners. In the linearity bench the hole peak at 40 fC
-is 9.62 mV/fC at ss_cold, 3.3% above the pulse bench's 9.31 mV/fC at 10 fC, and 8.42 mV/fC at
-ss_hot, 1.8% below its 8.57 mV/fC. The rest at ss_cold has not been explained. The crossings have
-no function or linearity runs.
+The two agree within 1.0% at every corner but for holes at ss_cold, where the function bench's
+peak is 5.2% above the composed one, and for holes at ss_hot, where it is 2.7% below. Both follow
+the bend of the hole channel at the slow corners. In the linearity bench the hole peak at 40 fC is
+9.62 mV/fC at ss_cold, 3.3% above the pulse bench's 9.31 mV/fC at 10 fC, and 8.42 mV/fC at
+ss_hot, 1.8% below its 8.57 mV/fC. The rest (about 2% at ss_cold and 1% at ss_hot) has not been
+explained. The crossings have no function or linearity runs.
 
 The bend also changes the slope that a tester fits, which is why the window scales the products
 by the linearity bench's ratios. The crossings have no linearity runs, so their bend is taken to
