@@ -7,6 +7,10 @@ with real loads, the test-pulse sequence, the CPU time of the longest run), reco
 and reported only faults with a failing case. Each fault below was fixed in the plan before the
 first circuit was drawn, and each fix has a run in CI that would show it failing again.
 
+Every covering run named in the tables below is part of the CI run of commit 6478332 on a clean
+clone (``.ci/run``, both configurations), unless the entry names a sweep run by hand. Findings whose
+covering run is "none" have no run in CI.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 44 10 22 18
