@@ -71,12 +71,10 @@ def number_of(word, where):
     return value
 
 
-# sweep record
-
-def read_sweep(path):
-    """Codes and peaks (mV) of each polarity in a sweep record."""
+def code_values(path):
+    """Values of each polarity and code in a record of lines `polarity code value`, {polarity: {code: value}}."""
     points = {}
-    for number, (polarity, code, peak) in parse_lines(path, 3):
+    for number, (polarity, code, value) in parse_lines(path, 3):
         where = f"{path}:{number}"
         polarity = polarity_of(polarity, where)
         if not re.fullmatch(r"\d+", code) or int(code) not in CODES:
@@ -84,7 +82,15 @@ def read_sweep(path):
         code = int(code)
         if code in points.setdefault(polarity, {}):
             raise MeasurementError(f"{where}: code {code} of polarity {polarity} appears twice")
-        points[polarity][code] = number_of(peak, where)
+        points[polarity][code] = number_of(value, where)
+    return points
+
+
+# sweep record
+
+def read_sweep(path):
+    """Codes and peaks (mV) of each polarity in a sweep record."""
+    points = code_values(path)
     sweeps = {}
     for polarity, peaks in sorted(points.items()):
         if len(peaks) < 3:
@@ -262,16 +268,7 @@ def charge_line(folder):
 
 def read_sweep_charges(path):
     """Codes and charges (C) of each polarity in a tpcharge record."""
-    points = {}
-    for number, (polarity, code, charge) in parse_lines(path, 3):
-        where = f"{path}:{number}"
-        polarity = polarity_of(polarity, where)
-        if not re.fullmatch(r"\d+", code) or int(code) not in CODES:
-            raise MeasurementError(f"{where}: code {code!r} is not 0 to 63")
-        code = int(code)
-        if code in points.setdefault(polarity, {}):
-            raise MeasurementError(f"{where}: code {code} of polarity {polarity} appears twice")
-        points[polarity][code] = number_of(charge, where)
+    points = code_values(path)
 
     # a run cut short leaves the top codes out, and the line through the rest would pass
     codes = {polarity: sorted(charges) for polarity, charges in points.items()}
@@ -283,6 +280,17 @@ def read_sweep_charges(path):
             for polarity, charges in sorted(points.items())}
 
 
+def linearity_points(folder, polarity):
+    """Charges (fC, as magnitudes) and signed peaks (mV) of one polarity's linearity record."""
+    name = POLARITIES[polarity]
+    table = read_table(Path(folder) / f"linearity_{name}.txt", ("vdiff", "iin"))
+    pulses = injections(table["time"], table["iin"])
+    if len(pulses) < 3:
+        raise MeasurementError(f"{folder}/linearity_{name}: {len(pulses)} injections, at least 3 needed")
+    charges, heights = pulse_heights(table["time"], table["vdiff"], pulses)
+    return np.abs(charges) * 1e15, heights * 1e3
+
+
 def bend_offset(folder):
     """Offset (mV) of a line through the linearity bench's peaks against charge, {polarity: mV}.
 
@@ -291,13 +299,9 @@ def bend_offset(folder):
     offset is signed as the peak is (holes drive outp below outn).
     """
     bends = {}
-    for polarity, name in POLARITIES.items():
-        table = read_table(Path(folder) / f"linearity_{name}.txt", ("vdiff", "iin"))
-        pulses = injections(table["time"], table["iin"])
-        if len(pulses) < 3:
-            raise MeasurementError(f"{folder}/linearity_{name}: {len(pulses)} injections, at least 3 needed")
-        charges, heights = pulse_heights(table["time"], table["vdiff"], pulses)
-        _, offset, _ = line_residuals(np.abs(charges) * 1e15, heights * 1e3)
+    for polarity in POLARITIES:
+        charges, heights = linearity_points(folder, polarity)
+        _, offset, _ = line_residuals(charges, heights)
         bends[polarity] = -offset if polarity == 0 else offset
     return bends
 
@@ -311,12 +315,8 @@ def bend_ratio(folder, gains):
     """
     ratios = {}
     for polarity, name in POLARITIES.items():
-        table = read_table(Path(folder) / f"linearity_{name}.txt", ("vdiff", "iin"))
-        pulses = injections(table["time"], table["iin"])
-        if len(pulses) < 3:
-            raise MeasurementError(f"{folder}/linearity_{name}: {len(pulses)} injections, at least 3 needed")
-        charges, heights = pulse_heights(table["time"], table["vdiff"], pulses)
-        slope, _, _ = line_residuals(np.abs(charges) * 1e15, np.abs(heights) * 1e3)
+        charges, heights = linearity_points(folder, polarity)
+        slope, _, _ = line_residuals(charges, np.abs(heights))
         if gains[polarity] <= 0 or slope <= 0:
             raise MeasurementError(f"{folder}/linearity_{name}: the slope or the gain is not positive")
         ratios[polarity] = slope / gains[polarity]

@@ -365,6 +365,16 @@ Short precharge in the charge bench
    3 minutes each, as before. The 0.57 fC of the clean-clone sign-off of commit 48ad344 at ss_cold
    therefore came mostly from the bench's own timing, not from the tap tree's drop alone.
 
+Tester window from the extremes
+   The first window multiplied the extremes of the charge per code and of the channel's gain over
+   the corners, which gave about 35% on either side of nominal (-13.56 to -6.56 mV/code for holes).
+   The two factors move together at each condition, because the MIM corner moves Cinj and Cf and the
+   rppd corner the DAC step and the shaper, so each condition's own product lies within a much
+   narrower range. The window now spans the per-condition products over the five corners and the
+   six crossings. It then also leaves a tester's fitted slope room to differ from the 10 fC gain,
+   by the linearity bench's ratio of 0.963 to 1.041 (holes), which the first per-condition window
+   left out. Both steps are in doc/datasheet.rst.
+
 Clock breakpoints in the function bench
    The function bench took 22 minutes at tt. Over its first 1.5 us it accepted 5,108 time points,
    about 85 for each clock cycle, because the clock's pulse source sets four breakpoints a cycle
