@@ -41,9 +41,16 @@ rfire fire vss 1k
 rsel sel vss 1k
 .ends addqfe_idle
 
-* a channel with its bias, load and idle injector
+* peaking-time mode pins through the tester's 1 kOhm, 10 = 75 ns
+.subckt addqfe_mode75 tp1 tp0 vdd vss
+r1 tp1 vdd 1k
+r0 tp0 vss 1k
+.ends addqfe_mode75
+
+* a channel with its bias, load and idle injector, in the 75 ns mode
 .subckt addqfe_testbench in outp outn vdd vss
-xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss addqfe_channel
+xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel tp1 tp0 ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss addqfe_channel
+xmode tp1 tp0 vdd vss addqfe_mode75
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss addqfe_bias
 xload outp outn vss addqfe_discriminator
 xidle code5 code4 code3 code2 code1 code0 pol pre fire sel vss addqfe_idle

@@ -4,7 +4,8 @@ addqfe function: code 40 of each polarity through sequencer, injector and channe
 .include fixture.spice
 
 vdd vdd 0 {vdd}
-xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_channel
+xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel tp1 tp0 ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_channel
+xmode tp1 tp0 vdd 0 addqfe_mode75
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias
 xload outp outn 0 addqfe_discriminator
 cdet in 0 10p

@@ -15,7 +15,8 @@ addqfe stability: loop gain of each feedback amplifier, opened in place with its
 vdd vdd 0 {vdd}
 xpreamp in pre vg_fb vin_ref ib_pre ib_fb vdd 0 addqfe_preamp_loop
 xpz pre sum vg_fb 0 addqfe_pz
-xshaper sum sh vin_ref vmid ib_sh vdd 0 addqfe_shaper_loop
+xshaper sum sh vin_ref vmid tp1 tp0 ib_sh vdd 0 addqfe_shaper_loop
+xmode tp1 tp0 vdd 0 addqfe_mode75
 xbuffer sh vmid outp outn ib_buf vdd 0 addqfe_buffer_loop
 xtpgen in 0 0 0 0 0 0 0 0 0 0 ib_cal vdd 0 addqfe_tpgen
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias

@@ -4,7 +4,8 @@ addqfe startup: settling after the supply ramps from 0 in 1 us, then a test char
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_channel
+xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel tp1 tp0 ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_channel
+xmode tp1 tp0 vdd 0 addqfe_mode75
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias_ramp
 xload outp outn 0 addqfe_discriminator
 xidle code5 code4 code3 code2 code1 code0 pol pre fire sel 0 addqfe_idle

@@ -2,10 +2,10 @@
 
 .include addqfe_core.spice
 
-.subckt addqfe_channel in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel
+.subckt addqfe_channel in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel tp1 tp0
 + ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss
 xcore in sum vg_fb vin_ref ib_pre ib_fb vdd vss addqfe_core
-xshaper sum sh vin_ref vmid ib_sh vdd vss addqfe_shaper
+xshaper sum sh vin_ref vmid tp1 tp0 ib_sh vdd vss addqfe_shaper
 xbuffer sh vmid outp outn ib_buf vdd vss addqfe_buffer
 xtpgen in code5 code4 code3 code2 code1 code0 pol pre fire sel ib_cal vdd vss addqfe_tpgen
 xwires in sum vin_ref sh vmid outp outn vss addqfe_channel_wires

@@ -8,6 +8,8 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=sum}
 C {opin.sym} -400 40 0 0 {name=p2 lab=sh}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=vin_ref}
 C {opin.sym} -400 120 0 0 {name=p4 lab=vmid}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=tp1}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=tp0}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=ib_sh}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
