@@ -47,10 +47,20 @@ r1 tp1 vdd 1k
 r0 tp0 vss 1k
 .ends addqfe_mode75
 
-* a channel with its bias, load and idle injector, in the 75 ns mode
+* mode pins from the deck's mode_tp1 and mode_tp0 (0 or 1) through the tester's 1 kOhm;
+* alterparam and reset change the mode between runs of one deck
+.param mode_tp1=1 mode_tp0=0
+.subckt addqfe_mode tp1 tp0 vss
+vtp1 tp1_level vss {mode_tp1*vdd}
+vtp0 tp0_level vss {mode_tp0*vdd}
+r1 tp1_level tp1 1k
+r0 tp0_level tp0 1k
+.ends addqfe_mode
+
+* a channel with its bias, load and idle injector, in the 75 ns mode unless the deck says otherwise
 .subckt addqfe_testbench in outp outn vdd vss
 xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel tp1 tp0 ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss addqfe_channel
-xmode tp1 tp0 vdd vss addqfe_mode75
+xmode tp1 tp0 vss addqfe_mode
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss addqfe_bias
 xload outp outn vss addqfe_discriminator
 xidle code5 code4 code3 code2 code1 code0 pol pre fire sel vss addqfe_idle
