@@ -5,7 +5,6 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
-PYTHON_EXE ?= python3
 CONFIG := signoff/addqfe.toml
 JOBS ?= 2
 
@@ -54,13 +53,13 @@ build/lvs/addqfe_core.spice: build/lvs/addqfe_preamp.spice build/lvs/addqfe_pz.s
 # the drawn core; magic leaves a GDS behind on errors, so the script itself exits non-zero
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/addqfe_core.gds
-build/layout/addqfe_core.gds: layout/addqfe_core.tcl tools/extblock.py
+build/layout/addqfe_core.gds: layout/addqfe_core.tcl tools/extblock.py $(VENV)/.installed
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/addqfe_core.log 2>&1 || (tail -20 build/layout/addqfe_core.log; exit 1)
-	$(PYTHON_EXE) tools/extblock.py $@
+	$(PYTHON) tools/extblock.py $@
 
 layout-plot: build/layout/addqfe_core.gds
-	$(PYTHON_EXE) tools/plot_layout.py $< doc/addqfe_core_layout.png
+	$(PYTHON) tools/plot_layout.py $< doc/addqfe_core_layout.png
 
 # the channel's Verilog-A model for ngspice
 model: build/model/addqfe_channel.osdi
@@ -159,7 +158,7 @@ COMMIT ?= $(shell git describe --always --dirty --abbrev=7 2>/dev/null)
 ENC_CURVE := build/enc_curve/spec
 datasheet-plots: venv
 	$(PYTHON) -m pip install -q -e '.[plot]'
-	$(PYTHON) tools/plot_datasheet.py $(RUN)/spec doc --commit '$(COMMIT)' $(if $(wildcard $(ENC_CURVE)/enc_cdet),--enc-curve $(ENC_CURVE))
+	$(PYTHON) tools/plot_datasheet.py $(RUN)/spec doc --config $(CONFIG) --commit '$(COMMIT)' $(if $(wildcard $(ENC_CURVE)/enc_cdet),--enc-curve $(ENC_CURVE))
 
 # the tester's window from the same run, with the crossings when their records are there
 CROSSING_RECORDS ?= build/crossings

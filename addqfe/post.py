@@ -20,6 +20,7 @@ from .pulse import baseline, gain, peak, peaking_time
 from .stability import loop_gain, phase_margin
 from .startup import settle_time, supply_up
 from .tail import recovery, undershoot
+from .modes import modechange, modetrain
 from .vcd import read_vcd, rising_edges
 from .waveform import figure_line, read_table
 
@@ -118,12 +119,12 @@ def linearity(folder):
     return {"error_pct": worst(errors), "offset_mv": worst(offset) * 1e3}
 
 
-def pulse_train(table, electrons):
+def pulse_train(table, electrons, count=TRAIN_PULSES):
     """Peak of each pulse of a train and the baseline ahead of it, both from the level at rest."""
     t, v = table["time"], table["vdiff"]
     pulses = injections(t, table["iin"])
-    if len(pulses) != TRAIN_PULSES:
-        raise MeasurementError(f"expected {TRAIN_PULSES} injections, found {len(pulses)}")
+    if len(pulses) != count:
+        raise MeasurementError(f"expected {count} injections, found {len(pulses)}")
     if any((charge < 0) != electrons for _, charge in pulses):
         raise MeasurementError("an injection has the wrong sign")
     # electrons drive outp above outn
@@ -140,10 +141,10 @@ def pulse_train(table, electrons):
     return np.array(heights), np.array(shifts)
 
 
-def train(folder):
+def train(folder, name="train", count=TRAIN_PULSES):
     droop, shift = [], []
     for polarity in POLARITIES:
-        heights, shifts = pulse_train(load(folder, f"train_{polarity}"), polarity == "electrons")
+        heights, shifts = pulse_train(load(folder, f"{name}_{polarity}"), polarity == "electrons", count)
         droop.append(worst((heights[1:] - heights[0]) / heights[0] * 100))
         shift.append(worst(shifts))
     return {"droop_pct": worst(droop), "baseline_shift_mv": worst(shift) * 1e3}
@@ -316,6 +317,8 @@ BENCHES = {
     "startup": startup,
     "function": function,
     "core_loop": core_loop,
+    "modetrain": modetrain,
+    "modechange": modechange,
 }
 
 

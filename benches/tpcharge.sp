@@ -19,6 +19,7 @@ csum sum 0 2p
 * pre and fire keep the sequencer's timing (sel, pre one cycle later, fire 3 us after pre), because
 * C_code settles through the tap tree; the hold is cut to 75 ns since the charge is read 70 ns after
 * the step and the release moves nothing
+* the step is capped at 20 ns, which only sets the points of the quiet precharge
 vc5 c5 0 {vdd*b5}
 vc4 c4 0 {vdd*b4}
 vc3 c3 0 {vdd*b3}
@@ -62,7 +63,7 @@ foreach code 0 1 8 16 31 32 48 63
   alterparam b0 = $&b0
   reset
   save v(in) v(xtpgen.plate_h) v(xtpgen.plate_e)
-  tran 1n 6530n 0 5n
+  tran 1n 6530n 0 20n
   let cinj = @c.xtpgen.xcinjh.c1[capacitance]
   let across = v(xtpgen.plate_h) - v(in)
   meas tran holes_before find across at=3120n

@@ -285,7 +285,8 @@ Curves
 ------
 
 The plots are drawn by ``make datasheet-plots`` (tools/plot_datasheet.py) from a sign-off run's
-records. Each names its run and commit and says which cells were extracted. The plots in ``doc/``
+records. Each names its run by its configuration and short commit hash and says which cells were
+extracted. The plots in ``doc/``
 are drawn from the CI run of commit 6478332.
 
 .. image:: datasheet_pulse.png

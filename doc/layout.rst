@@ -178,7 +178,8 @@ Building and rendering
 
 ``make layout`` runs the script and writes ``build/layout/addqfe_core.gds`` and ``.mag``. Magic
 writes rppd cells without the EXTBlock layer (111/0), so ``tools/extblock.py`` adds it to the GDS
-afterwards, grown 0.18 um around the resistor body and its heads. ``make all`` includes the layout.
+afterwards, grown 0.18 um around the resistor body and its heads. It and ``tools/plot_layout.py``
+run in ``.venv``, which holds the ``klayout`` package from PyPI. ``make all`` includes the layout.
 ``make layout-plot`` renders ``doc/addqfe_core_layout.png`` with the kit's layer properties.
 
 The layout is judged by ``signoff run signoff/addqfe_core.toml``, whose schematic is

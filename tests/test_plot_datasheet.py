@@ -44,6 +44,17 @@ def test_plots_of_a_complete_run(tmp_path):
     assert plot_datasheet.source(run / "pulse" / "tt") == "core extracted; shaper schematic"
 
 
+def test_captions_name_configuration_and_commit_not_folder(tmp_path, monkeypatch):
+    run = complete_run(tmp_path / "run")
+    notes = []
+    monkeypatch.setattr(plot_datasheet, "finish", lambda figure, title, note, *rest: notes.append(note))
+    assert plot_datasheet.main([str(run), str(tmp_path / "out"), "--commit", "abc1234"]) == 0
+    assert len(notes) == 4
+    for note in notes:
+        assert note == "signoff/addqfe.toml, commit abc1234\ncore extracted; shaper schematic"
+        assert str(tmp_path) not in note and "build" not in note
+
+
 def test_missing_bench_or_garbled_record_fails_and_replaces_nothing(tmp_path):
     run = complete_run(tmp_path / "run")
     out = tmp_path / "out"

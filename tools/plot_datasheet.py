@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Draw the datasheet's plots from the records of a sign-off run.
 
-    python3 tools/plot_datasheet.py RUN_SPEC OUTPUT_FOLDER [--commit HASH] [--enc-curve ENC_SPEC]
+    python3 tools/plot_datasheet.py RUN_SPEC OUTPUT_FOLDER [--config TOML] [--commit HASH] [--enc-curve ENC_SPEC]
 
 RUN_SPEC is the spec folder of `signoff run` or `signoff sim` (for example
 build/signoff/addqfe/spec), ENC_SPEC that of `make enc-curve`. Each plot names
-its run and says which cells were extracted, as the run's cells.spice gives
-them. A bench or record that is missing stops the script with exit status 1.
+its run by configuration and commit and says which cells were extracted, as the
+run's cells.spice gives them. A bench or record that is missing stops the script with exit status 1.
 """
 import argparse
 import io
@@ -35,6 +35,7 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_col
 POLARITIES = (("holes", "--"), ("electrons", "-"))
 SIZE = (6, 3.2)
 DPI = 100
+ENC_CONFIG = "sweeps/enc.toml"
 
 
 def corners_of(spec, bench):
@@ -64,14 +65,9 @@ def source(folder):
     return "; ".join(parts)
 
 
-def caption(commit, folder):
-    """The run (the folder above spec/, links followed), its commit and its netlists."""
-    run = Path(folder).resolve().parents[2]
-    try:
-        run = run.relative_to(Path.cwd())
-    except ValueError:
-        pass
-    return f"run {run}, commit {commit or 'not recorded'}\n{source(folder)}"
+def caption(config, commit, folder):
+    """The run's configuration, its commit and its netlists."""
+    return f"{config}, commit {commit or 'not recorded'}\n{source(folder)}"
 
 
 def new_figure(columns=1):
@@ -100,7 +96,7 @@ def finish(figure, title, note, output, legend_title=None):
     Image.open(buffer).convert("RGB").quantize(colors=64).save(output, optimize=True)
 
 
-def plot_pulses(spec, output, commit):
+def plot_pulses(spec, output, config, commit):
     figure, axes = new_figure()
     corners = corners_of(spec, "pulse")
     for corner, folder in corners:
@@ -114,7 +110,7 @@ def plot_pulses(spec, output, commit):
     axes.set_ylabel("outp - outn (mV)", fontsize=8)
     axes.tick_params(labelsize=7)
     axes.grid(alpha=0.3)
-    finish(figure, "10 fC at the strip input, pulse bench", caption(commit, corners[0][1]), output,
+    finish(figure, "10 fC at the strip input, pulse bench", caption(config, commit, corners[0][1]), output,
            "electrons solid\nholes dashed")
 
 
@@ -127,7 +123,7 @@ def linearity_points(folder, polarity):
     return np.abs(charges) * 1e15, heights * 1e3
 
 
-def plot_linearity(spec, output, commit):
+def plot_linearity(spec, output, config, commit):
     figure, (peaks, deviation) = new_figure(2)
     corners = corners_of(spec, "linearity")
     for corner, folder in corners:
@@ -145,7 +141,7 @@ def plot_linearity(spec, output, commit):
         axes.grid(alpha=0.3)
     peaks.set_ylabel("peak (mV)", fontsize=8)
     deviation.set_ylabel("from the line (% of 63 fC)", fontsize=8)
-    finish(figure, "Linearity, 2 to 63 fC, linearity bench", caption(commit, corners[0][1]), output,
+    finish(figure, "Linearity, 2 to 63 fC, linearity bench", caption(config, commit, corners[0][1]), output,
            "electrons solid\nholes dashed")
 
 
@@ -169,7 +165,7 @@ def enc_sweep(spec):
     return {corner: np.array(sorted(points)).T for corner, points in curves.items()}
 
 
-def plot_enc(spec, output, commit, curve=None):
+def plot_enc(spec, output, config, commit, curve=None):
     figure, axes = new_figure()
     corners = corners_of(spec, "noise")
     for corner, folder in corners:
@@ -179,13 +175,13 @@ def plot_enc(spec, output, commit, curve=None):
             raise MeasurementError(f"{folder}: no enc_10pf_e or enc_30pf_e")
         axes.plot([10, 30], values, "o-", color=COLOURS.get(corner), lw=1, ms=4, label=corner)
     title = "ENC from .noise weighted by the shaper, noise bench at two capacitances"
-    note = caption(commit, corners[0][1])
+    note = caption(config, commit, corners[0][1])
     if curve:
         for corner, (capacitance, value) in enc_sweep(curve).items():
             axes.plot(capacitance, value, "s:", color=COLOURS.get(corner), lw=1, ms=3,
                       label=f"{corner}, enc curve")
         title = "ENC from .noise weighted by the shaper, noise and enc_cdet benches"
-        note = note.replace("\n", f"; squares from {curve}\n", 1)
+        note = note.replace("\n", f"; squares from {ENC_CONFIG}\n", 1)
     axes.plot([10], [900], "x", color="tab:green", ms=8, mew=2, label="limit, 10 pF")
     axes.plot([30], [2500], "+", color="tab:green", ms=9, mew=2, label="stretch, 30 pF")
     axes.set_xlabel("detector capacitance (pF)", fontsize=8)
@@ -197,7 +193,7 @@ def plot_enc(spec, output, commit, curve=None):
     finish(figure, title, note, output)
 
 
-def plot_tpcharge(spec, output, commit):
+def plot_tpcharge(spec, output, config, commit):
     figure, (charge_axes, residual_axes) = new_figure(2)
     corners = corners_of(spec, "tpcharge")
     for corner, folder in corners:
@@ -215,7 +211,7 @@ def plot_tpcharge(spec, output, commit):
         axes.grid(alpha=0.3)
     charge_axes.set_ylabel("injected charge (fC)", fontsize=8)
     residual_axes.set_ylabel("from the line (fC)", fontsize=8)
-    finish(figure, "Test-pulse charge against code, tpcharge bench", caption(commit, corners[0][1]), output,
+    finish(figure, "Test-pulse charge against code, tpcharge bench", caption(config, commit, corners[0][1]), output,
            "pol 1 solid\npol 0 dashed")
 
 
@@ -223,6 +219,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/plot_datasheet.py")
     parser.add_argument("spec", type=Path)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--config", default="signoff/addqfe.toml", help="configuration of the run, printed on every plot")
     parser.add_argument("--commit", help="commit of the run, printed on every plot")
     parser.add_argument("--enc-curve", type=Path, help="spec folder of an enc-curve run")
     args = parser.parse_args(argv)
@@ -232,10 +229,10 @@ def main(argv=None):
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
         try:
-            plot_pulses(args.spec, scratch / "datasheet_pulse.png", args.commit)
-            plot_linearity(args.spec, scratch / "datasheet_linearity.png", args.commit)
-            plot_enc(args.spec, scratch / "datasheet_enc.png", args.commit, args.enc_curve)
-            plot_tpcharge(args.spec, scratch / "datasheet_tpcharge.png", args.commit)
+            plot_pulses(args.spec, scratch / "datasheet_pulse.png", args.config, args.commit)
+            plot_linearity(args.spec, scratch / "datasheet_linearity.png", args.config, args.commit)
+            plot_enc(args.spec, scratch / "datasheet_enc.png", args.config, args.commit, args.enc_curve)
+            plot_tpcharge(args.spec, scratch / "datasheet_tpcharge.png", args.config, args.commit)
         except MeasurementError as error:
             print(f"plot_datasheet: {error}", file=sys.stderr)
             return 1

@@ -173,7 +173,7 @@ plots from that run's records and `make tester-window` prints the production tes
 (`addqfe/tester.py`), from that run and from the crossings when `build/crossings` holds them.
 `make enc-curve` runs the ENC at 5 to 40 pF at tt for the datasheet's curve, outside CI. The
 tools are those of the machine: ngspice 45, xschem, Icarus Verilog with ngspice's d_cosim,
-OpenVAF, Python 3 with numpy and scipy, yosys and OpenROAD with OpenROAD-flow-scripts under
+OpenVAF, Magic, Python 3 (whose `.venv` gets numpy, scipy and KLayout's `klayout` package from PyPI), yosys and OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 The project needs the sign-off command `signoff`, which simulates every bench at the five corners
