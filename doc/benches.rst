@@ -18,11 +18,11 @@ turns them into figures.
    * - pulse
      - 10 fC of each polarity, 1 us each
      - gain, peaking time (1% of the peak to the peak), resting offset
-     - 69 s
+     - 52 s
    * - noise
      - .noise of outp - outn from 1 kHz to 1 GHz and a 1 fC pulse for the gain, at 10 and 30 pF
      - ENC, the output rms over the peak of one electron
-     - 84 s
+     - 79 s
    * - enc_cdet
      - .noise and a 1 fC pulse as in the noise bench, at one detector capacitance a run (``make
        enc-curve``, sweeps/enc.toml, outside CI, at 5 to 40 pF)
@@ -31,14 +31,30 @@ turns them into figures.
    * - tail
      - 63 fC of each polarity, 5 us each, also in 8 mismatch samples
      - undershoot, recovery to 5% of the peak, resting offset
-     - 68 s
+     - 66 s
    * - train
      - five 63 fC pulses at 400 kHz (2.5 us apart), electrons then holes, 12 us each, each
        polarity from rest
      - largest change of a peak from the first peak, in percent of the first, over pulses 2 to 5
        and both polarities; largest move of the baseline ahead of a pulse. Peaks are measured from
        the level at rest, as a discriminator with a fixed threshold sees them
-     - 130 s
+     - 124 s
+   * - modetrain
+     - the train bench's trains in the 25, 50 and 100 ns modes, each ending 15 peaking times after
+       its last pulse, and in the 25 ns mode ten 20 fC pulses at 1 MHz (20 nA on average) of each
+       polarity, each run from rest
+     - largest change of a peak from the first, as in the train bench, for each mode
+       (``droop_25_pct``, ``droop_50_pct``, ``droop_100_pct``) and for the 1 MHz train
+       (``droop_25_1mhz_pct``)
+     - MODE124 s
+   * - modechange
+     - the channel at rest in the 75 ns mode, the mode pins switched through the tester's 1 kOhm
+       with 2 ns edges to 25 ns at 2 us and to 100 ns at 14 us, 10 fC of holes 10 us after the
+       first change and of electrons 10 us after the second, 25 us in all
+     - time from each change until the output stays within 5 mV of its mean over the 200 ns
+       before the change, the slower of both (a run that has not settled by the pulse fails);
+       gain of each pulse as a magnitude, printed once a change and each judged
+     - 49 s
    * - linearity
      - 2, 5, 10, 20, 40 and 63 fC of each polarity, 1.2 us apart
      - largest deviation from the least-squares line over its value at 63 fC, resting offset
@@ -47,55 +63,111 @@ turns them into figures.
      - the injector driving the drawn core alone (the shaper's input stood in for by 2 pF), codes
        0, 1, 8, 16, 31, 32, 48 and 63, one transient for each code with a hole pulse and then an
        electron pulse from the operating point, each with the sequencer's 3 us precharge, also in
-       8 mismatch samples; the charge is Cinj times the step across it
+       8 mismatch samples; the charge is Cinj times the step across it. The step is capped at 20 ns
      - largest residual of a gain and offset fit
-     - 193 s
+     - 121 s
    * - power
      - 1.2 us with the injector idle
      - mean supply and bias power
-     - 13 s
+     - 22 s
    * - stability
      - loop gains by Middlebrook's voltage and current injection, one loop at a time, in copies
        of the schematic cells opened in place (tools/loopbreak.py)
      - phase margins of the preamplifier, integrator, biquad, the shaper's reference copy and
        the buffer's two loops
-     - 54 s
+     - 49 s
    * - core_loop
      - AC current into the input of the drawn core, in the channel with 10 pF at the input; the
        transimpedance to pre is -1/(s Cf + Gf) T/(1+T), with Cf and Gf fitted from 200 to 500 kHz
        where T is high (addqfe/closedloop.py); configuration addqfe_core
      - the preamplifier's phase margin on the extracted core
-     - 10 s
+     - 19 s
    * - startup
      - vdd and the bias currents ramped from 0 in 1 us, then 10 fC of electrons at 23 us and of
        holes at 24.5 us, 26 us in all
      - time after 90% of vdd until pre, outp and outn stay within 5 mV of their values before the
        first test charge; given only if both test charges show a gain of 8.5 to 11.5 mV/fC
-     - 56 s
+     - 57 s
    * - model
      - a command bench (``python3 -m addqfe.model``): DC and AC runs of the channel testbench
        fit the model's parameters at the corner, then the model and the transistor channel take
        10 fC and 63 fC of each polarity (doc/model.rst)
      - the model's gain and peaking time, its largest peak error against the transistors at
        10 fC and at 63 fC
-     - 177 s
+     - 190 s
    * - function
      - the sequencer in Icarus through d_cosim, code 40 electrons then holes, 13.5 us, past both
        releases; its 40 MHz clock comes from a digital oscillator (d_osc) and the tester pins from
-       analog sources through 1 kOhm
+       analog sources through 1 kOhm. The step is capped at 5 ns
      - largest deviation of the peak from 400 mV; precharge and hold of each sequence in clock
        cycles, from the analog pre and fire edges over the clock period in the VCD record of the
        digital nodes; largest output more than 1 us from a step, over the smaller test pulse
-     - 159 s
+     - 55 s
 
 The sequencer's own benches, ``logic`` (testbench and reset test in Icarus) and ``flow`` (the
 stock OpenROAD flow), are command benches described in doc/logic.rst.
 
-The costs are wall-clock seconds of one single-threaded run at tt in the CI run of commit 6478332
-on a clean clone, with the core extracted and up to eight runs sharing eight cores, taken from the
-times of each run's files. The sign-off of signoff/addqfe.toml took 19 minutes for its rows and 7
-more for its faults, and the core's configuration under a minute. The enc_cdet figure is from its
-own run. The linearity bench runs at a 1 ns maximum step. At ff_hot its figure was 1.355% there,
+The costs are wall-clock seconds of one single-threaded run at tt (``signoff sim
+signoff/addqfe.toml BENCH --corner tt --samples 0 -j 1``, core_loop from signoff/addqfe_core.toml)
+on commit 372dcdd, with the core extracted and two such runs at a time on the eight-core machine.
+The charge and function benches cap their step at 20 and 5 ns. Measured the same way, the charge
+bench took 145 s at the 5 ns cap it had before and the function bench 115 s at 1 ns. Their figures
+moved by less than 0.3% of their limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Old cap
+     - New cap
+     - 0.5 ns cap
+   * - tpcharge.residual_fc
+     - tt
+     - 0.02884
+     - 0.02872
+     -
+   * - tpcharge.residual_fc
+     - ff_hot
+     - 0.1337
+     - 0.1336
+     -
+   * - function.error_pct
+     - tt
+     - 4.061
+     - 4.012
+     - 4.074
+   * - function.error_pct
+     - ff_hot
+     - 19.02
+     - 18.94
+     -
+   * - function.companion_pct
+     - tt
+     - 0.5536
+     - 0.5533
+     - 0.5537
+   * - function.companion_pct
+     - ff_hot
+     - 0.8066
+     - 0.8059
+     -
+
+The precharge and hold stay exactly 120 cycles in every one of these runs. A 10 ns cap in the
+function bench moved the first precharge to 119.97 cycles at tt, so 5 ns is kept. The charge bench
+gave the same residual at a 50 ns cap, and its charges moved by at most 0.002 fC. Its remaining
+cost is mostly the operating point of each code, about 4 s of its 13 s a code.
+
+The modechange gain at tt (9.97 and 9.98 mV/fC) matches the startup bench's (9.97 and 9.98),
+whose pulses also come long after the start, while the pulse bench, with its pulse 100 ns after
+the operating point, gives 9.85 and 9.87. Until the shaper's modes are built, the pins change
+nothing, so modetrain gives the 75 ns droop in every 63 fC train (0.12%, as the train bench) and
+1.16% for the 1 MHz train, and modechange gives a settling time of 0.
+
+Per sign-off of signoff/addqfe.toml, the two caps save about 10 minutes of single-core time (13
+charge runs and 5 function runs), and the mode benches add about 37 minutes of it at the five
+corners, 33 of them in modetrain. The time of the whole CI run is given in the README. The
+enc_cdet figure is from its own run. The linearity bench runs at a 1 ns maximum step. At ff_hot its figure was 1.355% there,
 1.272% at 0.5 ns and 1.275% at 0.2 ns (``signoff sim`` on the circuits of commit 6478332), so the step adds less
 than 0.1 point to a limit of 3%.
 
