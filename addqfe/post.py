@@ -15,6 +15,7 @@ from scipy.integrate import cumulative_trapezoid, trapezoid
 from . import MeasurementError
 from .closedloop import closed_loop_phase_margin
 from .fit import fit_residual, linearity_error, worst
+from .modes import modes, tail100
 from .noise import enc
 from .pulse import baseline, gain, peak, peaking_time
 from .stability import loop_gain, phase_margin
@@ -316,6 +317,8 @@ BENCHES = {
     "startup": startup,
     "function": function,
     "core_loop": core_loop,
+    "modes": modes,
+    "tail100": tail100,
 }
 
 

@@ -102,14 +102,6 @@ C {sg13g2_pr/cap_cmim.sym} 2240 800 0 0 {name=CCI model=cap_cmim w=16.33e-6 l=16
 C {lab_pin.sym} 2240 770 0 1 {name=l51 lab=comp_int}
 C {lab_pin.sym} 2240 830 0 1 {name=l52 lab=int}
 T {miller compensation} 2200 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=RS w=0.5e-6 l=34.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2560 770 0 1 {name=l53 lab=int}
-C {lab_pin.sym} 2560 830 0 1 {name=l54 lab=sum}
-T {34 ns with cs, trimmed with c1 and c2 for 73.5 ns channel peaking} 2520 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2880 800 0 0 {name=CS model=cap_cmim w=35.30e-6 l=35.30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2880 770 0 1 {name=l55 lab=sum}
-C {lab_pin.sym} 2880 830 0 1 {name=l56 lab=int}
-T {1.87 pf sets the charge gain, centred between the ss_hot and ff_cold gains} 2840 850 0 0 0.2 0.2 {}
 T {reference copy} -100 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MR1 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=d_ref}
@@ -232,14 +224,6 @@ C {sg13g2_pr/rppd.sym} 640 2400 0 0 {name=R3 w=0.5e-6 l=11.47e-6 model=rppd body
 C {lab_pin.sym} 640 2370 0 1 {name=l123 lab=node_a}
 C {lab_pin.sym} 640 2430 0 1 {name=l124 lab=vm}
 T {low value keeps its noise down} 600 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 2400 0 0 {name=C1 model=cap_cmim w=56.81e-6 l=56.81e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 2370 0 1 {name=l125 lab=node_a}
-C {lab_pin.sym} 960 2430 0 1 {name=l126 lab=vss}
-T {pole pair at about 4.7 mhz, q 0.54} 920 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 2400 0 0 {name=C2 model=cap_cmim w=22.38e-6 l=22.38e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 2370 0 1 {name=l127 lab=vm}
-C {lab_pin.sym} 1280 2430 0 1 {name=l128 lab=sh}
-T {sets q with c1} 1240 2450 0 0 0.2 0.2 {}
 T {biquad amplifier} -100 2680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MBT l=2u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l129 lab=vdd}
@@ -350,3 +334,308 @@ C {lab_pin.sym} 1260 3700 0 0 {name=l_MSV2_g lab=por_b}
 C {lab_pin.sym} 1300 3730 0 1 {name=l_MSV2_d lab=vp}
 C {lab_pin.sym} 1300 3700 0 1 {name=l_MSV2_b lab=vdd}
 T {pmos half, vp sits mid-rail at ss_cold} 1320 3650 0 0 0.2 0.2 {}
+T {integrator feedback, one branch a mode} -100 3980 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4100 0 0 {name=CS model=cap_cmim w=28.3e-6 l=28.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4070 0 1 {name=l_CS_p lab=sum}
+C {lab_pin.sym} 0 4130 0 1 {name=l_CS_m lab=int}
+T {common part of cs, every mode} -40 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 4100 0 0 {name=RS25 w=0.5e-6 l=11.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 4070 0 1 {name=l_RS25_p lab=int}
+C {lab_pin.sym} 320 4130 0 1 {name=l_RS25_m lab=rs25}
+T {rs of the 25 ns mode} 280 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 4100 0 0 {name=CS25 model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 4070 0 1 {name=l_CS25_p lab=int}
+C {lab_pin.sym} 640 4130 0 1 {name=l_CS25_m lab=rs25}
+T {adds to cs in the 25 ns mode, sets its gain} 600 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 4100 0 0 {name=MS25 l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 4070 0 1 {name=l_MS25_d lab=rs25}
+C {lab_pin.sym} 940 4100 0 0 {name=l_MS25_g lab=m25}
+C {lab_pin.sym} 980 4130 0 1 {name=l_MS25_s lab=sum}
+C {lab_pin.sym} 980 4100 0 1 {name=l_MS25_b lab=vss}
+T {on the virtual ground, wide for 1% of its branch at ss_cold} 920 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 4100 0 0 {name=RS50 w=0.5e-6 l=23.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 4070 0 1 {name=l_RS50_p lab=int}
+C {lab_pin.sym} 1280 4130 0 1 {name=l_RS50_m lab=rs50}
+T {rs of the 50 ns mode} 1240 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 4100 0 0 {name=CS50 model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 4070 0 1 {name=l_CS50_p lab=int}
+C {lab_pin.sym} 1600 4130 0 1 {name=l_CS50_m lab=rs50}
+T {adds to cs in the 50 ns mode, sets its gain} 1560 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 4100 0 0 {name=MS50 l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 4070 0 1 {name=l_MS50_d lab=rs50}
+C {lab_pin.sym} 1900 4100 0 0 {name=l_MS50_g lab=m50}
+C {lab_pin.sym} 1940 4130 0 1 {name=l_MS50_s lab=sum}
+C {lab_pin.sym} 1940 4100 0 1 {name=l_MS50_b lab=vss}
+T {1% of its branch at ss_cold} 1880 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 4100 0 0 {name=RS75 w=0.5e-6 l=34.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 4070 0 1 {name=l_RS75_p lab=int}
+C {lab_pin.sym} 2240 4130 0 1 {name=l_RS75_m lab=rs75}
+T {rs of the 75 ns mode} 2200 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 4100 0 0 {name=CS75 model=cap_cmim w=21.1e-6 l=21.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 4070 0 1 {name=l_CS75_p lab=int}
+C {lab_pin.sym} 2560 4130 0 1 {name=l_CS75_m lab=rs75}
+T {adds to cs in the 75 ns mode, sets its gain} 2520 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 4100 0 0 {name=MS75 l=0.13u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 4070 0 1 {name=l_MS75_d lab=rs75}
+C {lab_pin.sym} 2860 4100 0 0 {name=l_MS75_g lab=m75}
+C {lab_pin.sym} 2900 4130 0 1 {name=l_MS75_s lab=sum}
+C {lab_pin.sym} 2900 4100 0 1 {name=l_MS75_b lab=vss}
+T {1% of its branch at ss_cold} 2840 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 4100 0 0 {name=RS100 w=0.5e-6 l=45.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 4070 0 1 {name=l_RS100_p lab=int}
+C {lab_pin.sym} 3200 4130 0 1 {name=l_RS100_m lab=rs100}
+T {rs of the 100 ns mode} 3160 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3520 4100 0 0 {name=CS100 model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3520 4070 0 1 {name=l_CS100_p lab=int}
+C {lab_pin.sym} 3520 4130 0 1 {name=l_CS100_m lab=rs100}
+T {adds to cs in the 100 ns mode, sets its gain} 3480 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 4100 0 0 {name=MS100 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 4070 0 1 {name=l_MS100_d lab=rs100}
+C {lab_pin.sym} 3820 4100 0 0 {name=l_MS100_g lab=m100}
+C {lab_pin.sym} 3860 4130 0 1 {name=l_MS100_s lab=sum}
+C {lab_pin.sym} 3860 4100 0 1 {name=l_MS100_b lab=vss}
+T {1% of its branch at ss_cold} 3800 4150 0 0 0.2 0.2 {}
+T {mfb capacitors, segments added with the mode} -100 4380 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4500 0 0 {name=C1A model=cap_cmim w=29.5e-6 l=29.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4470 0 1 {name=l_C1A_p lab=node_a}
+C {lab_pin.sym} 0 4530 0 1 {name=l_C1A_m lab=vss}
+T {25 ns part of c1, pole pair q 0.54} -40 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 4500 0 0 {name=C2A model=cap_cmim w=11.64e-6 l=11.64e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 4470 0 1 {name=l_C2A_p lab=vm}
+C {lab_pin.sym} 320 4530 0 1 {name=l_C2A_m lab=sh}
+T {25 ns part of c2, c1 over c2 kept in every segment} 280 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4500 0 0 {name=MC1B l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 4470 0 1 {name=l_MC1B_d lab=node_a}
+C {lab_pin.sym} 620 4500 0 0 {name=l_MC1B_g lab=ge50}
+C {lab_pin.sym} 660 4530 0 1 {name=l_MC1B_s lab=c1b}
+C {lab_pin.sym} 660 4500 0 1 {name=l_MC1B_b lab=vss}
+T {top side, so that the off segment's node stays quiet} 600 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 4500 0 0 {name=C1B model=cap_cmim w=34.25e-6 l=34.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 4470 0 1 {name=l_C1B_p lab=c1b}
+C {lab_pin.sym} 960 4530 0 1 {name=l_C1B_m lab=vss}
+T {added to c1 from the 50 ns mode up} 920 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 4500 0 0 {name=C2B model=cap_cmim w=13.46e-6 l=13.46e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 4470 0 1 {name=l_C2B_p lab=c2b}
+C {lab_pin.sym} 1280 4530 0 1 {name=l_C2B_m lab=sh}
+T {same ratio to c1 as the segments below} 1240 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4500 0 0 {name=MC2B l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 4470 0 1 {name=l_MC2B_d lab=c2b}
+C {lab_pin.sym} 1580 4500 0 0 {name=l_MC2B_g lab=ge50}
+C {lab_pin.sym} 1620 4530 0 1 {name=l_MC2B_s lab=vm}
+C {lab_pin.sym} 1620 4500 0 1 {name=l_MC2B_b lab=vss}
+T {on the low side at vm, a few hundred ohm} 1560 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 4500 0 0 {name=MT2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 4470 0 1 {name=l_MT2B_d lab=c2b}
+C {lab_pin.sym} 1900 4500 0 0 {name=l_MT2B_g lab=m25}
+C {lab_pin.sym} 1940 4530 0 1 {name=l_MT2B_s lab=vss}
+C {lab_pin.sym} 1940 4500 0 1 {name=l_MT2B_b lab=vss}
+T {holds the off segment at vss, else sh pulls its node below vss} 1880 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 4500 0 0 {name=MC1C l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 4470 0 1 {name=l_MC1C_d lab=node_a}
+C {lab_pin.sym} 2220 4500 0 0 {name=l_MC1C_g lab=ge75}
+C {lab_pin.sym} 2260 4530 0 1 {name=l_MC1C_s lab=c1c}
+C {lab_pin.sym} 2260 4500 0 1 {name=l_MC1C_b lab=vss}
+T {top side, so that the off segment's node stays quiet} 2200 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 4500 0 0 {name=C1C model=cap_cmim w=34.3e-6 l=34.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 4470 0 1 {name=l_C1C_p lab=c1c}
+C {lab_pin.sym} 2560 4530 0 1 {name=l_C1C_m lab=vss}
+T {added to c1 from the 75 ns mode up} 2520 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2880 4500 0 0 {name=C2C model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2880 4470 0 1 {name=l_C2C_p lab=c2c}
+C {lab_pin.sym} 2880 4530 0 1 {name=l_C2C_m lab=sh}
+T {same ratio to c1 as the segments below} 2840 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 4500 0 0 {name=MC2C l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 4470 0 1 {name=l_MC2C_d lab=c2c}
+C {lab_pin.sym} 3180 4500 0 0 {name=l_MC2C_g lab=ge75}
+C {lab_pin.sym} 3220 4530 0 1 {name=l_MC2C_s lab=vm}
+C {lab_pin.sym} 3220 4500 0 1 {name=l_MC2C_b lab=vss}
+T {on the low side at vm, a few hundred ohm} 3160 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 4500 0 0 {name=MT2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 4470 0 1 {name=l_MT2C_d lab=c2c}
+C {lab_pin.sym} 3500 4500 0 0 {name=l_MT2C_g lab=tp1_b}
+C {lab_pin.sym} 3540 4530 0 1 {name=l_MT2C_s lab=vss}
+C {lab_pin.sym} 3540 4500 0 1 {name=l_MT2C_b lab=vss}
+T {holds the off segment at vss, else sh pulls its node below vss} 3480 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 4500 0 0 {name=MC1D l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 4470 0 1 {name=l_MC1D_d lab=node_a}
+C {lab_pin.sym} 3820 4500 0 0 {name=l_MC1D_g lab=m100}
+C {lab_pin.sym} 3860 4530 0 1 {name=l_MC1D_s lab=c1d}
+C {lab_pin.sym} 3860 4500 0 1 {name=l_MC1D_b lab=vss}
+T {top side, so that the off segment's node stays quiet} 3800 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4160 4500 0 0 {name=C1D model=cap_cmim w=36.3e-6 l=36.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4160 4470 0 1 {name=l_C1D_p lab=c1d}
+C {lab_pin.sym} 4160 4530 0 1 {name=l_C1D_m lab=vss}
+T {added to c1 from the 100 ns mode up} 4120 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4480 4500 0 0 {name=C2D model=cap_cmim w=14.22e-6 l=14.22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4480 4470 0 1 {name=l_C2D_p lab=c2d}
+C {lab_pin.sym} 4480 4530 0 1 {name=l_C2D_m lab=sh}
+T {same ratio to c1 as the segments below} 4440 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 4500 0 0 {name=MC2D l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 4470 0 1 {name=l_MC2D_d lab=c2d}
+C {lab_pin.sym} 4780 4500 0 0 {name=l_MC2D_g lab=m100}
+C {lab_pin.sym} 4820 4530 0 1 {name=l_MC2D_s lab=vm}
+C {lab_pin.sym} 4820 4500 0 1 {name=l_MC2D_b lab=vss}
+T {on the low side at vm, a few hundred ohm} 4760 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5120 4500 0 0 {name=MT2D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5140 4470 0 1 {name=l_MT2D_d lab=c2d}
+C {lab_pin.sym} 5100 4500 0 0 {name=l_MT2D_g lab=m100_b}
+C {lab_pin.sym} 5140 4530 0 1 {name=l_MT2D_s lab=vss}
+C {lab_pin.sym} 5140 4500 0 1 {name=l_MT2D_b lab=vss}
+T {holds the off segment at vss, else sh pulls its node below vss} 5080 4550 0 0 0.2 0.2 {}
+T {mode decoder} -100 4780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4900 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4870 0 1 {name=l_MIP1_d lab=tp1_b}
+C {lab_pin.sym} -20 4900 0 0 {name=l_MIP1_g lab=tp1}
+C {lab_pin.sym} 20 4930 0 1 {name=l_MIP1_s lab=vdd}
+C {lab_pin.sym} 20 4900 0 1 {name=l_MIP1_b lab=vdd}
+T {tp1 inverter} -40 4950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 4900 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 4870 0 1 {name=l_MIN1_d lab=tp1_b}
+C {lab_pin.sym} 300 4900 0 0 {name=l_MIN1_g lab=tp1}
+C {lab_pin.sym} 340 4930 0 1 {name=l_MIN1_s lab=vss}
+C {lab_pin.sym} 340 4900 0 1 {name=l_MIN1_b lab=vss}
+T {tp1 inverter} 280 4950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 4900 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 4870 0 1 {name=l_MIP0_d lab=tp0_b}
+C {lab_pin.sym} 620 4900 0 0 {name=l_MIP0_g lab=tp0}
+C {lab_pin.sym} 660 4930 0 1 {name=l_MIP0_s lab=vdd}
+C {lab_pin.sym} 660 4900 0 1 {name=l_MIP0_b lab=vdd}
+T {tp0 inverter} 600 4950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 4900 0 0 {name=MIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 4870 0 1 {name=l_MIN0_d lab=tp0_b}
+C {lab_pin.sym} 940 4900 0 0 {name=l_MIN0_g lab=tp0}
+C {lab_pin.sym} 980 4930 0 1 {name=l_MIN0_s lab=vss}
+C {lab_pin.sym} 980 4900 0 1 {name=l_MIN0_b lab=vss}
+T {tp0 inverter} 920 4950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5300 0 0 {name=MNP25A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5270 0 1 {name=l_MNP25A_d lab=nor25}
+C {lab_pin.sym} -20 5300 0 0 {name=l_MNP25A_g lab=tp1}
+C {lab_pin.sym} 20 5330 0 1 {name=l_MNP25A_s lab=vdd}
+C {lab_pin.sym} 20 5300 0 1 {name=l_MNP25A_b lab=vdd}
+T {nor for m25, series pair} -40 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 5300 0 0 {name=MNP25B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 5270 0 1 {name=l_MNP25B_d lab=m25}
+C {lab_pin.sym} 300 5300 0 0 {name=l_MNP25B_g lab=tp0}
+C {lab_pin.sym} 340 5330 0 1 {name=l_MNP25B_s lab=nor25}
+C {lab_pin.sym} 340 5300 0 1 {name=l_MNP25B_b lab=vdd}
+T {series pair} 280 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 5300 0 0 {name=MNN25A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 5270 0 1 {name=l_MNN25A_d lab=m25}
+C {lab_pin.sym} 620 5300 0 0 {name=l_MNN25A_g lab=tp1}
+C {lab_pin.sym} 660 5330 0 1 {name=l_MNN25A_s lab=vss}
+C {lab_pin.sym} 660 5300 0 1 {name=l_MNN25A_b lab=vss}
+T {pull-down} 600 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 5300 0 0 {name=MNN25B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 5270 0 1 {name=l_MNN25B_d lab=m25}
+C {lab_pin.sym} 940 5300 0 0 {name=l_MNN25B_g lab=tp0}
+C {lab_pin.sym} 980 5330 0 1 {name=l_MNN25B_s lab=vss}
+C {lab_pin.sym} 980 5300 0 1 {name=l_MNN25B_b lab=vss}
+T {pull-down} 920 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 5300 0 0 {name=MNP50A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 5270 0 1 {name=l_MNP50A_d lab=nor50}
+C {lab_pin.sym} 1260 5300 0 0 {name=l_MNP50A_g lab=tp1}
+C {lab_pin.sym} 1300 5330 0 1 {name=l_MNP50A_s lab=vdd}
+C {lab_pin.sym} 1300 5300 0 1 {name=l_MNP50A_b lab=vdd}
+T {nor for m50, series pair} 1240 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 5300 0 0 {name=MNP50B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 5270 0 1 {name=l_MNP50B_d lab=m50}
+C {lab_pin.sym} 1580 5300 0 0 {name=l_MNP50B_g lab=tp0_b}
+C {lab_pin.sym} 1620 5330 0 1 {name=l_MNP50B_s lab=nor50}
+C {lab_pin.sym} 1620 5300 0 1 {name=l_MNP50B_b lab=vdd}
+T {series pair} 1560 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 5300 0 0 {name=MNN50A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 5270 0 1 {name=l_MNN50A_d lab=m50}
+C {lab_pin.sym} 1900 5300 0 0 {name=l_MNN50A_g lab=tp1}
+C {lab_pin.sym} 1940 5330 0 1 {name=l_MNN50A_s lab=vss}
+C {lab_pin.sym} 1940 5300 0 1 {name=l_MNN50A_b lab=vss}
+T {pull-down} 1880 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 5300 0 0 {name=MNN50B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 5270 0 1 {name=l_MNN50B_d lab=m50}
+C {lab_pin.sym} 2220 5300 0 0 {name=l_MNN50B_g lab=tp0_b}
+C {lab_pin.sym} 2260 5330 0 1 {name=l_MNN50B_s lab=vss}
+C {lab_pin.sym} 2260 5300 0 1 {name=l_MNN50B_b lab=vss}
+T {pull-down} 2200 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 5300 0 0 {name=MNP75A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 5270 0 1 {name=l_MNP75A_d lab=nor75}
+C {lab_pin.sym} 2540 5300 0 0 {name=l_MNP75A_g lab=tp1_b}
+C {lab_pin.sym} 2580 5330 0 1 {name=l_MNP75A_s lab=vdd}
+C {lab_pin.sym} 2580 5300 0 1 {name=l_MNP75A_b lab=vdd}
+T {nor for m75, series pair} 2520 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 5300 0 0 {name=MNP75B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 5270 0 1 {name=l_MNP75B_d lab=m75}
+C {lab_pin.sym} 2860 5300 0 0 {name=l_MNP75B_g lab=tp0}
+C {lab_pin.sym} 2900 5330 0 1 {name=l_MNP75B_s lab=nor75}
+C {lab_pin.sym} 2900 5300 0 1 {name=l_MNP75B_b lab=vdd}
+T {series pair} 2840 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 5300 0 0 {name=MNN75A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 5270 0 1 {name=l_MNN75A_d lab=m75}
+C {lab_pin.sym} 3180 5300 0 0 {name=l_MNN75A_g lab=tp1_b}
+C {lab_pin.sym} 3220 5330 0 1 {name=l_MNN75A_s lab=vss}
+C {lab_pin.sym} 3220 5300 0 1 {name=l_MNN75A_b lab=vss}
+T {pull-down} 3160 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 5300 0 0 {name=MNN75B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 5270 0 1 {name=l_MNN75B_d lab=m75}
+C {lab_pin.sym} 3500 5300 0 0 {name=l_MNN75B_g lab=tp0}
+C {lab_pin.sym} 3540 5330 0 1 {name=l_MNN75B_s lab=vss}
+C {lab_pin.sym} 3540 5300 0 1 {name=l_MNN75B_b lab=vss}
+T {pull-down} 3480 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 5300 0 0 {name=MNP100A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 5270 0 1 {name=l_MNP100A_d lab=nor100}
+C {lab_pin.sym} 3820 5300 0 0 {name=l_MNP100A_g lab=tp1_b}
+C {lab_pin.sym} 3860 5330 0 1 {name=l_MNP100A_s lab=vdd}
+C {lab_pin.sym} 3860 5300 0 1 {name=l_MNP100A_b lab=vdd}
+T {nor for m100, series pair} 3800 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 5300 0 0 {name=MNP100B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 5270 0 1 {name=l_MNP100B_d lab=m100}
+C {lab_pin.sym} 4140 5300 0 0 {name=l_MNP100B_g lab=tp0_b}
+C {lab_pin.sym} 4180 5330 0 1 {name=l_MNP100B_s lab=nor100}
+C {lab_pin.sym} 4180 5300 0 1 {name=l_MNP100B_b lab=vdd}
+T {series pair} 4120 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 5300 0 0 {name=MNN100A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4500 5270 0 1 {name=l_MNN100A_d lab=m100}
+C {lab_pin.sym} 4460 5300 0 0 {name=l_MNN100A_g lab=tp1_b}
+C {lab_pin.sym} 4500 5330 0 1 {name=l_MNN100A_s lab=vss}
+C {lab_pin.sym} 4500 5300 0 1 {name=l_MNN100A_b lab=vss}
+T {pull-down} 4440 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 5300 0 0 {name=MNN100B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 5270 0 1 {name=l_MNN100B_d lab=m100}
+C {lab_pin.sym} 4780 5300 0 0 {name=l_MNN100B_g lab=tp0_b}
+C {lab_pin.sym} 4820 5330 0 1 {name=l_MNN100B_s lab=vss}
+C {lab_pin.sym} 4820 5300 0 1 {name=l_MNN100B_b lab=vss}
+T {pull-down} 4760 5350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=MGP50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5670 0 1 {name=l_MGP50_d lab=ge50}
+C {lab_pin.sym} -20 5700 0 0 {name=l_MGP50_g lab=m25}
+C {lab_pin.sym} 20 5730 0 1 {name=l_MGP50_s lab=vdd}
+C {lab_pin.sym} 20 5700 0 1 {name=l_MGP50_b lab=vdd}
+T {ge50, every mode from 50 ns up} -40 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 5700 0 0 {name=MGN50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 5670 0 1 {name=l_MGN50_d lab=ge50}
+C {lab_pin.sym} 300 5700 0 0 {name=l_MGN50_g lab=m25}
+C {lab_pin.sym} 340 5730 0 1 {name=l_MGN50_s lab=vss}
+C {lab_pin.sym} 340 5700 0 1 {name=l_MGN50_b lab=vss}
+T {ge50 inverter} 280 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 5700 0 0 {name=MGP75 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 5670 0 1 {name=l_MGP75_d lab=ge75}
+C {lab_pin.sym} 620 5700 0 0 {name=l_MGP75_g lab=tp1_b}
+C {lab_pin.sym} 660 5730 0 1 {name=l_MGP75_s lab=vdd}
+C {lab_pin.sym} 660 5700 0 1 {name=l_MGP75_b lab=vdd}
+T {ge75, every mode from 75 ns up} 600 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 5700 0 0 {name=MGN75 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 5670 0 1 {name=l_MGN75_d lab=ge75}
+C {lab_pin.sym} 940 5700 0 0 {name=l_MGN75_g lab=tp1_b}
+C {lab_pin.sym} 980 5730 0 1 {name=l_MGN75_s lab=vss}
+C {lab_pin.sym} 980 5700 0 1 {name=l_MGN75_b lab=vss}
+T {ge75 inverter} 920 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 5700 0 0 {name=MGP100 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 5670 0 1 {name=l_MGP100_d lab=m100_b}
+C {lab_pin.sym} 1260 5700 0 0 {name=l_MGP100_g lab=m100}
+C {lab_pin.sym} 1300 5730 0 1 {name=l_MGP100_s lab=vdd}
+C {lab_pin.sym} 1300 5700 0 1 {name=l_MGP100_b lab=vdd}
+T {m100 inverted for the off ties} 1240 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 5700 0 0 {name=MGN100 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 5670 0 1 {name=l_MGN100_d lab=m100_b}
+C {lab_pin.sym} 1580 5700 0 0 {name=l_MGN100_g lab=m100}
+C {lab_pin.sym} 1620 5730 0 1 {name=l_MGN100_s lab=vss}
+C {lab_pin.sym} 1620 5700 0 1 {name=l_MGN100_b lab=vss}
+T {m100_b inverter} 1560 5750 0 0 0.2 0.2 {}
