@@ -195,6 +195,7 @@ STABILITY_LOOPS = {
     "refcopy": "refcopy_pm_deg",
     "buffer": "buffer_pm_deg",
     "buffer_cm": "buffer_cm_pm_deg",
+    **{f"{loop}_{mode}": f"{loop}_pm_deg_{mode}" for loop in ("integrator", "biquad") for mode in (25, 50, 100)},
 }
 
 

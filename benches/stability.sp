@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 xpreamp in pre vg_fb vin_ref ib_pre ib_fb vdd 0 addqfe_preamp_loop
 xpz pre sum vg_fb 0 addqfe_pz
 xshaper sum sh vin_ref vmid tp1 tp0 ib_sh vdd 0 addqfe_shaper_loop
-xmode tp1 tp0 vdd 0 addqfe_mode75
+xmode tp1 tp0 0 addqfe_mode
 xbuffer sh vmid outp outn ib_buf vdd 0 addqfe_buffer_loop
 xtpgen in 0 0 0 0 0 0 0 0 0 0 ib_cal vdd 0 addqfe_tpgen
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias
@@ -126,5 +126,48 @@ ac dec 20 1k 10g
 let ivt = (i(v.xbuffer.vloop2) + i(v.xbuffer.vloop3)) / 2
 wrdata loop_buffer_cm_i.txt ivt
 alterparam loop_i_buffer_cm=0
+
+* integrator and biquad again in the 25, 50 and 100 ns modes
+foreach mode 25 50 100
+  if $mode = 25
+    alterparam mode_tp1=0
+    alterparam mode_tp0=0
+  end
+  if $mode = 50
+    alterparam mode_tp1=0
+    alterparam mode_tp0=1
+  end
+  if $mode = 100
+    alterparam mode_tp1=1
+    alterparam mode_tp0=1
+  end
+  alterparam loop_v_integrator=1
+  reset
+  ac dec 20 1k 10g
+  let va = v(sum)
+  let vb = v(xshaper.loop_0)
+  wrdata loop_integrator_{$mode}_v.txt va vb
+  alterparam loop_v_integrator=0
+  alterparam loop_i_integrator=1
+  reset
+  ac dec 20 1k 10g
+  let ivt = i(v.xshaper.vloop0)
+  wrdata loop_integrator_{$mode}_i.txt ivt
+  alterparam loop_i_integrator=0
+
+  alterparam loop_v_biquad=1
+  reset
+  ac dec 20 1k 10g
+  let va = v(xshaper.vm)
+  let vb = v(xshaper.loop_1)
+  wrdata loop_biquad_{$mode}_v.txt va vb
+  alterparam loop_v_biquad=0
+  alterparam loop_i_biquad=1
+  reset
+  ac dec 20 1k 10g
+  let ivt = i(v.xshaper.vloop1)
+  wrdata loop_biquad_{$mode}_i.txt ivt
+  alterparam loop_i_biquad=0
+end
 .endc
 .end

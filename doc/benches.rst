@@ -32,6 +32,18 @@ turns them into figures.
      - 63 fC of each polarity, 5 us each, also in 8 mismatch samples
      - undershoot, recovery to 5% of the peak, resting offset
      - 68 s
+   * - modes
+     - the 25, 50 and 100 ns modes one after another, each with 10 fC of each polarity (0.5, 0.7
+       and 1 us), .noise at 10 pF as in the noise bench, and 63 fC of each polarity (3, 3 and 4 us);
+       the mode pins are set through the tester's 1 kOhm
+     - per mode: gain and peaking time of each polarity, ENC (the 10 fC electron pulse gives the
+       gain), the worse undershoot and recovery to 5% at 63 fC, resting offset
+     - 265 s
+   * - tail100
+     - the 100 ns mode alone, 10 fC and 63 fC of each polarity, 4 us each, also in 8 mismatch
+       samples
+     - the worse undershoot and recovery to 5% at each charge
+     - 112 s
    * - train
      - five 63 fC pulses at 400 kHz (2.5 us apart), electrons then holes, 12 us each, each
        polarity from rest
@@ -58,7 +70,8 @@ turns them into figures.
      - loop gains by Middlebrook's voltage and current injection, one loop at a time, in copies
        of the schematic cells opened in place (tools/loopbreak.py)
      - phase margins of the preamplifier, integrator, biquad, the shaper's reference copy and
-       the buffer's two loops
+       the buffer's two loops in the 75 ns mode, and of the integrator and biquad in the 25, 50
+       and 100 ns modes (names ending in the mode)
      - 54 s
    * - core_loop
      - AC current into the input of the drawn core, in the channel with 10 pF at the input; the
@@ -95,7 +108,7 @@ The costs are wall-clock seconds of one single-threaded run at tt in the CI run 
 on a clean clone, with the core extracted and up to eight runs sharing eight cores, taken from the
 times of each run's files. The sign-off of signoff/addqfe.toml took 19 minutes for its rows and 7
 more for its faults, and the core's configuration under a minute. The enc_cdet figure is from its
-own run. The linearity bench runs at a 1 ns maximum step. At ff_hot its figure was 1.355% there,
+own run, and the modes and tail100 figures from single runs at tt with one other run beside them. The linearity bench runs at a 1 ns maximum step. At ff_hot its figure was 1.355% there,
 1.272% at 0.5 ns and 1.275% at 0.2 ns (``signoff sim`` on the circuits of commit 6478332), so the step adds less
 than 0.1 point to a limit of 3%.
 

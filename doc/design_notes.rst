@@ -133,6 +133,83 @@ Start-up held back by the reference filters
    ss_cold, where it lies mid-rail, so the switch is a transmission gate. Start-up now settles in
    4.7 to 10.2 us, with the bias currents ramped with the supply.
 
+Peaking-time modes
+------------------
+
+The pins tp1 and tp0 are decoded in the shaper by two inverters and four NOR gates into one select
+line a mode (m25, m50, m75, m100), and two more inverters give ge50 and ge75. The integrator has one
+feedback branch a mode, a resistor with a capacitor across it, switched onto the virtual ground by
+an NMOS, beside a common part of Cs that is always there. The biquad keeps its resistors, which
+carry the level shift's DC current, and scales C1 and C2 instead, in segments added from one mode
+up. Each value below sets one mode and nothing else, except the first segments and the common part
+of Cs, which every mode contains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sets
+   * - RS25, RS50, RS75, RS100 (length)
+     - the integrator's Rs Cs, so the peaking time, of that mode
+   * - CS25, CS50, CS75, CS100 (side)
+     - that mode's charge gain, the part of Cs added to the common CS
+   * - C1A and C2A
+     - the biquad's pole pair in the 25 ns mode, and a share of it in every other mode
+   * - C1B and C2B, C1C and C2C, C1D and C2D
+     - the biquad's pole pair from the 50, 75 and 100 ns mode up, C1 over C2 kept in each pair
+
+RS75 keeps its old length, and CS with CS75 holds the old 1.87 pF. The 75 ns mode gives 9.93 mV/fC
+and 73.96 ns at tt for electrons against 9.87 mV/fC and 73.75 ns before (schematic shaper, extracted
+core).
+
+Gain lost in the 25 ns mode
+   With Rs and the biquad capacitors scaled alone, the 25 ns mode gave 7.4 mV/fC and the 50 ns mode
+   8.9 mV/fC at tt, because the preamplifier's rise of about 10 ns is no longer short against the
+   shaper. Each integrator branch now carries its own share of Cs, so the charge gain of a mode is
+   the ratio of Cpz to that mode's Cs. The 25 ns mode's share is the smallest. When the
+   preamplifier gets faster, CS25 and CS50 must grow again.
+
+Switches in the integrator's feedback
+   The integrator's branches lie between int and sum, both near V_in, where only an NMOS conducts
+   at ss_cold and its on-resistance is about 8 kOhm um. Each branch switch sits on the virtual
+   ground, so it sees no signal swing, and is sized for 1% of its branch there. A DC check at ss,
+   1.08 V, -40 C with the switch at the operating point of sum (0.440 V) gave the figures below.
+   The switches carry no DC current, because the pole-zero network leaves no DC current in Rs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Switch
+        - On-resistance
+        - Branch resistor
+        - Ratio
+      * - MS25, 200 um
+        - 35.1 Ohm
+        - 6.62 kOhm
+        - 0.53%
+      * - MS50, 100 um
+        - 70.3 Ohm
+        - 13.04 kOhm
+        - 0.54%
+      * - MS75, 60 um
+        - 117 Ohm
+        - 19.20 kOhm
+        - 0.61%
+      * - MS100, 40 um
+        - 176 Ohm
+        - 25.27 kOhm
+        - 0.70%
+
+   The capacitor segments' switches (MC1B to MC1D, 40 um, 219 Ohm, and MC2B to MC2D, 10 um,
+   1.16 kOhm at vm's 0.456 V) add less than 0.4 ns to any time constant.
+
+Off capacitor segments pulled below vss
+   With the segments switched at their bottom plates, an off segment's node floated near vss (18 mV
+   in the operating point at ss_cold) and followed node_a or sh, so a pulse of either polarity would
+   pull it below vss and turn its switch on. C1's segments are now switched at node_a, so the
+   floating node hangs on the segment's own capacitance to vss and stays quiet, and an off C2
+   segment is held at vss by a small NMOS, which loads sh only.
+
 Buffer
 ------
 

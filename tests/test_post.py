@@ -285,7 +285,8 @@ def test_stability_of_known_loops(tmp_path):
         write_record(tmp_path / f"loop_{name}_i.txt", {"frequency": frequency, "ivt": ivt.real, "ivt ": ivt.imag})
     figures = post.stability(tmp_path)
     assert figures["preamp_pm_deg"] == pytest.approx(51.9, abs=1.0)
-    assert len(figures) == 6
+    assert figures["biquad_pm_deg_25"] == pytest.approx(51.9, abs=1.0)
+    assert len(figures) == 12
 
 
 def test_missing_record_fails(tmp_path):
