@@ -210,6 +210,20 @@ Off capacitor segments pulled below vss
    floating node hangs on the segment's own capacitance to vss and stays quiet, and an off C2
    segment is held at vss by a small NMOS, which loads sh only.
 
+Short modes outside their windows at the corners
+   Centred at tt (24.4 and 48.8 ns), the 25 ns mode gives 8.40 mV/fC for holes and 31.29 ns for
+   electrons at ss_hot and 18.61 ns at ff_cold, and the 50 ns mode 8.49 mV/fC for holes at ss_hot
+   (modes bench, schematic shaper, extracted core). The spread over corners of both gain and peaking time is wider than the windows
+   in the 25 ns mode, because the preamplifier's rise of about 10 ns varies with the corner and is
+   no longer short against the shaper, so no centring fits. This is open until the faster
+   preamplifier is in, and each mode is then centred again with the values above.
+
+Full-scale compression in the 25 ns mode
+   At ss_hot a 63 fC hole pulse peaks at 475 mV in the 25 ns mode against 571 mV for electrons,
+   while at 10 fC the two gains differ by 2%. The likely cause, not yet checked, is the larger
+   swing at int with the 25 ns mode's smaller Cs.
+   No row measures linearity outside the 75 ns mode yet.
+
 Buffer
 ------
 
