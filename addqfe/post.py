@@ -15,12 +15,12 @@ from scipy.integrate import cumulative_trapezoid, trapezoid
 from . import MeasurementError
 from .closedloop import closed_loop_phase_margin
 from .fit import fit_residual, linearity_error, worst
+from .modes import modechange, modes, modetrain, tail100
 from .noise import enc
 from .pulse import baseline, gain, peak, peaking_time
 from .stability import loop_gain, phase_margin
 from .startup import settle_time, supply_up
 from .tail import recovery, undershoot
-from .modes import modechange, modetrain
 from .vcd import read_vcd, rising_edges
 from .waveform import figure_line, read_table
 
@@ -195,6 +195,7 @@ STABILITY_LOOPS = {
     "refcopy": "refcopy_pm_deg",
     "buffer": "buffer_pm_deg",
     "buffer_cm": "buffer_cm_pm_deg",
+    **{f"{loop}_{mode}": f"{loop}_pm_deg_{mode}" for loop in ("integrator", "biquad") for mode in (25, 50, 100)},
 }
 
 
@@ -319,6 +320,8 @@ BENCHES = {
     "core_loop": core_loop,
     "modetrain": modetrain,
     "modechange": modechange,
+    "modes": modes,
+    "tail100": tail100,
 }
 
 

@@ -32,6 +32,18 @@ turns them into figures.
      - 63 fC of each polarity, 5 us each, also in 8 mismatch samples
      - undershoot, recovery to 5% of the peak, resting offset
      - 66 s
+   * - modes
+     - the 25, 50 and 100 ns modes one after another, each with 10 fC of each polarity (0.5, 0.7
+       and 1 us), .noise at 10 pF as in the noise bench, and 63 fC of each polarity (3, 3 and 4 us);
+       the mode pins are set through the tester's 1 kOhm
+     - per mode: gain and peaking time of each polarity, ENC (the 10 fC electron pulse gives the
+       gain), the worse undershoot and recovery to 5% at 63 fC, resting offset
+     - 265 s
+   * - tail100
+     - the 100 ns mode alone, 10 fC and 63 fC of each polarity, 4 us each, also in 8 mismatch
+       samples
+     - the worse undershoot and recovery to 5% at each charge
+     - 112 s
    * - train
      - five 63 fC pulses at 400 kHz (2.5 us apart), electrons then holes, 12 us each, each
        polarity from rest
@@ -74,8 +86,9 @@ turns them into figures.
      - loop gains by Middlebrook's voltage and current injection, one loop at a time, in copies
        of the schematic cells opened in place (tools/loopbreak.py)
      - phase margins of the preamplifier, integrator, biquad, the shaper's reference copy and
-       the buffer's two loops
-     - 49 s
+       the buffer's two loops in the 75 ns mode, and of the integrator and biquad in the 25, 50
+       and 100 ns modes (names ending in the mode)
+     - 98 s
    * - core_loop
      - AC current into the input of the drawn core, in the channel with 10 pF at the input; the
        transimpedance to pre is -1/(s Cf + Gf) T/(1+T), with Cf and Gf fitted from 200 to 500 kHz
@@ -168,7 +181,7 @@ Per sign-off of signoff/addqfe.toml, the two caps save about 10 minutes of singl
 charge runs and 5 function runs), and the mode benches add about 37 minutes of it at the five
 corners, 33 of them in modetrain. The time of the whole CI run is given in the README. The
 enc_cdet figure is from its own run. The linearity bench runs at a 1 ns maximum step. At ff_hot its figure was 1.355% there,
-1.272% at 0.5 ns and 1.275% at 0.2 ns (``signoff sim`` on the circuits of commit 6478332), so the step adds less
+The modes and tail100 figures are from single runs at tt with one other run beside them. 1.272% at 0.5 ns and 1.275% at 0.2 ns (``signoff sim`` on the circuits of commit 6478332), so the step adds less
 than 0.1 point to a limit of 3%.
 
 The core_loop figure rests on the closed-loop relation alone, so it was compared with the
