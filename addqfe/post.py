@@ -16,7 +16,7 @@ from . import MeasurementError
 from .closedloop import closed_loop_phase_margin
 from .fit import fit_residual, linearity_error, worst
 from .noise import enc
-from .pulse import baseline, gain, peak, peaking_time
+from .pulse import baseline, flatness, gain, peak, peaking_time, rise_time
 from .stability import loop_gain, phase_margin
 from .startup import settle_time, supply_up
 from .tail import recovery, undershoot
@@ -75,6 +75,8 @@ def pulse(folder):
         figures[f"gain_{key}_mv_per_fc"] = gain(t, v, base, sign, start, charge) * 1e3 * 1e-15
         figures[f"peaking_{key}_ns"] = peaking_time(t, v, base, sign, start) * 1e9
         figures[f"offset_{polarity}_mv"] = base * 1e3
+        pre = load(folder, f"pulse_{polarity}", ("pre",))["pre"]
+        figures[f"pre_rise_{key}_ns"] = rise_time(t, pre, baseline(t, pre, start), sign, start) * 1e9
     return figures
 
 
@@ -150,12 +152,20 @@ def train(folder):
 
 
 def noise(folder):
-    figures = {}
+    figures, shapes = {}, []
     for detector in ("10pf", "30pf"):
         t, v, base, sign, start, charge = channel_pulse(load(folder, f"noise_pulse_{detector}"))
         spectrum = read_table(Path(folder) / f"noise_{detector}.txt", ("onoise",))
         per_coulomb = gain(t, v, base, sign, start, charge)
         figures[f"enc_{detector}_e"] = enc(spectrum["frequency"], spectrum["onoise"], per_coulomb)
+        shapes.append((per_coulomb, peaking_time(t, v, base, sign, start)))
+    gain_change, peaking_change = flatness(*shapes)
+    figures.update(
+        gain_change_30pf_pct=abs(gain_change),
+        peaking_change_30pf_ns=abs(peaking_change) * 1e9,
+        gain_change_30pf_signed_pct=gain_change,
+        peaking_change_30pf_signed_ns=peaking_change * 1e9,
+    )
     return figures
 
 

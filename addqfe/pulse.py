@@ -67,3 +67,23 @@ def gain(t, v, base, sign, start, charge):
         raise MeasurementError("zero charge")
     _, height = peak(t, v, base, sign, start)
     return height / abs(charge)
+
+
+def rise_time(t, v, base, sign, start, low=0.1, high=0.9):
+    """Time from `low` to `high` of the peak on the pulse's leading edge."""
+    if not 0 < low < high < 1:
+        raise MeasurementError(f"levels must satisfy 0 < low < high < 1, not {low} and {high}")
+    t_peak, height = peak(t, v, base, sign, start)
+    t_low = crossing_before(t, v, base, sign, t_peak, low * height)
+    t_high = crossing_before(t, v, base, sign, t_peak, high * height)
+    if t_low < start:
+        raise MeasurementError("the pulse starts before the injection")
+    return t_high - t_low
+
+
+def flatness(reference, other):
+    """Signed change of gain in percent and of peaking time in seconds, each pair (gain, peaking)."""
+    (gain_ref, peaking_ref), (gain_other, peaking_other) = reference, other
+    if not gain_ref > 0 or not gain_other > 0:
+        raise MeasurementError("gains must be positive")
+    return (gain_other / gain_ref - 1) * 100, peaking_other - peaking_ref

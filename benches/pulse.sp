@@ -17,7 +17,7 @@ iin 0 in pwl(0 0 100n 0 101n {qin/1n} 102n 0)
 .nodeset v(xtb.xch.vmid)={vdd/2} v(xtb.xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
-save v(outp) v(outn) @iin[current]
+save v(outp) v(outn) v(xtb.xch.xcore.pre) @iin[current]
 set wr_singlescale
 set wr_vecnames
 
@@ -25,15 +25,17 @@ tran 0.5n 1u 0 0.5n
 linearize
 let vdiff = v(outp) - v(outn)
 let iin = @iin[current]
-wrdata pulse_holes.txt vdiff iin
+let pre = v(xtb.xch.xcore.pre)
+wrdata pulse_holes.txt vdiff iin pre
 
 alterparam qin=-10f
 reset
-save v(outp) v(outn) @iin[current]
+save v(outp) v(outn) v(xtb.xch.xcore.pre) @iin[current]
 tran 0.5n 1u 0 0.5n
 linearize
 let vdiff = v(outp) - v(outn)
 let iin = @iin[current]
-wrdata pulse_electrons.txt vdiff iin
+let pre = v(xtb.xch.xcore.pre)
+wrdata pulse_electrons.txt vdiff iin pre
 .endc
 .end

@@ -13,8 +13,8 @@ addqfe stability: loop gain of each feedback amplifier, opened in place with its
 + loop_v_refcopy=0 loop_i_refcopy=0
 
 vdd vdd 0 {vdd}
-xpreamp in pre vg_fb vin_ref ib_pre ib_fb vdd 0 addqfe_preamp_loop
-xpz pre sum vg_fb 0 addqfe_pz
+xpreamp in pre pref vg_fb vin_ref ib_pre ib_fb vdd 0 addqfe_preamp_loop
+xpz pre pref sum vg_fb 0 addqfe_pz
 xshaper sum sh vin_ref vmid tp1 tp0 ib_sh vdd 0 addqfe_shaper_loop
 xmode tp1 tp0 vdd 0 addqfe_mode75
 xbuffer sh vmid outp outn ib_buf vdd 0 addqfe_buffer_loop

@@ -17,11 +17,13 @@ turns them into figures.
      - Cost at tt
    * - pulse
      - 10 fC of each polarity, 1 us each
-     - gain, peaking time (1% of the peak to the peak), resting offset
+     - gain, peaking time (1% of the peak to the peak), resting offset, rise of ``pre`` from 10 to
+       90% of its peak (xtb.xch.xcore.pre, labelled in the drawn core too)
      - 69 s
    * - noise
      - .noise of outp - outn from 1 kHz to 1 GHz and a 1 fC pulse for the gain, at 10 and 30 pF
-     - ENC, the output rms over the peak of one electron
+     - ENC, the output rms over the peak of one electron; change of the gain (in percent of the
+       10 pF gain) and of the peaking time from 10 to 30 pF, as magnitudes and signed
      - 84 s
    * - enc_cdet
      - .noise and a 1 fC pulse as in the noise bench, at one detector capacitance a run (``make

@@ -70,6 +70,39 @@ Slow reset with a long Mf
    conducts little with `in` near 0.5 V, and while the input cascode's gate filter is still
    charging (about 1.5 to 2.2 us) pre rises to 1.0 V before the loop takes over.
 
+Slow and detector-dependent rise with Cpz on pre
+   With Cpz (4.8 pF) on the preamplifier's output the closed-loop rise time constant was near
+   10 ns at 10 pF, and from 10 to 30 pF the gain fell 14.5% and the peaking time grew 15 ns at tt.
+   Cpz's driven plate now hangs on its own net (pref), which a PMOS source follower drives from
+   pre, while Mpz stays on pre so that the tracking rules hold. On the schematic the rise of pre
+   (10 to 90%, 10 fC) is 3.9 to 4.0 ns at tt and 3.7 to 5.2 ns over the corners, and the channel
+   moves by -4.7% and +2.4 ns from 10 to 30 pF at tt. The pole-zero transistor's own gate
+   (8 x 15 um2) and the output cascodes' drains still load pre, which keeps the rise above 3 ns.
+
+Follower headroom and gain
+   pre rests at 0.44 V at ss_cold and rises 105 mV at 63 fC of electrons, and the follower's
+   source sits one Vsg higher (0.45 to 0.48 V at 40 uA), so a plain follower's current source
+   has less than 0.1 V left at the peak and its gain fell to 0.79 there. Its gain at rest was
+   0.98, set by the current source's output conductance, while the follower device alone (own
+   well on its source) loses only 0.36%. The follower MSF is therefore wide (200 um / 0.5 um,
+   low Vsg), the pull-up MST is 1 um long, and the pull-up is class AB with a quasi-floating
+   gate. MSF's drain goes into a small NMOS diode (MSD), which CQ (2 pF) couples to MST's gate.
+   When pre rises faster than pref, MSF turns off, its drain falls and MST sources far more
+   than its 32 uA of bias; when pre falls, MSF itself pulls pref down. RQ (200 kOhm) holds
+   MST's gate at the bias diode's level and, with CQ, filters the diode's noise above 400 kHz.
+   A flipped-voltage follower was not used because its input range needs pre above about
+   vdd - 2 Vsg, which pre never reaches. The follower carries 44 uA at tt and 36 uA at ss_cold.
+   Its gain from pre to pref is 0.988 at tt and 0.982 at ss_cold at 100 Hz (0.983 and 0.979 at
+   1 MHz), short of the 0.99 that the pole-zero budget allows, and the 63 fC tail keeps a residue
+   of the pulse's own sign (0.6 to 1.4% of the peak) instead of an undershoot. A 2 um pull-up
+   raised the gain only to 0.990 and 0.986, so most of the loss lies in MSF and its drain diode.
+   This is not fixed yet.
+
+Peaking time after the faster preamplifier
+   The faster rise shortens the peaking time by about 6.5 ns (67.2 ns at tt) and raises the gain
+   (11.38 mV/fC at ff_cold), so ff_cold peaks at 53.4 ns, below the 56.25 ns limit, and the
+   start-up bench's check on the gain window fails there, until the shaper is recentred.
+
 Shaper
 ------
 

@@ -14,6 +14,15 @@ def one_percent_time(tau, order=3):
     return (order - brentq(shape, 1e-6, order)) * tau
 
 
+def rise_of_decaying_step(rise, decay):
+    """10 to 90% time of (1 - exp(-t/rise)) exp(-t/decay), from a fine grid."""
+    t = np.linspace(0, 20 * rise, 400001)
+    edge = (1 - np.exp(-t / rise)) * np.exp(-t / decay)
+    top = np.argmax(edge)
+    levels = np.interp([0.1 * edge[top], 0.9 * edge[top]], edge[: top + 1], t[: top + 1])
+    return levels[1] - levels[0]
+
+
 def triangle(t, start, base, charge):
     """Current pulse of `base` width holding `charge`."""
     top = 2 * charge / base

@@ -17,7 +17,9 @@ def sample(folder, offset):
     for name, charge in (("holes", 10e-15), ("electrons", -10e-15)):
         sign = -1 if charge > 0 else 1
         vdiff = offset + sign * semi_gaussian(T, 101e-9, 24.5e-9, 0.1)
-        write_record(folder / f"pulse_{name}.txt", {"time": T, "vdiff": vdiff, "iin": triangle(T, 100e-9, 2e-9, charge)})
+        pre = 0.34 + sign * semi_gaussian(T, 101e-9, 1e-9, 0.017)
+        columns = {"time": T, "vdiff": vdiff, "iin": triangle(T, 100e-9, 2e-9, charge), "pre": pre}
+        write_record(folder / f"pulse_{name}.txt", columns)
     return folder
 
 

@@ -7,18 +7,20 @@ import pytest
 from addqfe import MeasurementError
 from addqfe import post
 from addqfe.waveform import read_table
-from shapes import one_percent_time, semi_gaussian, triangle, write_record
+from shapes import one_percent_time, rise_of_decaying_step, semi_gaussian, triangle, write_record
 
 CASES = Path(__file__).parent / "cases"
 T = np.arange(0, 2e-6, 0.5e-9)
 TAU = 24.5e-9
 
 
-def channel_record(path, charge, gain=10e-3 / 1e-15, offset=0.004, tau=TAU, start=100e-9):
-    # holes drive outp below outn
+def channel_record(path, charge, gain=10e-3 / 1e-15, offset=0.004, tau=TAU, start=100e-9, rise=2e-9):
+    # holes drive outp below outn, and pre too
     sign = -1 if charge > 0 else 1
     vdiff = offset + sign * semi_gaussian(T, start + 1e-9, tau, gain * abs(charge))
-    write_record(path, {"time": T, "vdiff": vdiff, "iin": triangle(T, start, 2e-9, charge)})
+    after = np.clip(T - start - 1e-9, 0, None)
+    pre = 0.34 + sign * abs(charge) / 0.6e-12 * (1 - np.exp(-after / rise)) * np.exp(-after / 500e-9)
+    write_record(path, {"time": T, "vdiff": vdiff, "iin": triangle(T, start, 2e-9, charge), "pre": pre})
 
 
 def test_pulse_figures_of_known_records(tmp_path):
@@ -30,6 +32,63 @@ def test_pulse_figures_of_known_records(tmp_path):
     assert figures["peaking_pos_ns"] == pytest.approx(one_percent_time(TAU) * 1e9, abs=0.3)
     assert figures["peaking_neg_ns"] == pytest.approx(one_percent_time(2 * TAU) * 1e9, abs=0.3)
     assert figures["offset_holes_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_pre_rise_of_known_records(tmp_path):
+    channel_record(tmp_path / "pulse_holes.txt", 10e-15, rise=2e-9)
+    channel_record(tmp_path / "pulse_electrons.txt", -10e-15, rise=4e-9)
+    figures = post.pulse(tmp_path)
+    assert figures["pre_rise_pos_ns"] == pytest.approx(rise_of_decaying_step(2e-9, 500e-9) * 1e9, abs=0.1)
+    assert figures["pre_rise_neg_ns"] == pytest.approx(rise_of_decaying_step(4e-9, 500e-9) * 1e9, abs=0.1)
+
+
+def test_pre_of_the_wrong_sign_or_missing_fails(tmp_path):
+    channel_record(tmp_path / "pulse_holes.txt", 10e-15)
+    channel_record(tmp_path / "pulse_electrons.txt", -10e-15)
+    table = read_table(tmp_path / "pulse_electrons.txt", ("vdiff", "iin", "pre"))
+    swapped = dict(table, pre=2 * 0.34 - table["pre"])
+    write_record(tmp_path / "pulse_electrons.txt", swapped)
+    with pytest.raises(MeasurementError):
+        post.pulse(tmp_path)
+    write_record(tmp_path / "pulse_electrons.txt", {name: table[name] for name in ("time", "vdiff", "iin")})
+    with pytest.raises(MeasurementError):
+        post.pulse(tmp_path)
+
+
+def noise_records(folder, gains, taus):
+    frequency = np.logspace(3, 9, 121)
+    for detector, gain, tau in zip(("10pf", "30pf"), gains, taus):
+        write_record(folder / f"noise_{detector}.txt", {"frequency": frequency, "onoise": np.full_like(frequency, 1e-9)})
+        channel_record(folder / f"noise_pulse_{detector}.txt", -1e-15, gain=gain, tau=tau)
+
+
+def test_noise_flatness_of_known_records(tmp_path):
+    noise_records(tmp_path, (10e-3 / 1e-15, 9e-3 / 1e-15), (TAU, 1.1 * TAU))
+    figures = post.noise(tmp_path)
+    assert figures["gain_change_30pf_pct"] == pytest.approx(10.0, abs=0.05)
+    assert figures["gain_change_30pf_signed_pct"] == pytest.approx(-10.0, abs=0.05)
+    expected = one_percent_time(1.1 * TAU) - one_percent_time(TAU)
+    assert figures["peaking_change_30pf_ns"] == pytest.approx(expected * 1e9, abs=0.3)
+    assert figures["peaking_change_30pf_signed_ns"] > 0
+    assert figures["enc_30pf_e"] == pytest.approx(figures["enc_10pf_e"] / 0.9, rel=2e-3)
+
+
+def test_noise_flatness_with_the_detectors_swapped(tmp_path):
+    noise_records(tmp_path, (9e-3 / 1e-15, 10e-3 / 1e-15), (1.1 * TAU, TAU))
+    figures = post.noise(tmp_path)
+    assert figures["gain_change_30pf_pct"] == pytest.approx(100 / 9, abs=0.05)
+    assert figures["gain_change_30pf_signed_pct"] > 0
+    assert figures["peaking_change_30pf_signed_ns"] < 0
+
+
+def test_noise_with_a_missing_or_garbled_pulse_fails(tmp_path):
+    noise_records(tmp_path, (10e-3 / 1e-15, 9e-3 / 1e-15), (TAU, TAU))
+    (tmp_path / "noise_pulse_30pf.txt").write_text(" time vdiff iin\n 0 1 nope\n")
+    with pytest.raises(MeasurementError):
+        post.noise(tmp_path)
+    (tmp_path / "noise_pulse_30pf.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.noise(tmp_path)
 
 
 def test_pulse_with_swapped_output_fails(tmp_path):

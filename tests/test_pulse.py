@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from addqfe import MeasurementError
-from addqfe.pulse import baseline, gain, peak, peaking_time
+from addqfe.pulse import baseline, flatness, gain, peak, peaking_time, rise_time
 from addqfe.tail import recovery, undershoot
-from shapes import one_percent_time, semi_gaussian
+from shapes import one_percent_time, rise_of_decaying_step, semi_gaussian
 
 T = np.arange(0, 1.5e-6, 0.5e-9)
 START = 100e-9
@@ -69,3 +69,20 @@ def test_recovery_needs_a_settled_record():
 def test_baseline_needs_samples():
     with pytest.raises(MeasurementError):
         baseline(T, T, 0.0)
+
+
+def test_rise_time_of_known_edge():
+    after = np.clip(T - START, 0, None)
+    edge = 0.1 * (1 - np.exp(-after / 3e-9)) * np.exp(-after / 1e-6)
+    expected = rise_of_decaying_step(3e-9, 1e-6)
+    assert rise_time(T, edge, 0.0, 1, START) == pytest.approx(expected, abs=0.1e-9)
+    assert rise_time(T, -edge, 0.0, -1, START) == pytest.approx(expected, abs=0.1e-9)
+    with pytest.raises(MeasurementError):
+        rise_time(T, edge, 0.0, -1, START)
+
+
+def test_flatness_signs_follow_the_order():
+    assert flatness((1.0, 70e-9), (0.97, 72e-9)) == pytest.approx((-3.0, 2e-9))
+    assert flatness((0.97, 72e-9), (1.0, 70e-9)) == pytest.approx((100 * (1 / 0.97 - 1), -2e-9))
+    with pytest.raises(MeasurementError):
+        flatness((0.0, 70e-9), (1.0, 70e-9))

@@ -6,12 +6,13 @@ S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
 C {opin.sym} -300 40 0 0 {name=p2 lab=pre}
-C {opin.sym} -300 80 0 0 {name=p3 lab=vg_fb}
-C {opin.sym} -300 120 0 0 {name=p4 lab=vin_ref}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=ib_pre}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=ib_fb}
-C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
+C {opin.sym} -300 80 0 0 {name=p9 lab=pref}
+C {opin.sym} -300 120 0 0 {name=p3 lab=vg_fb}
+C {opin.sym} -300 160 0 0 {name=p4 lab=vin_ref}
+C {ipin.sym} -300 200 0 0 {name=p5 lab=ib_pre}
+C {ipin.sym} -300 240 0 0 {name=p6 lab=ib_fb}
+C {iopin.sym} -300 280 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 320 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.2u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=drain1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
@@ -52,12 +53,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spi
 C {lab_pin.sym} 0 270 0 1 {name=l25 lab=in}
 C {lab_pin.sym} 0 330 0 1 {name=l26 lab=pre}
 T {cf 0.6 pf, the mim unit shared with cpz} 40 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MFB l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MFB l=20u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l27 lab=pre}
 C {lab_pin.sym} 380 300 0 0 {name=l28 lab=vg_fb}
 C {lab_pin.sym} 420 330 0 1 {name=l29 lab=in}
 C {lab_pin.sym} 420 300 0 1 {name=l30 lab=vss}
-T {0.5u/20u in moderate inversion at 45 na carries a 63 fc train at 400 khz, 10 um2 of gate for matching to mpz} 440 220 0 0 0.2 0.2 {}
+T {0.75u/20u in moderate inversion carries a 63 fc train at 400 khz, 15 um2 of gate for matching to mpz} 440 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M1R l=0.2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l31 lab=drain1_ref}
 C {lab_pin.sym} 780 300 0 0 {name=l32 lab=vin_ref}
@@ -98,12 +99,12 @@ C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CREF model=cap_cmim w=37u l=37u m=1
 C {lab_pin.sym} 800 570 0 1 {name=l55 lab=vin_ref}
 C {lab_pin.sym} 800 630 0 1 {name=l56 lab=vss}
 T {2 pf keeps the replica loop stable and soaks up the vg_fb release} 840 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MFD l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MFD l=20u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l57 lab=vg_fb}
 C {lab_pin.sym} 1180 600 0 0 {name=l58 lab=vg_fb}
 C {lab_pin.sym} 1220 630 0 1 {name=l59 lab=fb_source}
 C {lab_pin.sym} 1220 600 0 1 {name=l60 lab=vss}
-T {copy of mfb at i_fb, sets vg_fb} 1240 520 0 0 0.2 0.2 {}
+T {exact copy of mfb at i_fb, sets vg_fb} 1240 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l61 lab=fb_source}
 C {lab_pin.sym} 1580 600 0 0 {name=l62 lab=por_b}
@@ -294,3 +295,41 @@ C {lab_pin.sym} 1180 2400 0 0 {name=l176 lab=por}
 C {lab_pin.sym} 1220 2430 0 1 {name=l177 lab=in}
 C {lab_pin.sym} 1220 2400 0 1 {name=l178 lab=vss}
 T {shorts cf and charges the input during reset, because the long mf alone takes about 17 us to start up} 1240 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MSF l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=lmsfd lab=pref}
+C {lab_pin.sym} 1580 2400 0 0 {name=lmsfg lab=pre}
+C {lab_pin.sym} 1620 2430 0 1 {name=lmsfs lab=follow_drain}
+C {lab_pin.sym} 1620 2400 0 1 {name=lmsfb lab=pref}
+T {follower, own well on pref so there is no body effect, wide for a low vsg at ss_cold} 1640 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2400 0 0 {name=MSD l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 1 {name=lmsdd lab=follow_drain}
+C {lab_pin.sym} 1980 2400 0 0 {name=lmsdg lab=follow_drain}
+C {lab_pin.sym} 2020 2430 0 1 {name=lmsds lab=vss}
+C {lab_pin.sym} 2020 2400 0 1 {name=lmsdb lab=vss}
+T {follower drain diode, its voltage swings the pull-up gate} 2040 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MST l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=lmstd lab=vdd}
+C {lab_pin.sym} -20 2700 0 0 {name=lmstg lab=follow_gate}
+C {lab_pin.sym} 20 2730 0 1 {name=lmsts lab=pref}
+C {lab_pin.sym} 20 2700 0 1 {name=lmstb lab=vdd}
+T {pull-up, eight units of mstd at 32 ua, 1u long for a gain error well below 1%} 40 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2700 0 0 {name=CQ model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2670 0 1 {name=lcqa lab=follow_drain}
+C {lab_pin.sym} 400 2730 0 1 {name=lcqb lab=follow_gate}
+T {2 pf couples the drain diode to the pull-up gate, so the pull-up sources far more than its bias while pref catches up with pre} 440 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2700 0 0 {name=RQ w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2670 0 1 {name=lrqa lab=follow_bias}
+C {lab_pin.sym} 800 2730 0 1 {name=lrqb lab=follow_gate}
+T {200 kohm with cq holds the pull-up bias and filters the diode noise above 400 khz} 840 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=MSTD l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 1 {name=lmstdd lab=vdd}
+C {lab_pin.sym} 1180 2700 0 0 {name=lmstdg lab=follow_bias}
+C {lab_pin.sym} 1220 2730 0 1 {name=lmstds lab=follow_bias}
+C {lab_pin.sym} 1220 2700 0 1 {name=lmstdb lab=vdd}
+T {pull-up bias diode, one unit} 1240 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=MSTN l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 1 {name=lmstnd lab=follow_bias}
+C {lab_pin.sym} 1580 2700 0 0 {name=lmstng lab=ib_pre}
+C {lab_pin.sym} 1620 2730 0 1 {name=lmstns lab=vss}
+C {lab_pin.sym} 1620 2700 0 1 {name=lmstnb lab=vss}
+T {two sink units, 4 ua into the pull-up bias diode} 1640 2620 0 0 0.2 0.2 {}

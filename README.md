@@ -100,8 +100,8 @@ buffer and injector), drawn from its records by `make plots` (tools/plot_pulses.
 
 | cell | source | ports |
 |---|---|---|
-| addqfe_preamp | xschem/addqfe_preamp.sch | in pre vg_fb vin_ref ib_pre ib_fb vdd vss |
-| addqfe_pz | xschem/addqfe_pz.sch | pre sum vg_fb vss |
+| addqfe_preamp | xschem/addqfe_preamp.sch | in pre pref vg_fb vin_ref ib_pre ib_fb vdd vss |
+| addqfe_pz | xschem/addqfe_pz.sch | pre pref sum vg_fb vss |
 | addqfe_shaper | xschem/addqfe_shaper.sch | sum sh vin_ref vmid ib_sh vdd vss |
 | addqfe_buffer | xschem/addqfe_buffer.sch | sh vmid outp outn ib_buf vdd vss |
 | addqfe_tpgen | xschem/addqfe_tpgen.sch | inj code5 code4 code3 code2 code1 code0 pol pre fire sel ib_cal vdd vss |
