@@ -100,8 +100,9 @@ Follower headroom and gain
 
 Peaking time after the faster preamplifier
    The faster rise shortens the peaking time by about 6.5 ns (67.2 ns at tt) and raises the gain
-   (11.38 mV/fC at ff_cold), so ff_cold peaks at 53.4 ns, below the 56.25 ns limit, and the
-   start-up bench's check on the gain window fails there, until the shaper is recentred.
+   (11.38 mV/fC at ff_cold), so ff_cold peaks at 53.1 to 53.4 ns and ff_hot at 53.8 to 54.1 ns,
+   below the 56.25 ns limit, and the start-up bench's check on the gain window fails at ff_cold,
+   until the shaper is recentred.
 
 Shaper
 ------
