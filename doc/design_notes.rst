@@ -79,6 +79,25 @@ Slow and detector-dependent rise with Cpz on pre
    moves by -4.7% and +2.4 ns from 10 to 30 pF at tt. The pole-zero transistor's own gate
    (8 x 15 um2) and the output cascodes' drains still load pre, which keeps the rise above 3 ns.
 
+Open-loop gain in the pulse band
+   With the first follower the preamplifier's open-loop gain, with its real load, was 1,410 at
+   1 kHz but 667 at 300 kHz and 521 at 1 MHz at tt, and the channel lost 4.7% from 10 to 30 pF.
+   The fold side set it. The overlap of the 320 um wide MCAS coupled 6.9% of pre onto its gate
+   (vcg, 1.4 pF to vdd) above about 100 kHz, the fold node followed, and the output conductance of
+   that side rose from 0.64 uS to 10.7 uS. The regulated sink side stays below 0.2 uS up to
+   3 MHz. MCAS is now 40 units of 2u/0.5u (MPC and MCASR follow at 2u), and CCG is 3.8 pF. The
+   fold side then gives 2.8 uS and the gain is 932 at 300 kHz and 790 at 1 MHz. On the schematic
+   at tt the channel moves by -2.99% and +2.14 ns from 10 to 30 pF, ENC at 10 pF is 735 e, the
+   preamplifier's phase margin is 80.1 deg, and pre rises in 3.88 ns (holes) and 3.90 ns
+   (electrons), 5.32 and 5.01 ns at ff_hot.
+
+   Mpz now sets the floor. Its 7.85 uS channel from pre into the integrator's input is the larger
+   part of the real load on pre, and it alone would hold the gain below 1,750 with M1's 13.7 mS.
+
+   A follower with a 400 um MSF and a 2 um MST and MSTD was tried and not kept. It raised the
+   follower's gain at ss_cold from 0.981 to 0.989 at DC and 0.986 at 1 MHz, but its overlap on pre
+   slowed the rise to 5.43 ns at tt and 7.22 ns at ff_hot.
+
 Follower headroom and gain
    pre rests at 0.44 V at ss_cold and rises 105 mV at 63 fC of electrons, and the follower's
    source sits one Vsg higher (0.45 to 0.48 V at 40 uA), so a plain follower's current source

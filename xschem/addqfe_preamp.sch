@@ -31,7 +31,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=fold}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
 T {40 units of 8u/2u at 18 ua, strong inversion keeps its gm and noise low} 840 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MCAS l=0.5u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MCAS l=0.5u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=pre}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vcg}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=fold}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1580 300 0 0 {name=l40 lab=vbp}
 C {lab_pin.sym} 1620 330 0 1 {name=l41 lab=fold_ref}
 C {lab_pin.sym} 1620 300 0 1 {name=l42 lab=vdd}
 T {one fold unit} 1640 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MCASR l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MCASR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l43 lab=vin_ref}
 C {lab_pin.sym} 1980 300 0 0 {name=l44 lab=vcg}
 C {lab_pin.sym} 2020 330 0 1 {name=l45 lab=fold_ref}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 380 1500 0 0 {name=l112 lab=ib_pre}
 C {lab_pin.sym} 420 1530 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 420 1500 0 1 {name=l114 lab=vss}
 T {one sink unit, 2 ua} 440 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MPC l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MPC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l115 lab=vcg_diode}
 C {lab_pin.sym} 780 1500 0 0 {name=l116 lab=vcg_diode}
 C {lab_pin.sym} 820 1530 0 1 {name=l117 lab=cas_source}
@@ -201,7 +201,7 @@ C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RCG w=0.5u l=385u model=rppd body=vss
 C {lab_pin.sym} 1200 1470 0 1 {name=l119 lab=vcg_diode}
 C {lab_pin.sym} 1200 1530 0 1 {name=l120 lab=vcg}
 T {the fold node is not a low impedance, so cascode gate noise counts} 1240 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=CCG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=CCG model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1470 0 1 {name=l121 lab=vcg}
 C {lab_pin.sym} 1600 1530 0 1 {name=l122 lab=vdd}
 T {cascode gate filter} 1640 1420 0 0 0.2 0.2 {}
