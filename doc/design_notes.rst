@@ -94,9 +94,10 @@ Open-loop gain in the pulse band
    Mpz now sets the floor. Its 7.85 uS channel from pre into the integrator's input is the larger
    part of the real load on pre, and it alone would hold the gain below 1,750 with M1's 13.7 mS.
 
-   A follower with a 400 um MSF and a 2 um MST and MSTD was tried and not kept. It raised the
-   follower's gain at ss_cold from 0.981 to 0.989 at DC and 0.986 at 1 MHz, but its overlap on pre
-   slowed the rise to 5.43 ns at tt and 7.22 ns at ff_hot.
+   A follower with a 400 um MSF and a 2 um MST and MSTD was tried and not kept. Its gain at ss_cold
+   was 0.989 at DC and 0.986 at 1 MHz, still short of 0.99, and its overlap on pre slowed the rise
+   to 5.43 ns at tt and 7.22 ns at ff_hot. At ss_cold pref sits at 0.87 to 0.90 V, so MST has
+   little more than 0.1 V left before a 63 fC electron pulse.
 
 Follower headroom and gain
    pre rests at 0.44 V at ss_cold and rises 105 mV at 63 fC of electrons, and the follower's
