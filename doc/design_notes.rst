@@ -70,6 +70,60 @@ Slow reset with a long Mf
    conducts little with `in` near 0.5 V, and while the input cascode's gate filter is still
    charging (about 1.5 to 2.2 us) pre rises to 1.0 V before the loop takes over.
 
+Slow and detector-dependent rise with Cpz on pre
+   With Cpz (4.8 pF) on the preamplifier's output the closed-loop rise time constant was near
+   10 ns at 10 pF, and from 10 to 30 pF the gain fell 14.5% and the peaking time grew 15 ns at tt.
+   Cpz's driven plate now hangs on its own net (pref), which a PMOS source follower drives from
+   pre, while Mpz stays on pre so that the tracking rules hold. On the schematic the rise of pre
+   (10 to 90%, 10 fC) is 3.9 to 4.0 ns at tt and 3.7 to 5.2 ns over the corners, and the channel
+   moves by -4.7% and +2.4 ns from 10 to 30 pF at tt. The pole-zero transistor's own gate
+   (8 x 15 um2) and the output cascodes' drains still load pre, which keeps the rise above 3 ns.
+
+Open-loop gain in the pulse band
+   With the first follower the preamplifier's open-loop gain, with its real load, was 1,410 at
+   1 kHz but 667 at 300 kHz and 521 at 1 MHz at tt, and the channel lost 4.7% from 10 to 30 pF.
+   The fold side set it. The overlap of the 320 um wide MCAS coupled 6.9% of pre onto its gate
+   (vcg, 1.4 pF to vdd) above about 100 kHz, the fold node followed, and the output conductance of
+   that side rose from 0.64 uS to 10.7 uS. The regulated sink side stays below 0.2 uS up to
+   3 MHz. MCAS is now 40 units of 2u/0.5u (MPC and MCASR follow at 2u), and CCG is 3.8 pF. The
+   fold side then gives 2.8 uS and the gain is 932 at 300 kHz and 790 at 1 MHz. On the schematic
+   at tt the channel moves by -2.99% and +2.14 ns from 10 to 30 pF, ENC at 10 pF is 735 e, the
+   preamplifier's phase margin is 80.1 deg, and pre rises in 3.88 ns (holes) and 3.90 ns
+   (electrons), 5.32 and 5.01 ns at ff_hot.
+
+   Mpz now sets the floor. Its 7.85 uS channel from pre into the integrator's input is the larger
+   part of the real load on pre, and it alone would hold the gain below 1,750 with M1's 13.7 mS.
+
+   A follower with a 400 um MSF and a 2 um MST and MSTD was tried and not kept. Its gain at ss_cold
+   was 0.989 at DC and 0.986 at 1 MHz, still short of 0.99, and its overlap on pre slowed the rise
+   to 5.43 ns at tt and 7.22 ns at ff_hot. At ss_cold pref sits at 0.87 to 0.90 V, so MST has
+   little more than 0.1 V left before a 63 fC electron pulse.
+
+Follower headroom and gain
+   pre rests at 0.44 V at ss_cold and rises 105 mV at 63 fC of electrons, and the follower's
+   source sits one Vsg higher (0.45 to 0.48 V at 40 uA), so a plain follower's current source
+   has less than 0.1 V left at the peak and its gain fell to 0.79 there. Its gain at rest was
+   0.98, set by the current source's output conductance, while the follower device alone (own
+   well on its source) loses only 0.36%. The follower MSF is therefore wide (200 um / 0.5 um,
+   low Vsg), the pull-up MST is 1 um long, and the pull-up is class AB with a quasi-floating
+   gate. MSF's drain goes into a small NMOS diode (MSD), which CQ (2 pF) couples to MST's gate.
+   When pre rises faster than pref, MSF turns off, its drain falls and MST sources far more
+   than its 32 uA of bias; when pre falls, MSF itself pulls pref down. RQ (200 kOhm) holds
+   MST's gate at the bias diode's level and, with CQ, filters the diode's noise above 400 kHz.
+   A flipped-voltage follower was not used because its input range needs pre above about
+   vdd - 2 Vsg, which pre never reaches. The follower carries 44 uA at tt and 36 uA at ss_cold.
+   Its gain from pre to pref is 0.988 at tt and 0.982 at ss_cold at 100 Hz (0.983 and 0.979 at
+   1 MHz), short of the 0.99 that the pole-zero budget allows, and the 63 fC tail keeps a residue
+   of the pulse's own sign (0.6 to 1.4% of the peak) instead of an undershoot. A 2 um pull-up
+   raised the gain only to 0.990 and 0.986, so most of the loss lies in MSF and its drain diode.
+   This is not fixed yet.
+
+Peaking time after the faster preamplifier
+   The faster rise shortens the peaking time by about 6.5 ns (67.2 ns at tt) and raises the gain
+   (11.38 mV/fC at ff_cold), so ff_cold peaks at 53.1 to 53.4 ns and ff_hot at 53.8 to 54.1 ns,
+   below the 56.25 ns limit, and the start-up bench's check on the gain window fails at ff_cold,
+   until the shaper is recentred.
+
 Shaper
 ------
 
