@@ -31,12 +31,14 @@ iin 0 in pwl(0 0
 set wr_singlescale
 set wr_vecnames
 
-* each run ends 15 peaking times after its last pulse, and each polarity starts from rest
+* each run ends 15 peaking times after its last pulse, and each polarity starts from rest;
+* the step is capped at a twentieth of the peaking time
 foreach peaking 25 50 100
   let code = $peaking / 25 - 1
   let tp1 = floor(code / 2)
   let tp0 = code - 2 * tp1
   let stop = 10.5e-6 + 15 * $peaking * 1e-9
+  let ceiling = $peaking * 1e-9 / 20
   alterparam mode_tp1 = $&tp1
   alterparam mode_tp0 = $&tp0
   alterparam period = 2.5u
@@ -50,7 +52,7 @@ foreach peaking 25 50 100
     alterparam qin = $&charge
     reset
     save v(outp) v(outn) @iin[current]
-    tran 1n $&stop 0 2n
+    tran 1n $&stop 0 $&ceiling
     linearize
     let vdiff = v(outp) - v(outn)
     let iin = @iin[current]
