@@ -4,7 +4,7 @@ set m1_rows {
     {D M M M M M M M M M M R M M M M M M M M M M D}
     {D M M M M M M M M M M D M M M M M M M M M M D}
 }
-set mf_unit {w 0.5 l 20}
+set mf_unit {w 0.75 l 20}
 set mf_column {D P P P P C F P P P P D}
 set reset_switch {w 1 l 0.13}
 set mim_unit 20
@@ -53,6 +53,16 @@ set bias_pmos {
     mpi2    {w 1 l 0.13 nf 1}
 }
 
+# follower that drives the cpz units, one row per well above the feedback column
+set follower {
+    msf  {w 10 l 0.5 nf 20}
+    mst  {w 10 l 1 nf 8}
+    mstd {w 10 l 1 nf 1}
+    mstn {w 10 l 2 nf 2}
+    msd  {w 5 l 0.5 nf 4}
+}
+set cq_side 36
+
 # rppd segments in series, each of exactly this length
 set resistors {
     rbn  {385 55}
@@ -62,6 +72,7 @@ set resistors {
     rcas {384 48}
     rcn  {240 48}
     rpor {1200 50}
+    rq   {385 55}
 }
 
 # left column of filter capacitors, bottom to top: name side top bottom
@@ -745,6 +756,7 @@ drop vg_fb $trunk_x(vg_fb) $y
 
 # the left sum trunk joins the main one above the array
 set top [expr {$mf_y0 + [llength $mf_units] * $mf_pitch + 0.6}]
+set sum_top $top
 hwire m3 sum $top $sum_left 87.9
 drop sum $sum_left $top
 drop sum 87.9 $top
@@ -790,10 +802,11 @@ proc bottom_tab {net x1 x2 y} {
 foreach {name side top bottom} $filter_caps {
     lassign $cap($name) low high
     set y [expr {$high - 2.4}]
+    if {$name eq "ccg"} {set y [expr {$y - 8.0}]}
     set edge [expr {$side - 0.4}]
     hwire m6 $top $y $edge $spine($top) 1.64
     island $top $spine($top) $y
-    bottom_tab $bottom $edge $spine($bottom) [expr {$high - 6.5}]
+    bottom_tab $bottom $edge $spine($bottom) [expr {$y - 4.1}]
 }
 
 # reference capacitor of the replica
@@ -811,8 +824,8 @@ foreach kind $cf_column {
     set y0 [expr {$cf_y0 + $k * $cf_pitch}]
     switch $kind {
         P {
-            hwire m6 pre [expr {$y0 + 16.0}] 83.0 86.4 1.64
-            island pre 86.4 [expr {$y0 + 16.0}]
+            hwire m6 pref [expr {$y0 + 16.0}] 83.0 86.4 1.64
+            lappend pref_tabs [expr {$y0 + 16.0}]
             bottom_tab sum 84.0 87.9 [expr {$y0 + 4.0}]
         }
         F {
@@ -831,6 +844,7 @@ foreach kind $cf_column {
     }
     incr k
 }
+vwire m6 pref 86.4 [tcl::mathfunc::min {*}$pref_tabs] [tcl::mathfunc::max {*}$pref_tabs] 1.64
 
 
 # resistor strings; each end is jogged on metal2 to a level of its own before it turns
@@ -1010,11 +1024,133 @@ want_gate c3 por mspn
 want_gate c3 por mspp
 want_gate c3 por mspc
 
-set used(c0) [route_channel c0 167.9 0.6]
-set used(c1) [route_channel c1 $c1_base 0.6]
-set used(c2) [route_channel c2 202.9 0.6]
-set used(c3) [route_channel c3 217.9 0.6]
+set channel_base [list c0 167.9 c1 $c1_base c2 202.9 c3 217.9]
+foreach {name base} $channel_base {
+    set used($name) [route_channel $name $base 0.6]
+}
 puts "channel levels: [array get used]"
+
+# follower; its straps reach the spine only between the channel levels, whose metal3 runs
+# out to the spine
+proc clear_of_channels {y} {
+    foreach {channel base} $::channel_base {
+        set top [expr {$base + ($::used($channel) - 1) * 0.6}]
+        if {$y > $base - 0.65 && $y < $top + 0.65} {error "a follower strap at $y um runs into channel $channel"}
+    }
+}
+
+array set trunk_x {follow_gate 60.7 follow_bias 81.5 follow_drain 82.5 pref 88.7}
+set pre_x 86.4
+
+# follower row, its well on pref
+set y [expr {$sum_top + 2.0}]
+bias_row pmos {msf} $follower 61.2 $y 0.65
+lassign [lindex $dev(msf,S) 0] x lo hi
+set tie_x [expr {$dev(msf,right) + 0.6}]
+if {$tie_x + 0.9 > $trunk_x(follow_bias) - 0.3} {error "the follower runs into its trunks"}
+rect nwell 60.9 $y [expr {$tie_x + 0.6}] [expr {$hi + 0.31}]
+tie n $tie_x [expr {$lo + 0.1}] [expr {$tie_x + 0.3}] [expr {$hi - 0.1}]
+strap follow_drain msf D [expr {$lo + 1.0}] $trunk_x(follow_drain)
+drop follow_drain $trunk_x(follow_drain) [expr {$lo + 1.0}]
+strap pref msf S [expr {$lo + 3.0}] $trunk_x(pref)
+m1_to pref [expr {$tie_x + 0.15}] [expr {$lo + 3.0}]
+drop pref $trunk_x(pref) [expr {$lo + 3.0}]
+lassign [gate msf pre] gx gy
+gate_to msf pre $gy $pre_x
+drop pre $pre_x $gy
+foreach tab [lsort -real $pref_tabs] {
+    if {$tab > $lo + 3.0} {set pref_island $tab; break}
+}
+set row_top [expr {$hi + 0.31}]
+
+# pull-up and its bias diode, well on vdd
+set y [expr {$row_top + 2.0}]
+bias_row pmos {mst mstd} $follower 61.2 $y 0.65
+lassign [lindex $dev(mst,S) 0] x lo hi
+set tie_x [expr {$dev(mstd,right) + 0.6}]
+rect nwell 60.9 $y [expr {$tie_x + 0.6}] [expr {$hi + 0.31}]
+tie n $tie_x [expr {$lo + 0.1}] [expr {$tie_x + 0.3}] [expr {$hi - 0.1}]
+strap pref mst D [expr {$lo + 1.0}] $trunk_x(pref)
+drop pref $trunk_x(pref) [expr {$lo + 1.0}]
+strap follow_bias mstd D [expr {$lo + 3.0}] $trunk_x(follow_bias)
+drop follow_bias $trunk_x(follow_bias) [expr {$lo + 3.0}]
+set vdd_y [expr {$hi - 2.5}]
+clear_of_channels $vdd_y
+strap vdd mst S $vdd_y $spine(vdd)
+strap vdd mstd S $vdd_y
+m1_to vdd [expr {$tie_x + 0.15}] $vdd_y $spine(vdd)
+drop vdd $spine(vdd) $vdd_y
+lassign [gate mst follow_gate] gx gy
+gate_to mst follow_gate $gy $trunk_x(follow_gate)
+drop follow_gate $trunk_x(follow_gate) $gy
+lassign [gate mstd follow_bias] gx gy
+gate_to mstd follow_bias $gy $trunk_x(follow_bias)
+drop follow_bias $trunk_x(follow_bias) $gy
+set row_top [expr {$hi + 0.31}]
+
+# drain diode and the bias sink; ib_pre comes over from its trunk on the left column
+set y [expr {$row_top + 1.2}]
+bias_row nmos {mstn msd} $follower 61.5 $y 1.0
+lassign [lindex $dev(mstn,S) 0] x lo hi
+tie p 60.2 $lo 60.5 $hi
+strap follow_bias mstn D [expr {$lo + 1.0}] $trunk_x(follow_bias)
+drop follow_bias $trunk_x(follow_bias) [expr {$lo + 1.0}]
+set vss_y [expr {$lo + 2.0}]
+clear_of_channels $vss_y
+strap vss mstn S $vss_y $spine(vss)
+strap vss msd S $vss_y $spine(vss)
+m1_to vss 60.35 $vss_y
+drop vss $spine(vss) $vss_y
+strap follow_drain msd D [expr {$lo + 3.0}] $trunk_x(follow_drain)
+drop follow_drain $trunk_x(follow_drain) [expr {$lo + 3.0}]
+lassign [gate msd follow_drain] gx gy
+gate_to msd follow_drain $gy $trunk_x(follow_drain)
+drop follow_drain $trunk_x(follow_drain) $gy
+lassign [gate mstn ib_pre] gx gy
+clear_of_channels $gy
+gate_to mstn ib_pre $gy $trunk_x(ib_pre)
+drop ib_pre $trunk_x(ib_pre) $gy
+set row_top $gy
+
+# bias resistor, from the diode at its foot to the pull-up gate at its head
+set y [expr {$row_top + 2.0}]
+resistor_bank {rq} 61.5 $y 1.5 1
+resistor_wiring rq follow_bias follow_gate
+lassign $res(rq,a) x y
+via 2 follow_bias $x $y
+hwire m3 follow_bias $y $x $trunk_x(follow_bias)
+drop follow_bias $trunk_x(follow_bias) $y
+
+# coupling capacitor above the capacitor column; both plates leave on its left, where
+# the spine has ended
+set cq_x [expr {90.0 - $cq_side - 1.2}]
+set cq_y [expr {$cf_y0 - 0.6 + [llength $cf_column] * $cf_pitch}]
+mim cq $cq_side $cq_x $cq_y
+set cq_low [expr {$cq_y + 0.6}]
+lassign $res(rq,b) x gate_y
+if {$gate_y < $cq_low + 1.0 || $gate_y + 5.0 > $cq_low + $cq_side - 1.0} {
+    error "the head of rq at $gate_y um is not beside cq"
+}
+set tab_x [expr {$cq_x - 1.4}]
+via 2 follow_gate $x $gate_y
+hwire m3 follow_gate $gate_y $tab_x $x
+wire m5 follow_gate [expr {$tab_x - 0.3}] [expr {$gate_y - 0.5}] [expr {$cq_x + 1.2}] [expr {$gate_y + 0.5}]
+via 4 follow_gate $tab_x $gate_y
+lappend drops4(follow_gate,$tab_x) $gate_y
+drop follow_gate $tab_x $gate_y
+drop follow_gate $trunk_x(follow_gate) $gate_y
+set island_y [expr {$gate_y + 3.0}]
+set island_x [expr {$tab_x - 0.2}]
+hwire m6 follow_drain $island_y $island_x [expr {$cq_x + 2.0}] 1.64
+island follow_drain $island_x $island_y
+set y [expr {$island_y - 0.9}]
+drop follow_drain $island_x $y
+hwire m3 follow_drain $y $island_x $trunk_x(follow_drain)
+drop follow_drain $trunk_x(follow_drain) $y
+
+# pref comes off the topmetal1 trunk of the cpz plates beside the follower
+hwire m6 pref $pref_island $pre_x $trunk_x(pref) 1.64
+island pref $trunk_x(pref) $pref_island
 
 # the diode-connected devices close their gate on the drain through the channel
 
@@ -1041,9 +1177,13 @@ label_port ib_fb m3 [lindex $dev(mnfd,D) 0 0] $level(c1,ib_fb)
 label_port vdd m4 $spine(vdd) 47.2
 label_port vss m4 $spine(vss) 1.0
 
-# the preamplifier output is named on its trunk, not a port, so that benches can probe it
+# the preamplifier output and the follower's are named on their trunks, not ports, so that
+# benches can probe them
 box [snap 86.4]um [snap [lindex $drops(pre,86.4) 0]]um [snap 86.4]um [snap [lindex $drops(pre,86.4) 0]]um
 label pre c m4
+set y [lindex $drops4(pref,$trunk_x(pref)) 0]
+box [snap $trunk_x(pref)]um [snap $y]um [snap $trunk_x(pref)]um [snap $y]um
+label pref c m4
 
 select top cell
 cd $build
