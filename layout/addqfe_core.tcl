@@ -389,6 +389,9 @@ mim cref $cref_side 51.8 0.0
 set cf_x 64.0
 set cf_y0 43.0
 set cf_pitch 21.8
+# the topmetal1 trunk of the cpz plates keeps 3.6 um from the in plate of cf, because a
+# closer one adds 0.6 fF between in and pref
+set pref_plate_x 88.0
 set k 0
 foreach kind $cf_column {
     mim cf_${kind}_$k $mim_unit [expr {$cf_x - 0.6}] [expr {$cf_y0 - 0.6 + $k * $cf_pitch}]
@@ -824,7 +827,7 @@ foreach kind $cf_column {
     set y0 [expr {$cf_y0 + $k * $cf_pitch}]
     switch $kind {
         P {
-            hwire m6 pref [expr {$y0 + 16.0}] 83.0 86.4 1.64
+            hwire m6 pref [expr {$y0 + 16.0}] 83.0 $pref_plate_x 1.64
             lappend pref_tabs [expr {$y0 + 16.0}]
             bottom_tab sum 84.0 87.9 [expr {$y0 + 4.0}]
         }
@@ -844,7 +847,7 @@ foreach kind $cf_column {
     }
     incr k
 }
-vwire m6 pref 86.4 [tcl::mathfunc::min {*}$pref_tabs] [tcl::mathfunc::max {*}$pref_tabs] 1.64
+vwire m6 pref $pref_plate_x [tcl::mathfunc::min {*}$pref_tabs] [tcl::mathfunc::max {*}$pref_tabs] 1.64
 
 
 # resistor strings; each end is jogged on metal2 to a level of its own before it turns
@@ -1149,7 +1152,7 @@ hwire m3 follow_drain $y $island_x $trunk_x(follow_drain)
 drop follow_drain $trunk_x(follow_drain) $y
 
 # pref comes off the topmetal1 trunk of the cpz plates beside the follower
-hwire m6 pref $pref_island $pre_x $trunk_x(pref) 1.64
+hwire m6 pref $pref_island $pref_plate_x $trunk_x(pref) 1.64
 island pref $trunk_x(pref) $pref_island
 
 # the diode-connected devices close their gate on the drain through the channel
