@@ -16,14 +16,14 @@ set big_nmos {
     msink  {w 10 l 2 nf 10 m 4}
 }
 set big_pmos {
-    mcas   {w 8 l 0.5 nf 20 m 2}
+    mcas   {w 2 l 0.5 nf 20 m 2}
     mfold  {w 8 l 2 nf 10 m 4}
 }
 set replicas {
     mncasr  {w 5 l 0.4}
     mscasr  {w 5 l 0.5}
     msinkr  {w 10 l 2}
-    mcasr   {w 8 l 0.5}
+    mcasr   {w 2 l 0.5}
     mfoldr  {w 8 l 2}
 }
 set bias_nmos {
@@ -45,7 +45,7 @@ set bias_pmos {
     mpfd    {w 0.5 l 4 nf 2 m 5}
     mpfb    {w 0.5 l 4 nf 1 m 3}
     mpd     {w 2 l 2 nf 1}
-    mpc     {w 8 l 0.5 nf 1}
+    mpc     {w 2 l 0.5 nf 1}
     mpboost {w 1 l 2 nf 1}
     mpbn    {w 1 l 2 nf 1}
     mpi     {w 0.5 l 1 nf 1}
@@ -82,7 +82,7 @@ set filter_caps {
     cbn   50 vbn     vss
     cbp1  50 vbp     vss
     cbp2  50 vbp     vss
-    ccg   30 vcg     vdd
+    ccg   50 vcg     vdd
 }
 set cref_side 37
 
@@ -248,7 +248,7 @@ tie n 86.2 48.8 86.5 107.0
 mos pmos mfold 61.2 50.0 [dict get $big_pmos mfold]
 mos pmos mfoldr 86.6 50.0 [dict get $replicas mfoldr]
 mos pmos mcas 61.2 88.0 [dict get $big_pmos mcas]
-mos pmos mcasr 80.5 88.0 [dict get $replicas mcasr]
+mos pmos mcasr 80.5 [expr {$dev(mcas,top) + 1.5}] [dict get $replicas mcasr]
 
 tie p 60.2 108.8 60.5 190.5
 tie p 86.9 108.8 87.2 190.5
@@ -384,6 +384,7 @@ foreach {name side top bottom} $filter_caps {
     set cap($name) [list [expr {$y + 0.6}] [expr {$y + 0.6 + $side}] $top $bottom]
     set y [expr {$y + $side + 1.8}]
 }
+set left_top [expr {$y - 0.6}]
 mim cref $cref_side 51.8 0.0
 
 set cf_x 64.0
@@ -397,6 +398,10 @@ foreach kind $cf_column {
     mim cf_${kind}_$k $mim_unit [expr {$cf_x - 0.6}] [expr {$cf_y0 - 0.6 + $k * $cf_pitch}]
     incr k
 }
+set cq_x [expr {90.0 - $cq_side - 1.2}]
+set cq_y [expr {$cf_y0 - 0.6 + [llength $cf_column] * $cf_pitch}]
+mim cq $cq_side $cq_x $cq_y
+set cq_low [expr {$cq_y + 0.6}]
 
 # wiring helpers; nets are strings, a device pin is named DEVICE.PIN until it is wired
 proc stripes {dev pin y} {
@@ -549,23 +554,26 @@ m1_to vbp $comb_x 59.14
 set rows {}
 foreach stripe $dev(mcas,D) {lappend rows [lindex $stripe 1]}
 set rows [lsort -unique -real $rows]
+set w [dict get $big_pmos mcas w]
 foreach lo $rows {
-    strap fold mcas D [expr {$lo + 1.0}] 83.9
-    drop fold 83.9 [expr {$lo + 1.0}]
-    strap pre mcas S [expr {$lo + 3.0}] 86.4
-    drop pre 86.4 [expr {$lo + 3.0}]
+    strap fold mcas D [expr {$lo + 0.25 * $w}] 83.9
+    drop fold 83.9 [expr {$lo + 0.25 * $w}]
+    strap pre mcas S [expr {$lo + 0.75 * $w}] 86.4
+    drop pre 86.4 [expr {$lo + 0.75 * $w}]
 }
-set pre_low [expr {[lindex $rows 0] + 3.0}]
-strap fold_ref mcasr D 94.0 84.7
-drop fold_ref 84.7 94.0
-strap vin_ref mcasr S 95.5 $spine(vin_ref)
-drop vin_ref $spine(vin_ref) 95.5
+lassign [lindex $dev(mcasr,D) 0] x lo hi
+set w [dict get $replicas mcasr w]
+strap fold_ref mcasr D [expr {$lo + 0.25 * $w}] 84.7
+drop fold_ref 84.7 [expr {$lo + 0.25 * $w}]
+set vin_ref_low [expr {$lo + 0.75 * $w}]
+strap vin_ref mcasr S $vin_ref_low $spine(vin_ref)
+drop vin_ref $spine(vin_ref) $vin_ref_low
 lassign [gate mcas vcg] comb_x comb_top
 gate_to mcas vcg $comb_top $spine(vcg)
 drop vcg $spine(vcg) $comb_top
 lassign [gate mcasr vcg] gx gy
-gate_to mcasr vcg $gy $comb_x
-m1_to vcg $comb_x $gy
+gate_to mcasr vcg $gy $spine(vcg)
+drop vcg $spine(vcg) $gy
 
 # nmos cascode of the output branch and its replica
 set rows {}
@@ -805,7 +813,8 @@ proc bottom_tab {net x1 x2 y} {
 foreach {name side top bottom} $filter_caps {
     lassign $cap($name) low high
     set y [expr {$high - 2.4}]
-    if {$name eq "ccg"} {set y [expr {$y - 8.0}]}
+    # tabs under cq come down so that their vias stay clear of it
+    if {$y > $cq_y - 3.0} {set y [expr {$cq_y - 3.0}]}
     set edge [expr {$side - 0.4}]
     hwire m6 $top $y $edge $spine($top) 1.64
     island $top $spine($top) $y
@@ -1124,25 +1133,23 @@ via 2 follow_bias $x $y
 hwire m3 follow_bias $y $x $trunk_x(follow_bias)
 drop follow_bias $trunk_x(follow_bias) $y
 
-# coupling capacitor above the capacitor column; both plates leave on its left, where
-# the spine has ended
-set cq_x [expr {90.0 - $cq_side - 1.2}]
-set cq_y [expr {$cf_y0 - 0.6 + [llength $cf_column] * $cf_pitch}]
-mim cq $cq_side $cq_x $cq_y
-set cq_low [expr {$cq_y + 0.6}]
-lassign $res(rq,b) x gate_y
-if {$gate_y < $cq_low + 1.0 || $gate_y + 5.0 > $cq_low + $cq_side - 1.0} {
-    error "the head of rq at $gate_y um is not beside cq"
+# coupling capacitor; both plates leave on its left above the filter capacitors
+lassign $res(rq,b) x y
+via 2 follow_gate $x $y
+hwire m3 follow_gate $y $trunk_x(follow_gate) $x
+drop follow_gate $trunk_x(follow_gate) $y
+set gate_y [expr {$left_top + 2.0}]
+set island_y [expr {$gate_y + 3.0}]
+if {$y > $gate_y - 1.0 || $island_y + 1.0 > $cq_low + $cq_side} {
+    error "the plates of cq cannot be reached above the filter capacitors"
 }
 set tab_x [expr {$cq_x - 1.4}]
-via 2 follow_gate $x $gate_y
-hwire m3 follow_gate $gate_y $tab_x $x
 wire m5 follow_gate [expr {$tab_x - 0.3}] [expr {$gate_y - 0.5}] [expr {$cq_x + 1.2}] [expr {$gate_y + 0.5}]
 via 4 follow_gate $tab_x $gate_y
 lappend drops4(follow_gate,$tab_x) $gate_y
 drop follow_gate $tab_x $gate_y
+hwire m3 follow_gate $gate_y $tab_x $trunk_x(follow_gate)
 drop follow_gate $trunk_x(follow_gate) $gate_y
-set island_y [expr {$gate_y + 3.0}]
 set island_x [expr {$tab_x - 0.2}]
 hwire m6 follow_drain $island_y $island_x [expr {$cq_x + 2.0}] 1.64
 island follow_drain $island_x $island_y
@@ -1174,7 +1181,7 @@ foreach key [array names drops4] {
 label_port in m4 62.0 $cf_in_y
 label_port sum m4 87.9 [expr {$cf_y0 + $cf_pitch + 4.0}]
 label_port vg_fb m4 $trunk_x(vg_fb) [lindex $drops(vg_fb,$trunk_x(vg_fb)) 0]
-label_port vin_ref m4 $spine(vin_ref) 95.5
+label_port vin_ref m4 $spine(vin_ref) $vin_ref_low
 label_port ib_pre m4 $trunk_x(ib_pre) [lindex $res(rbn,a) 1]
 label_port ib_fb m3 [lindex $dev(mnfd,D) 0 0] $level(c1,ib_fb)
 label_port vdd m4 $spine(vdd) 47.2
