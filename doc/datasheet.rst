@@ -638,7 +638,7 @@ Layout
 ------
 
 The core (the preamplifier and the pole-zero network) is drawn as one cell, addqfe_core, 90.2 um
-wide and 290.2 um high, by the Magic Tcl script ``layout/addqfe_core.tcl``. Mf, its gate-bias copy
+wide and 319.4 um high, by the Magic Tcl script ``layout/addqfe_core.tcl``. Mf, its gate-bias copy
 and the eight Mpz units lie in one common-centroid column under a column of eleven 20 um
 cap_cmim units, which holds Cf in the middle with four Cpz units and a dummy on either side.
 doc/layout.rst describes the floorplan, DRC, LVS and extraction.

@@ -497,6 +497,20 @@ Stale layout after a script error
    ``build/layout`` for LVS and the benches. The script now deletes the old GDS and ``.mag``
    first, so a failed run leaves nothing and ``tools/extblock.py`` stops the build.
 
+Core layout behind the follower
+   After the class-AB follower was added and Mf, MFD and the Mpz units were widened to 0.75 um,
+   LVS of the old layout failed, with no follower drawn and the Cpz plates on ``pre``. The follower
+   now sits above the feedback column, CQ above the capacitor column, and the Cpz plates share a
+   TopMetal1 trunk on ``pref`` (doc/layout.rst). The first LVS of the new drawing left one source
+   of MSD unmatched, because the vss strap of MSD joined only its own two stripes. It now runs on
+   to the vss trunk in the spine.
+
+Coupling of in to pref
+   With the TopMetal1 trunk of the Cpz plates 1.8 um from the top plate of Cf, the extracted layout
+   gave 4.1 fF between ``in`` and ``pref``, on top of 2.7 fF between ``in`` and ``pre``. The trunk now
+   lies 3.6 um from that plate, which gave 3.4 fF. The rest is the coupling of Cf's top plate to
+   the Cpz plates beside it, which the column had before on ``pre``.
+
 
 Model
 -----

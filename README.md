@@ -85,7 +85,7 @@ over 30 mismatch samples is recorded in doc/offset_mismatch.rst (mean -0.9 mV, s
 the shortest benches at the six crossings of the ranges in doc/crossings.rst. The datasheet
 (doc/datasheet.rst) gives the same figures with the tester procedure and its window.
 
-The core is 90.2 um wide and 290.2 um high (doc/layout.rst):
+The core is 90.2 um wide and 319.4 um high (doc/layout.rst):
 
 ![drawn core](doc/addqfe_core_layout.png)
 
