@@ -108,7 +108,7 @@ sheet lies between them.
 
 The follower (MSF and MST) drives the top plates of the Cpz units through ``pref``. The plates
 are joined by a TopMetal1 trunk right of the column, 3.6 um clear of the top plate of Cf, and
-``pref`` leaves that trunk through one TopVia1 beside MSF. Its Metal4 trunk is 12 um long and
+``pref`` leaves that trunk through one TopVia1 beside MSF. Its Metal4 trunk is 13 um long and
 runs from the sources of MSF to the drains of MST. ``pref`` and ``in`` meet only in the
 capacitor column, where the top plate of Cf faces the Cpz plates beside it. Because ``pref``
 follows ``pre``, that coupling adds to Cf as the coupling between ``in`` and ``pre`` does. The well
