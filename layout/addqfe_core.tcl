@@ -4,7 +4,7 @@ set m1_rows {
     {D M M M M M M M M M M R M M M M M M M M M M D}
     {D M M M M M M M M M M D M M M M M M M M M M D}
 }
-set mf_unit {w 0.5 l 20}
+set mf_unit {w 0.75 l 20}
 set mf_column {D P P P P C F P P P P D}
 set reset_switch {w 1 l 0.13}
 set mim_unit 20
@@ -16,14 +16,14 @@ set big_nmos {
     msink  {w 10 l 2 nf 10 m 4}
 }
 set big_pmos {
-    mcas   {w 8 l 0.5 nf 20 m 2}
+    mcas   {w 2 l 0.5 nf 20 m 2}
     mfold  {w 8 l 2 nf 10 m 4}
 }
 set replicas {
     mncasr  {w 5 l 0.4}
     mscasr  {w 5 l 0.5}
     msinkr  {w 10 l 2}
-    mcasr   {w 8 l 0.5}
+    mcasr   {w 2 l 0.5}
     mfoldr  {w 8 l 2}
 }
 set bias_nmos {
@@ -45,13 +45,23 @@ set bias_pmos {
     mpfd    {w 0.5 l 4 nf 2 m 5}
     mpfb    {w 0.5 l 4 nf 1 m 3}
     mpd     {w 2 l 2 nf 1}
-    mpc     {w 8 l 0.5 nf 1}
+    mpc     {w 2 l 0.5 nf 1}
     mpboost {w 1 l 2 nf 1}
     mpbn    {w 1 l 2 nf 1}
     mpi     {w 0.5 l 1 nf 1}
     mpu     {w 2 l 0.13 nf 1}
     mpi2    {w 1 l 0.13 nf 1}
 }
+
+# follower that drives the cpz units, one row per well above the feedback column
+set follower {
+    msf  {w 10 l 0.5 nf 20}
+    mst  {w 10 l 1 nf 8}
+    mstd {w 10 l 1 nf 1}
+    mstn {w 10 l 2 nf 2}
+    msd  {w 5 l 0.5 nf 4}
+}
+set cq_side 36
 
 # rppd segments in series, each of exactly this length
 set resistors {
@@ -62,6 +72,7 @@ set resistors {
     rcas {384 48}
     rcn  {240 48}
     rpor {1200 50}
+    rq   {385 55}
 }
 
 # left column of filter capacitors, bottom to top: name side top bottom
@@ -71,7 +82,7 @@ set filter_caps {
     cbn   50 vbn     vss
     cbp1  50 vbp     vss
     cbp2  50 vbp     vss
-    ccg   30 vcg     vdd
+    ccg   50 vcg     vdd
 }
 set cref_side 37
 
@@ -237,7 +248,7 @@ tie n 86.2 48.8 86.5 107.0
 mos pmos mfold 61.2 50.0 [dict get $big_pmos mfold]
 mos pmos mfoldr 86.6 50.0 [dict get $replicas mfoldr]
 mos pmos mcas 61.2 88.0 [dict get $big_pmos mcas]
-mos pmos mcasr 80.5 88.0 [dict get $replicas mcasr]
+mos pmos mcasr 80.5 [expr {$dev(mcas,top) + 1.5}] [dict get $replicas mcasr]
 
 tie p 60.2 108.8 60.5 190.5
 tie p 86.9 108.8 87.2 190.5
@@ -373,16 +384,24 @@ foreach {name side top bottom} $filter_caps {
     set cap($name) [list [expr {$y + 0.6}] [expr {$y + 0.6 + $side}] $top $bottom]
     set y [expr {$y + $side + 1.8}]
 }
+set left_top [expr {$y - 0.6}]
 mim cref $cref_side 51.8 0.0
 
 set cf_x 64.0
 set cf_y0 43.0
 set cf_pitch 21.8
+# the topmetal1 trunk of the cpz plates keeps 3.6 um from the in plate of cf, because a
+# closer one adds 0.6 fF between in and pref
+set pref_plate_x 88.0
 set k 0
 foreach kind $cf_column {
     mim cf_${kind}_$k $mim_unit [expr {$cf_x - 0.6}] [expr {$cf_y0 - 0.6 + $k * $cf_pitch}]
     incr k
 }
+set cq_x [expr {90.0 - $cq_side - 1.2}]
+set cq_y [expr {$cf_y0 - 0.6 + [llength $cf_column] * $cf_pitch}]
+mim cq $cq_side $cq_x $cq_y
+set cq_low [expr {$cq_y + 0.6}]
 
 # wiring helpers; nets are strings, a device pin is named DEVICE.PIN until it is wired
 proc stripes {dev pin y} {
@@ -535,23 +554,26 @@ m1_to vbp $comb_x 59.14
 set rows {}
 foreach stripe $dev(mcas,D) {lappend rows [lindex $stripe 1]}
 set rows [lsort -unique -real $rows]
+set w [dict get $big_pmos mcas w]
 foreach lo $rows {
-    strap fold mcas D [expr {$lo + 1.0}] 83.9
-    drop fold 83.9 [expr {$lo + 1.0}]
-    strap pre mcas S [expr {$lo + 3.0}] 86.4
-    drop pre 86.4 [expr {$lo + 3.0}]
+    strap fold mcas D [expr {$lo + 0.25 * $w}] 83.9
+    drop fold 83.9 [expr {$lo + 0.25 * $w}]
+    strap pre mcas S [expr {$lo + 0.75 * $w}] 86.4
+    drop pre 86.4 [expr {$lo + 0.75 * $w}]
 }
-set pre_low [expr {[lindex $rows 0] + 3.0}]
-strap fold_ref mcasr D 94.0 84.7
-drop fold_ref 84.7 94.0
-strap vin_ref mcasr S 95.5 $spine(vin_ref)
-drop vin_ref $spine(vin_ref) 95.5
+lassign [lindex $dev(mcasr,D) 0] x lo hi
+set w [dict get $replicas mcasr w]
+strap fold_ref mcasr D [expr {$lo + 0.25 * $w}] 84.7
+drop fold_ref 84.7 [expr {$lo + 0.25 * $w}]
+set vin_ref_low [expr {$lo + 0.75 * $w}]
+strap vin_ref mcasr S $vin_ref_low $spine(vin_ref)
+drop vin_ref $spine(vin_ref) $vin_ref_low
 lassign [gate mcas vcg] comb_x comb_top
 gate_to mcas vcg $comb_top $spine(vcg)
 drop vcg $spine(vcg) $comb_top
 lassign [gate mcasr vcg] gx gy
-gate_to mcasr vcg $gy $comb_x
-m1_to vcg $comb_x $gy
+gate_to mcasr vcg $gy $spine(vcg)
+drop vcg $spine(vcg) $gy
 
 # nmos cascode of the output branch and its replica
 set rows {}
@@ -745,6 +767,7 @@ drop vg_fb $trunk_x(vg_fb) $y
 
 # the left sum trunk joins the main one above the array
 set top [expr {$mf_y0 + [llength $mf_units] * $mf_pitch + 0.6}]
+set sum_top $top
 hwire m3 sum $top $sum_left 87.9
 drop sum $sum_left $top
 drop sum 87.9 $top
@@ -790,10 +813,12 @@ proc bottom_tab {net x1 x2 y} {
 foreach {name side top bottom} $filter_caps {
     lassign $cap($name) low high
     set y [expr {$high - 2.4}]
+    # tabs under cq come down so that their vias stay clear of it
+    if {$y > $cq_y - 3.0} {set y [expr {$cq_y - 3.0}]}
     set edge [expr {$side - 0.4}]
     hwire m6 $top $y $edge $spine($top) 1.64
     island $top $spine($top) $y
-    bottom_tab $bottom $edge $spine($bottom) [expr {$high - 6.5}]
+    bottom_tab $bottom $edge $spine($bottom) [expr {$y - 4.1}]
 }
 
 # reference capacitor of the replica
@@ -811,8 +836,8 @@ foreach kind $cf_column {
     set y0 [expr {$cf_y0 + $k * $cf_pitch}]
     switch $kind {
         P {
-            hwire m6 pre [expr {$y0 + 16.0}] 83.0 86.4 1.64
-            island pre 86.4 [expr {$y0 + 16.0}]
+            hwire m6 pref [expr {$y0 + 16.0}] 83.0 $pref_plate_x 1.64
+            lappend pref_tabs [expr {$y0 + 16.0}]
             bottom_tab sum 84.0 87.9 [expr {$y0 + 4.0}]
         }
         F {
@@ -831,6 +856,7 @@ foreach kind $cf_column {
     }
     incr k
 }
+vwire m6 pref $pref_plate_x [tcl::mathfunc::min {*}$pref_tabs] [tcl::mathfunc::max {*}$pref_tabs] 1.64
 
 
 # resistor strings; each end is jogged on metal2 to a level of its own before it turns
@@ -1010,11 +1036,131 @@ want_gate c3 por mspn
 want_gate c3 por mspp
 want_gate c3 por mspc
 
-set used(c0) [route_channel c0 167.9 0.6]
-set used(c1) [route_channel c1 $c1_base 0.6]
-set used(c2) [route_channel c2 202.9 0.6]
-set used(c3) [route_channel c3 217.9 0.6]
+set channel_base [list c0 167.9 c1 $c1_base c2 202.9 c3 217.9]
+foreach {name base} $channel_base {
+    set used($name) [route_channel $name $base 0.6]
+}
 puts "channel levels: [array get used]"
+
+# follower; its straps reach the spine only between the channel levels, whose metal3 runs
+# out to the spine
+proc clear_of_channels {y} {
+    foreach {channel base} $::channel_base {
+        set top [expr {$base + ($::used($channel) - 1) * 0.6}]
+        if {$y > $base - 0.65 && $y < $top + 0.65} {error "a follower strap at $y um runs into channel $channel"}
+    }
+}
+
+array set trunk_x {follow_gate 60.7 follow_bias 81.5 follow_drain 82.5 pref 88.7}
+set pre_x 86.4
+
+# follower row, its well on pref
+set y [expr {$sum_top + 2.0}]
+bias_row pmos {msf} $follower 61.2 $y 0.65
+lassign [lindex $dev(msf,S) 0] x lo hi
+set tie_x [expr {$dev(msf,right) + 0.6}]
+if {$tie_x + 0.9 > $trunk_x(follow_bias) - 0.3} {error "the follower runs into its trunks"}
+rect nwell 60.9 $y [expr {$tie_x + 0.6}] [expr {$hi + 0.31}]
+tie n $tie_x [expr {$lo + 0.1}] [expr {$tie_x + 0.3}] [expr {$hi - 0.1}]
+strap follow_drain msf D [expr {$lo + 1.0}] $trunk_x(follow_drain)
+drop follow_drain $trunk_x(follow_drain) [expr {$lo + 1.0}]
+strap pref msf S [expr {$lo + 3.0}] $trunk_x(pref)
+m1_to pref [expr {$tie_x + 0.15}] [expr {$lo + 3.0}]
+drop pref $trunk_x(pref) [expr {$lo + 3.0}]
+lassign [gate msf pre] gx gy
+gate_to msf pre $gy $pre_x
+drop pre $pre_x $gy
+foreach tab [lsort -real $pref_tabs] {
+    if {$tab > $lo + 3.0} {set pref_island $tab; break}
+}
+set row_top [expr {$hi + 0.31}]
+
+# pull-up and its bias diode, well on vdd
+set y [expr {$row_top + 2.0}]
+bias_row pmos {mst mstd} $follower 61.2 $y 0.65
+lassign [lindex $dev(mst,S) 0] x lo hi
+set tie_x [expr {$dev(mstd,right) + 0.6}]
+rect nwell 60.9 $y [expr {$tie_x + 0.6}] [expr {$hi + 0.31}]
+tie n $tie_x [expr {$lo + 0.1}] [expr {$tie_x + 0.3}] [expr {$hi - 0.1}]
+strap pref mst D [expr {$lo + 1.0}] $trunk_x(pref)
+drop pref $trunk_x(pref) [expr {$lo + 1.0}]
+strap follow_bias mstd D [expr {$lo + 3.0}] $trunk_x(follow_bias)
+drop follow_bias $trunk_x(follow_bias) [expr {$lo + 3.0}]
+set vdd_y [expr {$hi - 2.5}]
+clear_of_channels $vdd_y
+strap vdd mst S $vdd_y $spine(vdd)
+strap vdd mstd S $vdd_y
+m1_to vdd [expr {$tie_x + 0.15}] $vdd_y $spine(vdd)
+drop vdd $spine(vdd) $vdd_y
+lassign [gate mst follow_gate] gx gy
+gate_to mst follow_gate $gy $trunk_x(follow_gate)
+drop follow_gate $trunk_x(follow_gate) $gy
+lassign [gate mstd follow_bias] gx gy
+gate_to mstd follow_bias $gy $trunk_x(follow_bias)
+drop follow_bias $trunk_x(follow_bias) $gy
+set row_top [expr {$hi + 0.31}]
+
+# drain diode and the bias sink; ib_pre comes over from its trunk on the left column
+set y [expr {$row_top + 1.2}]
+bias_row nmos {mstn msd} $follower 61.5 $y 1.0
+lassign [lindex $dev(mstn,S) 0] x lo hi
+tie p 60.2 $lo 60.5 $hi
+strap follow_bias mstn D [expr {$lo + 1.0}] $trunk_x(follow_bias)
+drop follow_bias $trunk_x(follow_bias) [expr {$lo + 1.0}]
+set vss_y [expr {$lo + 2.0}]
+clear_of_channels $vss_y
+strap vss mstn S $vss_y $spine(vss)
+strap vss msd S $vss_y $spine(vss)
+m1_to vss 60.35 $vss_y
+drop vss $spine(vss) $vss_y
+strap follow_drain msd D [expr {$lo + 3.0}] $trunk_x(follow_drain)
+drop follow_drain $trunk_x(follow_drain) [expr {$lo + 3.0}]
+lassign [gate msd follow_drain] gx gy
+gate_to msd follow_drain $gy $trunk_x(follow_drain)
+drop follow_drain $trunk_x(follow_drain) $gy
+lassign [gate mstn ib_pre] gx gy
+clear_of_channels $gy
+gate_to mstn ib_pre $gy $trunk_x(ib_pre)
+drop ib_pre $trunk_x(ib_pre) $gy
+set row_top $gy
+
+# bias resistor, from the diode at its foot to the pull-up gate at its head
+set y [expr {$row_top + 2.0}]
+resistor_bank {rq} 61.5 $y 1.5 1
+resistor_wiring rq follow_bias follow_gate
+lassign $res(rq,a) x y
+via 2 follow_bias $x $y
+hwire m3 follow_bias $y $x $trunk_x(follow_bias)
+drop follow_bias $trunk_x(follow_bias) $y
+
+# coupling capacitor; both plates leave on its left above the filter capacitors
+lassign $res(rq,b) x y
+via 2 follow_gate $x $y
+hwire m3 follow_gate $y $trunk_x(follow_gate) $x
+drop follow_gate $trunk_x(follow_gate) $y
+set gate_y [expr {$left_top + 2.0}]
+set island_y [expr {$gate_y + 3.0}]
+if {$y > $gate_y - 1.0 || $island_y + 1.0 > $cq_low + $cq_side} {
+    error "the plates of cq cannot be reached above the filter capacitors"
+}
+set tab_x [expr {$cq_x - 1.4}]
+wire m5 follow_gate [expr {$tab_x - 0.3}] [expr {$gate_y - 0.5}] [expr {$cq_x + 1.2}] [expr {$gate_y + 0.5}]
+via 4 follow_gate $tab_x $gate_y
+lappend drops4(follow_gate,$tab_x) $gate_y
+drop follow_gate $tab_x $gate_y
+hwire m3 follow_gate $gate_y $tab_x $trunk_x(follow_gate)
+drop follow_gate $trunk_x(follow_gate) $gate_y
+set island_x [expr {$tab_x - 0.2}]
+hwire m6 follow_drain $island_y $island_x [expr {$cq_x + 2.0}] 1.64
+island follow_drain $island_x $island_y
+set y [expr {$island_y - 0.9}]
+drop follow_drain $island_x $y
+hwire m3 follow_drain $y $island_x $trunk_x(follow_drain)
+drop follow_drain $trunk_x(follow_drain) $y
+
+# pref comes off the topmetal1 trunk of the cpz plates beside the follower
+hwire m6 pref $pref_island $pref_plate_x $trunk_x(pref) 1.64
+island pref $trunk_x(pref) $pref_island
 
 # the diode-connected devices close their gate on the drain through the channel
 
@@ -1035,15 +1181,19 @@ foreach key [array names drops4] {
 label_port in m4 62.0 $cf_in_y
 label_port sum m4 87.9 [expr {$cf_y0 + $cf_pitch + 4.0}]
 label_port vg_fb m4 $trunk_x(vg_fb) [lindex $drops(vg_fb,$trunk_x(vg_fb)) 0]
-label_port vin_ref m4 $spine(vin_ref) 95.5
+label_port vin_ref m4 $spine(vin_ref) $vin_ref_low
 label_port ib_pre m4 $trunk_x(ib_pre) [lindex $res(rbn,a) 1]
 label_port ib_fb m3 [lindex $dev(mnfd,D) 0 0] $level(c1,ib_fb)
 label_port vdd m4 $spine(vdd) 47.2
 label_port vss m4 $spine(vss) 1.0
 
-# the preamplifier output is named on its trunk, not a port, so that benches can probe it
+# the preamplifier output and the follower's are named on their trunks, not ports, so that
+# benches can probe them
 box [snap 86.4]um [snap [lindex $drops(pre,86.4) 0]]um [snap 86.4]um [snap [lindex $drops(pre,86.4) 0]]um
 label pre c m4
+set y [lindex $drops4(pref,$trunk_x(pref)) 0]
+box [snap $trunk_x(pref)]um [snap $y]um [snap $trunk_x(pref)]um [snap $y]um
+label pref c m4
 
 select top cell
 cd $build
