@@ -24,7 +24,7 @@ foreach charge 10 63
   alterparam qin={$charge}f
   reset
   save v(outp) v(outn) @iin[current]
-  tran 1n 4u 0 2n
+  tran 1n 4u 0 4n
   linearize
   let vdiff = v(outp) - v(outn)
   let iin = @iin[current]
@@ -33,7 +33,7 @@ foreach charge 10 63
   alterparam qin=-{$charge}f
   reset
   save v(outp) v(outn) @iin[current]
-  tran 1n 4u 0 2n
+  tran 1n 4u 0 4n
   linearize
   let vdiff = v(outp) - v(outn)
   let iin = @iin[current]
