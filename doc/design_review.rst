@@ -261,3 +261,122 @@ cases below were found there.
      - Three equations were tried without effect (doc/design_notes.rst). The row stays open.
      - model bench, row model_agreement_full_scale (pending)
 
+
+Review of the channel as built
+------------------------------
+
+The channel of the specification was run as a user would run it: pulses at 30 pF, trains of ten
+pulses at 400 kHz, a small pulse after a large one, strip leakage of either sign and the pulse bench
+at three crossings. The findings below came from those runs and from the records of its sign-off.
+Their ids follow that review's own numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - G1
+     - From 10 to 30 pF the gain fell 14.5% and the peaking time grew 15 ns at tt (7.41 mV/fC and
+       110.6 ns at ss_hot). The preamplifier carried Cpz = 4.8 pF on its output, so its rise time
+       constant was near 10 ns at 10 pF.
+     - serious
+     - Cpz is driven by a class-AB PMOS follower with its well on its source, Mpz stays on
+       ``pre``, and the output cascode no longer couples ``pre`` onto its own gate (doc/design_notes.rst).
+     - pulse bench, rows preamp_rise_positive and preamp_rise_negative at every corner; noise
+       bench, rows flatness_gain and flatness_peaking at tt, figures at every corner
+   * - G2
+     - Gain margin 0.9% at ss_hot and peaking margin 1.8%, so any extra ballistic deficit or drawn
+       parasitic took the channel out of its window.
+     - moderate
+     - The faster preamplifier removes most of the ballistic deficit at the slow corners, and the
+       shaper is centred again on it.
+     - gain and peaking rows at every corner
+   * - G3
+     - With PYTHON_EXE unset, ``make all`` stopped at the layout's KLayout step, because the
+       Python that ran it had no klayout module.
+     - moderate
+     - klayout is a dependency of the project's virtual environment, and every KLayout script runs
+       from it.
+     - ``.ci/run`` on a clean clone, which does not set PYTHON_EXE
+   * - G4
+     - The datasheet's plots printed the folder of the run that made them in their caption.
+     - minor
+     - Captions name the configuration and the commit.
+     - tests/test_plot_datasheet.py and the redrawn plots
+   * - G5
+     - A 63 fC pulse begins with a dip of a few mV of the opposite sign at ss_hot.
+     - minor
+     - None here. It is below any threshold in use and belongs to a discriminator's own rows.
+     - none
+
+Review of the plan for peaking-time modes and a discriminator
+-------------------------------------------------------------
+
+The plan's section on peaking-time modes and a constant-fraction discriminator was reviewed by hand
+calculation before it was built, and a second reading added three cases (H1 to H3). The ids are
+that review's own, so M1 here is not M1 of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - M1
+     - The flatness from 10 to 30 pF needs a preamplifier rise time constant near 2 ns. More gm
+       needs over 3 mA with N = 8, and N = 1 lifts the parallel noise of Rs to about 370 e. An NMOS
+       follower's gain of 0.8 leaves 20% pole-zero error.
+     - serious
+     - PMOS follower with its well on its source drives Cpz, Mpz stays on ``pre``. Its gain is
+       0.988 at tt and 0.982 at ss_cold, short of the 0.99 asked (see P-findings below).
+     - rows preamp_rise_*, flatness_*, the tail rows and the 100 ns mode's tail in mismatch
+   * - M2
+     - The channel rests up to 30 mV off zero with mismatch, so a discriminator armed against a
+       fixed 10 mV fires on noise or never arms.
+     - serious
+     - Belongs to the discriminator, not built yet.
+     - none yet
+   * - M3
+     - A 2 fC pulse crosses zero at about 0.3 mV/ns, so a millivolt of comparator offset moves the
+       edge by about 3 ns.
+     - serious
+     - Belongs to the discriminator, not built yet.
+     - none yet
+   * - M4
+     - In the 100 ns mode the pole-zero residue reaches about 2.0% (2.5% at ss_hot's peaking) with
+       6% Mf-Mpz mismatch at 3 sigma.
+     - moderate
+     - Mf, its copy MFD and the Mpz units are 0.75 um wide, 1.5 times the area.
+     - modes bench at every corner (undershoot and recovery in the 100 ns mode); tail100 bench at
+       10 and 63 fC in 8 mismatch samples
+   * - M5
+     - A switch that shorts a resistor segment carries its current when on. An NMOS near V_in at
+       ss, 1.08 V, -40 C is barely on.
+     - moderate
+     - Each mode has its own integrator branch, switched at the virtual ground by an NMOS of 0.53
+       to 0.70% of its branch's resistance at ss, 1.08 V, -40 C. The biquad's capacitors are switched
+       instead of its resistors, which carry the level shift's current.
+     - mode peaking rows at ss_cold; switch check in doc/design_notes.rst
+   * - H1
+     - A class-A follower that moves 8 x 63 fC into Cpz within a 2 ns rise draws about 250 uA.
+     - moderate
+     - Class AB by a quasi-floating gate on the pull-up, 44 uA at rest at tt.
+     - power row at tt
+   * - H2
+     - Run naively at five corners, the modes and the discriminator add about 37 minutes of CI.
+     - moderate
+     - One deck a corner for all modes, step caps where nothing moves, the 100 ns tail in
+       mismatch at tt alone.
+     - the CI time in doc/benches.rst
+   * - H3
+     - A hit of exactly 25 ns can fall between two samples of the 40 MHz clock.
+     - minor
+     - Belongs to the discriminator, not built yet.
+     - none yet
