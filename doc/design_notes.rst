@@ -212,16 +212,67 @@ of Cs, which every mode contains.
    * - C1B and C2B, C1C and C2C, C1D and C2D
      - the biquad's pole pair from the 50, 75 and 100 ns mode up, C1 over C2 kept in each pair
 
-RS75 keeps its old length, and CS with CS75 holds the old 1.87 pF. The 75 ns mode gives 9.93 mV/fC
-and 73.96 ns at tt for electrons against 9.87 mV/fC and 73.75 ns before (schematic shaper, extracted
-core).
+The modes are centred on the fast preamplifier (rise of pre about 3.7 ns at tt). Each mode's
+integrator and biquad time constants were scaled together to put its peaking time at tt at 98% of
+nominal, the geometric centre of its window for the RC corners' +22.4% and -19.8%. Each mode's CSxx
+then sets its gain at tt where the lowest gain at ss_hot and the highest at ff_cold have equal
+margins to the 8.5 to 11.5 mV/fC window, and its RSxx was shortened with it to keep Rs Cs. Figures
+are from the schematic of the whole channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+   * - RS25, RS50, RS75, RS100 (length)
+     - 11.7, 23.3, 34.43, 45.4 um
+     - 11.81, 25.87, 36.6, 48.22 um
+   * - CS25, CS50, CS75, CS100 (side)
+     - 13.0, 17.5, 21.1, 22.5 um
+     - 20.95, 19.68, 22.11, 22.83 um
+   * - C1A, C1B, C1C, C1D (side)
+     - 29.5, 34.25, 34.3, 36.3 um
+     - 33.51, 36.18, 33.31, 36.49 um
+   * - C2A, C2B, C2C, C2D (side)
+     - 11.64, 13.46, 13.5, 14.22 um
+     - 13.23, 14.22, 13.11, 14.29 um
+
+.. list-table:: Centred modes at tt, holes and electrons
+   :header-rows: 1
+
+   * - Mode
+     - Gain (mV/fC)
+     - Peaking time (ns)
+     - Before the centring
+   * - 25 ns
+     - 9.85, 10.06
+     - 24.50, 24.64
+     - 12.49, 12.76 mV/fC and 22.65, 22.95 ns
+   * - 50 ns
+     - 9.91, 10.00
+     - 49.17, 48.91
+     - 10.54, 10.66 mV/fC and 41.18, 41.10 ns
+   * - 75 ns
+     - 9.90, 9.93
+     - 73.66, 73.32
+     - 10.12, 10.16 mV/fC and 67.42, 67.08 ns
+   * - 100 ns
+     - 9.90, 9.91
+     - 98.17, 97.85
+     - 9.94, 9.96 mV/fC and 92.12, 91.79 ns
+
+In the 75 ns mode the lowest gain is now 8.63 mV/fC (ss_hot, holes) and the highest 11.33 mV/fC
+(ff_cold, electrons), a margin of 1.5% to each limit against 0.9% and 1.8% before. Its peaking time
+runs from 58.2 ns (ff_cold) to 92.0 ns (ss_hot). The 50 and 100 ns modes stay inside both windows at
+tt, ss_hot, ff_cold and ff_hot.
 
 Gain lost in the 25 ns mode
    With Rs and the biquad capacitors scaled alone, the 25 ns mode gave 7.4 mV/fC and the 50 ns mode
    8.9 mV/fC at tt, because the preamplifier's rise of about 10 ns is no longer short against the
    shaper. Each integrator branch now carries its own share of Cs, so the charge gain of a mode is
-   the ratio of Cpz to that mode's Cs. The 25 ns mode's share is the smallest. When the
-   preamplifier gets faster, CS25 and CS50 must grow again.
+   the ratio of Cpz to that mode's Cs. With the fast preamplifier the 25 ns mode gave 12.6 mV/fC at
+   tt, and CS25 grew from 13.0 to 20.95 um.
 
 Switches in the integrator's feedback
    The integrator's branches lie between int and sum, both near V_in, where only an NMOS conducts
@@ -238,21 +289,21 @@ Switches in the integrator's feedback
         - Branch resistor
         - Ratio
       * - MS25, 200 um
-        - 35.1 Ohm
-        - 6.62 kOhm
+        - 35.3 Ohm
+        - 6.68 kOhm
         - 0.53%
       * - MS50, 100 um
-        - 70.3 Ohm
-        - 13.04 kOhm
-        - 0.54%
+        - 70.5 Ohm
+        - 14.46 kOhm
+        - 0.49%
       * - MS75, 60 um
-        - 117 Ohm
-        - 19.20 kOhm
-        - 0.61%
+        - 118 Ohm
+        - 20.40 kOhm
+        - 0.58%
       * - MS100, 40 um
         - 176 Ohm
-        - 25.27 kOhm
-        - 0.70%
+        - 26.83 kOhm
+        - 0.66%
 
    The capacitor segments' switches (MC1B to MC1D, 40 um, 219 Ohm, and MC2B to MC2D, 10 um,
    1.16 kOhm at vm's 0.456 V) add less than 0.4 ns to any time constant.
@@ -264,13 +315,39 @@ Off capacitor segments pulled below vss
    floating node hangs on the segment's own capacitance to vss and stays quiet, and an off C2
    segment is held at vss by a small NMOS, which loads sh only.
 
-Short modes outside their windows at the corners
-   Centred at tt (24.4 and 48.8 ns), the 25 ns mode gives 8.40 mV/fC for holes and 31.29 ns for
-   electrons at ss_hot and 18.61 ns at ff_cold, and the 50 ns mode 8.49 mV/fC for holes at ss_hot
-   (modes bench, schematic shaper, extracted core). The spread over corners of both gain and peaking time is wider than the windows
-   in the 25 ns mode, because the preamplifier's rise of about 10 ns varies with the corner and is
-   no longer short against the shaper, so no centring fits. This is open until the faster
-   preamplifier is in, and each mode is then centred again with the values above.
+25 ns mode outside its windows at the corners
+   Centred at tt, the 25 ns mode gives 8.41 mV/fC for holes and 31.90 ns for electrons at ss_hot,
+   11.62 mV/fC and 18.30 ns at ff_cold and 11.62 mV/fC at ff_hot (modes bench, schematic). Its gain
+   runs from 0.85 to 1.17 of the value at tt and its peaking time from 0.75 to 1.30, wider than the
+   windows (1.35 and 1.67 from end to end), so no centring fits. In the 50, 75 and 100 ns modes the
+   peaking time runs from 0.79 to 1.25 of tt, within 2% of the RC corners alone. The 25 ns mode goes
+   6% beyond them at ss_hot and 7% at ff_cold, against a budget of 3%. The preamplifier's rise
+   differs from tt by +0.55 ns at ss_hot and -0.43 ns at ff_cold, which would move the peaking time
+   by about 2% if it added one for one, so most of the excess is taken to come from the amplifiers.
+   The two shares were not separated by a run. This is open.
+
+Integrator margin in the 25 ns mode
+   The integrator's loop in the 25 ns mode has 48.7 deg at tt, 62.5 at ss_cold, 50.5 at ss_hot,
+   47.6 at ff_cold and 37.6 deg at ff_hot (stability bench, schematic), against 45.1, 61.9, 46.7,
+   44.6 and 34.4 deg before the centring. Before the centring the loop crossed at about 19 MHz at
+   ff_hot, next to the zero of the 25 ns branch's Rs Cs, where the branch's pole-zero pair takes
+   about 27 deg by hand calculation. At ff_hot a 10 fC pulse undershoots by 6.1% in this mode and
+   the ENC is 1,100 e. This is open and needs compensation that covers the 25 ns mode at ff_hot.
+
+vmid moved by the buffer's mid-side input
+   In the 25 ns mode at tt a 10 fC pulse moves vmid by 17 mV while sh moves by 79 mV (schematic,
+   before the centring). The buffer's mid-side input capacitors (about 3.7 pF) carry the buffer's
+   input common mode into vmid, which the follower holds at these frequencies only with CMID
+   (2.4 pF). The output carries vmid's slower answer, a shoulder of 12 mV about 50 ns after a
+   124 mV peak in the 25 ns mode and a slow tail in every mode. This is open. The cure lies in the
+   buffer's mid-side input or in a stronger vmid driver.
+
+Operating point at ss_cold after the centring
+   With the centred values ngspice finds no operating point for the pulse bench at ss_cold by gmin
+   or source stepping, and its transient fallback leaves the output at -163 mV and drifting, so the
+   pulse bench gives no figures there. The modes bench at ss_cold reached its operating point only
+   through the same fallback before the centring as well, and its record does not settle in the 25
+   and 50 ns modes. This is open.
 
 Full-scale compression in the 25 ns mode
    At ss_hot a 63 fC hole pulse peaks at 475 mV in the 25 ns mode against 571 mV for electrons,
