@@ -28,10 +28,6 @@ iin 0 in pwl(0 0
 .nodeset v(xtb.xch.vmid)={vdd/2} v(xtb.xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
-* at ss_cold the 25 and 50 ns modes find no operating point by gmin or source stepping, and
-* ngspice's transient fallback stops after 10 us, before the shaper's slow filters settle; it
-* runs 40 us here
-optran 1 1 1 100n 40u 0
 set wr_singlescale
 set wr_vecnames
 

@@ -380,3 +380,74 @@ that review's own, so M1 here is not M1 of the table above.
      - minor
      - Belongs to the discriminator, not built yet.
      - none yet
+
+Review of the fast preamplifier and the mode circuits
+-----------------------------------------------------
+
+The class-AB follower on Cpz, the wider Mf and Mpz units and the shaper's mode switching were
+reviewed once built, from their schematics and notes and with runs of the project's benches and
+small decks of the reviewer's own on the schematic, by a reviewer who had no part in them. Each fault below was shown with a
+failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - P1
+     - The follower's output ``pref`` rises in 12.5 to 18.7 ns (10 to 90%) at ss_cold and 15 ns at
+       tt for 10 fC, while ``pre`` rises in 3.1 to 3.8 ns. The quasi-floating gate moves only 20 to
+       25 mV, so the pull-up goes from 36 to 50 uA on a 63 fC electron edge, far from class AB. The
+       rise depends on amplitude and polarity (14.0 against 18.7 ns at 63 fC, 25 ns mode). The rise
+       rows read ``pre`` and do not see it.
+     - serious
+     - None yet. The class-AB path needs gain (a smaller or mirrored MSD, or the pull-up's gate
+       driven from a copy of MSF's drain current), with the headroom at 1.08 V checked again.
+     - none yet; a rise figure on ``pref`` is to be added to the pulse bench
+   * - P2
+     - The follower's gain is 0.988 (holes) and 0.980 (electrons) at ss_cold, 63 fC, against the
+       0.99 asked, and the 75 ns tail keeps a residue of the pulse's own sign, 0.70 and 0.87% of
+       the peak.
+     - moderate
+     - None yet. The undershoot and recovery rows hold; the gain is to be raised with P1's rework.
+     - tail rows, tail100 rows in the mismatch samples
+   * - P3
+     - At ss_cold the 25 and 50 ns modes find no operating point by gmin or source stepping, and
+       ngspice's transient fallback stopped after 10 us with the output 150 to 190 mV off and
+       drifting, so the modes bench gave no figure. After the shaper was centred again the pulse
+       bench did the same in the 75 ns mode.
+     - moderate
+     - The transient fallback now runs 40 us (``optran`` in signoff/addqfe.toml), after which the
+       output rests within a few mV of the figures of a converged run. The reason that stepping
+       fails is not found yet.
+     - modes and pulse benches at ss_cold
+   * - P4
+     - The 25 ns mode is not linear at full scale: at ss_cold 63 fC of holes gives 9.46 mV/fC
+       (-11.6% from 10 fC) and of electrons 11.63 mV/fC (+6.4%), with ``sh`` swinging to 0.128 and
+       0.997 V.
+     - moderate
+     - None yet. No row asks for linearity in the short modes.
+     - none yet
+   * - P5
+     - The integrator's mode switches meet the 1% rule at rest (0.49 to 0.66%) but MS25 reaches
+       1.05% with ``sum`` at 0.485 V, its level at the peak of 63 fC of electrons at ss_cold.
+     - moderate
+     - None yet. Wider switches or less swing on ``sum``.
+     - mode peaking rows at ss_cold
+   * - P6
+     - A change of mode fires the output: 75 to 25 ns swings -111 to +291 mV and 25 to 100 ns
+       reaches +831 mV at ss_cold, because an off C1 segment rests near vss against 0.456 V on
+       ``node_a``. It settles within 0.3 us, so the mode-change row holds.
+     - minor
+     - None. A discriminator must ignore the first microsecond after a change of mode.
+     - modechange bench
+   * - P7
+     - The dip of the opposite sign before a 63 fC pulse (G5) grows to 4.7 and 6.8 mV in the
+       25 ns mode at ss_cold.
+     - minor
+     - Belongs to the discriminator's rows.
+     - none yet
