@@ -347,7 +347,11 @@ Operating point at ss_cold after the centring
    or source stepping, and its transient fallback leaves the output at -163 mV and drifting, so the
    pulse bench gives no figures there. The modes bench at ss_cold reached its operating point only
    through the same fallback before the centring as well, and its record does not settle in the 25
-   and 50 ns modes. This is open.
+   and 50 ns modes. The fallback's transient ran ngspice's default 10 us, shorter than the
+   shaper's reference filters need at -40 C. It now runs 40 us (``optran`` in the [spice] init of
+   signoff/addqfe.toml), after which the pulse bench at ss_cold gives 9.16 and 9.19 mV/fC, 89.5 and
+   88.7 ns and a resting offset of 9.4 mV on the extracted core. Why gmin and source stepping fail
+   for the centred shaper is not found yet.
 
 Full-scale compression in the 25 ns mode
    At ss_hot a 63 fC hole pulse peaks at 475 mV in the 25 ns mode against 571 mV for electrons,

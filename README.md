@@ -4,16 +4,17 @@ addqfe is one charge-readout channel for gas-detector strip readout chips in IHP
 devices from one supply of 1.08 to 1.32 V and from -40 to 85 C. A folded-cascode charge
 preamplifier with a continuous MOS feedback transistor integrates the strip current. A pole-zero
 network built on a scaled copy of that transistor turns the preamplifier's decay into a clean
-impulse for a third-order shaper, and a single-ended-to-differential buffer delivers a 75 ns
-semi-Gaussian pulse at 10 mV/fC to a discriminator. A test-pulse generator, timed by a small
+impulse for a third-order shaper, and a single-ended-to-differential buffer delivers a
+semi-Gaussian pulse at 10 mV/fC to a discriminator. Two static pins select a peaking time of 25,
+50, 75 or 100 ns. The 75 ns mode is the default and carries every row of the specification. A test-pulse generator, timed by a small
 sequencer against the 40 MHz clock, injects a programmed charge of either polarity so that a
 production tester can screen every channel.
 
 ```
                  vg_fb ────────────┐              vin_ref ──────────┐
                   │                │                │               │
- strip ──in──┬─[ preamp ]──pre──[ pz ]──sum──[ integrator ─ biquad ]──sh──[ buffer ]──outp/outn──▶ discriminator
- (10 pF)     │                                        shaper          vmid ─┘
+ strip ──in──┬─[ preamp ]──pre/pref──[ pz ]──sum──[ integrator ─ biquad ]──sh──[ buffer ]──outp/outn──▶ discriminator
+ (10 pF)     │                                       shaper  ▲ tp1 tp0  vmid ─┘
              └─inj──[ tpgen ]◀── code pol pre fire sel ◀──[ tpseq ]◀── strobe code pol clk  (tester pins)
 ```
 
@@ -102,17 +103,34 @@ buffer and injector), drawn from its records by `make plots` (tools/plot_pulses.
 |---|---|---|
 | addqfe_preamp | xschem/addqfe_preamp.sch | in pre pref vg_fb vin_ref ib_pre ib_fb vdd vss |
 | addqfe_pz | xschem/addqfe_pz.sch | pre pref sum vg_fb vss |
-| addqfe_shaper | xschem/addqfe_shaper.sch | sum sh vin_ref vmid ib_sh vdd vss |
+| addqfe_shaper | xschem/addqfe_shaper.sch | sum sh vin_ref vmid tp1 tp0 ib_sh vdd vss |
 | addqfe_buffer | xschem/addqfe_buffer.sch | sh vmid outp outn ib_buf vdd vss |
 | addqfe_tpgen | xschem/addqfe_tpgen.sch | inj code5 code4 code3 code2 code1 code0 pol pre fire sel ib_cal vdd vss |
 | addqfe_core | spice/addqfe_core.spice | in sum vg_fb vin_ref ib_pre ib_fb vdd vss |
-| addqfe_channel | spice/addqfe_channel.spice | in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss |
+| addqfe_channel | spice/addqfe_channel.spice | in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel tp1 tp0 ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss |
 | addqfe_tpseq | rtl/addqfe_tpseq.sv | clk rst_n strobe code_in[5:0] pol_in, code[5:0] pol pre fire sel busy |
 | addqfe_channel (model) | model/addqfe_channel.va, doc/model.rst | in outp outn vdd vss |
 
 The 6-bit code of the test-pulse generator is carried as six scalar ports, code5 (most
 significant) to code0, because SPICE node names carry no bus. Electrons from the strip (current out
 of `in`) drive `outp` above `outn`. pol = 1 injects electrons and pol = 0 holes.
+
+The peaking time is set by tp1 and tp0, static CMOS levels from the chip's configuration register
+(the benches drive them through the tester's 1 kOhm). After a change of mode the output returns to
+its rest within about 0.4 us, with an excursion of up to about 0.8 V on the way, so a discriminator
+must ignore the first microsecond after a change.
+
+| tp1 tp0 | peaking time | window | ENC at 10 pF, at most |
+|---|---|---|---|
+| 0 0 | 25 ns | 18.75 to 31.25 ns | 1,300 e |
+| 0 1 | 50 ns | 37.5 to 62.5 ns | 1,000 e |
+| 1 0 | 75 ns (default) | 56.25 to 93.75 ns | 900 e (specification) |
+| 1 1 | 100 ns | 75 to 125 ns | 900 e |
+
+The preamplifier drives the pole-zero network's capacitors Cpz from `pref`, the output of a
+class-AB PMOS source follower with its well on its source, while Mpz stays on `pre`. The output
+then carries little more than Mf, Mpz and the follower's gate, so the gain and peaking time hardly
+depend on the detector's capacitance.
 
 Bias currents enter from outside, each from a source tied to vdd into its pin:
 
@@ -195,7 +213,8 @@ each must turn a passing row or check into a failing one.
 | shaper_reference_wrong_net | shaper_reference_wrong_net.patch | the shaper's reference taken from vg_fb, the core port beside vin_ref | gain_positive (pulse bench) |
 | buffer_feedback_one_unit | buffer_feedback_one_unit.patch | the buffer's feedback resistor on the sh side drawn from one rppd unit instead of two | model_gain_positive (model bench) |
 | tpseq_precharge_short | tpseq_precharge_short.patch | the precharge counter loaded one cycle short | logic_bench (sequencer testbench) |
-| layout fault of addqfe_core | layout_cpz_open.patch | no Cpz unit reaches pre in the drawn core | LVS of signoff/addqfe_core.toml |
+| mode_25_on_wrong_bit | mode_25_on_wrong_bit.patch | the switch of the 25 ns integrator branch driven by tp1_b instead of the decoded m25, so that it is also on in the 50 ns mode | mode_gain_pos_50 (modes bench) |
+| layout fault of addqfe_core | layout_cpz_open.patch | no Cpz unit reaches its driven net in the drawn core | LVS of signoff/addqfe_core.toml |
 
 ## Files
 
