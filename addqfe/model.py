@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import MeasurementError
-from .post import pulse as pulse_figures
+from .post import pulse_shape as pulse_figures
 from .waveform import figure_line, read_table
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -67,7 +67,8 @@ def load(folder, name, columns=("vdiff", "iin")):
     return read_table(Path(folder) / f"{name}.txt", columns)
 
 
-def pulse(folder):
+def pulse_shape(folder):
+    """Gain, peaking time and resting offset of both pulse records, which need not hold pre."""
     figures = {}
     for polarity, key in zip(POLARITIES, ("pos", "neg")):
         t, v, base, sign, start, charge = channel_pulse(load(folder, f"pulse_{polarity}"))
@@ -76,6 +77,13 @@ def pulse(folder):
         figures[f"gain_{key}_mv_per_fc"] = gain(t, v, base, sign, start, charge) * 1e3 * 1e-15
         figures[f"peaking_{key}_ns"] = peaking_time(t, v, base, sign, start) * 1e9
         figures[f"offset_{polarity}_mv"] = base * 1e3
+    return figures
+
+
+def pulse(folder):
+    figures = pulse_shape(folder)
+    for polarity, key in zip(POLARITIES, ("pos", "neg")):
+        t, _, _, sign, start, _ = channel_pulse(load(folder, f"pulse_{polarity}"))
         pre = load(folder, f"pulse_{polarity}", ("pre",))["pre"]
         figures[f"pre_rise_{key}_ns"] = rise_time(t, pre, baseline(t, pre, start), sign, start) * 1e9
     return figures

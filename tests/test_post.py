@@ -55,6 +55,17 @@ def test_pre_of_the_wrong_sign_or_missing_fails(tmp_path):
         post.pulse(tmp_path)
 
 
+def test_pulse_shape_reads_records_without_pre(tmp_path):
+    # the model bench writes its pulse records without the preamplifier's output
+    for name, charge in (("pulse_holes.txt", 10e-15), ("pulse_electrons.txt", -10e-15)):
+        channel_record(tmp_path / name, charge)
+        table = read_table(tmp_path / name, ("vdiff", "iin", "pre"))
+        write_record(tmp_path / name, {key: table[key] for key in ("time", "vdiff", "iin")})
+    figures = post.pulse_shape(tmp_path)
+    assert figures["gain_pos_mv_per_fc"] == pytest.approx(10.0, rel=2e-3)
+    assert "pre_rise_pos_ns" not in figures
+
+
 def noise_records(folder, gains, taus):
     frequency = np.logspace(3, 9, 121)
     for detector, gain, tau in zip(("10pf", "30pf"), gains, taus):
