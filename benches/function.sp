@@ -70,9 +70,8 @@ rbusy busy 0 1meg
 save v(outp) v(outn) v(fire) v(pre) v(pol) v(vdd)
 set wr_singlescale
 set wr_vecnames
-* the step is capped at 5 ns only, because the precharge and hold stay quiet for 3 us each and the
-* pulses and pin edges take the error-controlled step
-tran 1n 13.5u 0 5n
+* a 5 ns cap stopped the run at ss_hot with a time reversal in the Icarus shim, which 1 ns avoids
+tran 1n 13.5u 0 1n
 eprvcd d_clk q_pre q_fire > function.vcd
 linearize
 let vdiff = v(outp) - v(outn)
