@@ -32,66 +32,92 @@ few microseconds.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6478332 with an empty
-HOME, which took 27.5 minutes on eight cores and ends with `signoff run` on both configurations.
-The core (preamplifier and pole-zero network) is its drawn layout, extracted with capacitance, and
-the shaper, buffer and test-pulse generator are schematic netlists with junction areas. Every row
-is run at the five corners of the specification and, where a row asks for it, in 8 fixed-seed
-mismatch samples at tt. The model rows come from the Verilog-A model with its parameters fitted at
-each corner, the sequencer rows from Icarus and the OpenROAD flow.
+The figures below come from one run of `.ci/run` on a clean clone of commit 58ff5d9 with an empty
+HOME and no PYTHON_EXE, which ends with `signoff run` on both configurations. The core
+(preamplifier and pole-zero network) is its drawn layout, extracted with capacitance, and the
+shaper, buffer and test-pulse generator are schematic netlists with junction areas. Every row is
+run at the five corners of the specification and, where a row asks for it, in 8 fixed-seed mismatch
+samples at tt. In that run the model bench gave no figure, because its pulse reader asked for the
+preamplifier's output, which the model's records do not hold; the model rows below come from
+`signoff sim` of the model bench at each corner on commit 34b5c12, which mends the reader. In the
+same run the function bench stopped at ss_hot with a time reversal in the Icarus shim at a 5 ns
+step cap; its ss_hot figure is from `signoff sim` at the 1 ns cap that the bench has again.
 
 | row | limit | tt | worst over corners (where) |
 |---|---|---|---|
-| gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.85 / 9.87 | 8.57 (ss_hot), 11.29 (ff_cold) |
-| peaking time, holes / electrons | 56.25 to 93.75 ns | 73.9 / 73.8 | 58.5 (ff_cold), 92.0 (ss_hot) |
-| ENC at 10 pF | at most 900 e rms | 729 | 858 (ss_hot) |
-| ENC at 30 pF (stretch) | at most 2,500 e rms | 1,245 | 1,467 (ff_hot) |
-| undershoot after 63 fC | at most 2% | 0 | 0 at every corner, 0.035% (mismatch) |
-| recovery to 5% after 63 fC | at most 3 us | 0.27 | 0.34 us (ss_hot), 0.27 us (mismatch) |
-| linearity, 2 to 63 fC | at most 3% | 0.66 | 1.36% (ff_hot) |
-| test-pulse charge residual | at most 0.5 fC | 0.029 | 0.134 fC (ff_hot), 0.041 fC (mismatch) |
-| power, injector idle | at most 2 mW at tt | 1.64 | |
-| start-up settling, with test charges of both polarities after it | at most 20 us | 7.0 | 9.0 us (ss_hot) |
-| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.12 | 0.96% (ff_hot) |
-| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 4.1 | 19.0% (ff_hot) |
-| precharge and hold of each sequence, from the analog edges | 119.5 to 120.5 cycles | 120.00 | 119.96 (ss_cold) |
-| largest output outside the test pulses | at most 2% of the test pulse | 0.55 | 0.81% (ff_hot) |
-| preamplifier phase margin, schematic (Middlebrook) | at least 55 deg | 106.6 | 101.6 deg (ff_cold) |
-| preamplifier phase margin, extracted core (closed loop) | at least 55 deg | 103.7 | 99.5 deg (ff_cold) |
-| integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 62.7, 58.9, 63.1, 93.4 | 49.2, 55.1, 61.1 (ff_cold) and 91.6 deg (ss_cold) |
+| gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.88 / 9.91 | 8.62 (ss_hot), 11.31 (ff_cold) |
+| peaking time, holes / electrons | 56.25 to 93.75 ns | 73.8 / 73.5 | 58.3 (ff_cold), 92.2 (ss_hot) |
+| ENC at 10 pF | at most 900 e rms | 741 | 870 (ss_hot) |
+| ENC at 30 pF (stretch) | at most 2,500 e rms | 1,250 | 1,461 (ff_hot) |
+| undershoot after 63 fC | at most 2% | 0 | 0 at every corner and in every mismatch sample |
+| recovery to 5% after 63 fC | at most 3 us | 0.28 | 0.35 us (ss_hot), 0.28 us (mismatch) |
+| linearity, 2 to 63 fC | at most 3% | 0.61 | 1.48% (ff_hot) |
+| test-pulse charge residual | at most 0.5 fC | 0.029 | 0.134 fC (ff_hot), 0.049 fC (mismatch) |
+| power, injector idle | at most 2 mW at tt | 1.69 | |
+| start-up settling, with test charges of both polarities after it | at most 20 us | 6.7 | 13.5 us (ss_cold) |
+| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.22 | 0.27% (ff_hot) |
+| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 4.0 | 16.5% (ff_hot) |
+| precharge and hold of each sequence, from the analog edges | 119.5 to 120.5 cycles | 120 | 120 at every corner |
+| largest output outside the test pulses | at most 2% of the test pulse | 0.55 | 0.78% (ff_hot) |
+| preamplifier phase margin, schematic (Middlebrook) | at least 55 deg | 75.7 | 75.6 deg (ff_cold) |
+| integrator, biquad, buffer and buffer common-mode phase margins | at least 45 deg | 63.2, 52.6, 63.8, 93.4 | 57.4 (ff_hot), 48.7, 61.9 (ff_cold) and 91.5 deg (ss_cold) |
 | shaper reference copy phase margin | at least 45 deg | 74.8 | 65.6 deg (ff_hot) |
-| resting offset, corners and 8 mismatch samples | within 30 mV (mismatch) | 0.4 | 10.5 mV (ss_cold), -10.1 to 10.0 mV (mismatch) |
-| model against transistors, peak at 10 fC | at most 3% | 0.79 | 0.99% (ss_cold) |
-| model against transistors, peak at 63 fC (project row) | at most 3% | 2.15 | 4.37% (ff_hot), unmet |
-| model gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.81 / 9.79 | 8.55 (ss_hot), 11.22 (ff_cold) |
-| model peaking time, holes / electrons | 56.25 to 93.75 ns | 73.9 / 73.8 | 58.5 (ff_cold), 91.8 (ss_hot) |
+| resting offset, corners and 8 mismatch samples | within 30 mV (mismatch) | 0.5 | 9.4 mV (ss_cold), -6.6 to 6.2 mV (mismatch) |
+| preamplifier rise of `pre`, 10 to 90%, holes / electrons | at most 5 ns | 3.95 / 4.01 | 4.95 ns (ff_hot) |
+| gain change from 10 to 30 pF (project row at tt) | at most 3% | 3.11, unmet | 4.85% (ff_hot) |
+| peaking change from 10 to 30 pF (project row at tt) | at most 3 ns | 2.60 | 4.58 ns (ff_hot) |
+| model against transistors, peak at 10 fC | at most 3% | 0.50 | 1.33% (ff_hot), no value at ss_cold |
+| model against transistors, peak at 63 fC (project row) | at most 3% | 3.09 | 6.60% (ff_hot), unmet |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
-| sequencer setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.73, 0.098 | |
-| sequencer routing violations | 0 | 0 | |
 
-`signoff/addqfe.toml` ends SIGNOFF OPEN on one row, the model's agreement at 63 fC, which is
-listed in `signoff/pending` with its best figure. The model misses the transistors' full-scale
-peak at ff_hot because it does not carry the bend of the pole-zero network's current during a
-63 fC edge, which three equations tried on the model did not reach (doc/model.rst and the design
-notes). The three planted faults of that configuration are each caught. The drawn core
-alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the extracted loop's phase margin and the
-layout fault) ends SIGNOFF PASS.
+Every mode below is a set of project rows at every corner, from the modes, stability and
+modetrain benches of the same run. A mode change from 75 to 25 ns and on to 100 ns settles within
+0.37 us at tt and 0.39 us at worst (ss_hot), and the 10 fC pulse after each change gives 9.96 and
+10.0 mV/fC at tt, 8.35 mV/fC at worst (ss_cold, in the 25 ns mode). Ten 20 fC pulses at 1 MHz in
+the 25 ns mode change by 0.77% at tt and 0.99% at worst (ss_cold).
 
-The gain margin is 0.9% at ss_hot and 1.8% at ff_cold, and the peaking margin 1.8% at ss_hot and
-4.0% at ff_cold. The MIM corner alone moves the gain by -9.1% and +11.1%, and the extracted
-capacitance between `in` and `pre` (5.3 fF, 0.9% of Cf) is mostly the edge term of the Cf unit
-itself, matched in every Cpz unit. The test-pulse charge per code is not trimmed and follows the
-rppd and MIM corners (0.79 to 1.18 fC a code), which the function rows include. The resting offset
-over 30 mismatch samples is recorded in doc/offset_mismatch.rst (mean -0.9 mV, sigma 9.0 mV), and
-the shortest benches at the six crossings of the ranges in doc/crossings.rst. The datasheet
-(doc/datasheet.rst) gives the same figures with the tester procedure and its window.
+| mode | figure | limit | tt | worst over corners (where) |
+|---|---|---|---|---|
+| 25 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.80 / 10.00 | 8.27 (ss_cold), 11.57 (ff_cold), unmet |
+| 25 ns | peaking time | 18.75 to 31.25 ns | 24.8 / 24.9 | 18.5 (ff_cold), 32.2 (ss_hot), unmet |
+| 25 ns | ENC at 10 pF | at most 1,300 e | 944 | 1,116 (ss_hot) |
+| 25 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.12 | 6.1% (ff_hot), unmet; 0.16 us (ss_hot) |
+| 25 ns | integrator, biquad phase margins | at least 45 deg | 48.7, 79.5 | 37.6 (ff_hot), unmet; 68.5 (ff_hot) |
+| 50 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.90 / 9.98 | 8.61 (ss_hot), 11.34 (ff_cold) |
+| 50 ns | peaking time | 37.5 to 62.5 ns | 49.4 / 49.1 | 39.1 (ff_cold), 62.3 (ss_cold) |
+| 50 ns | ENC at 10 pF | at most 1,000 e | 788 | 922 (ss_hot) |
+| 50 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.20 | 0, 0.26 us (ss_hot) |
+| 50 ns | integrator, biquad phase margins | at least 45 deg | 60.4, 63.1 | 51.5 (ff_hot), 57.9 (ff_cold) |
+| 100 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.88 / 9.89 | 8.67 (ss_hot), 11.24 (ff_cold) |
+| 100 ns | peaking time | 75 to 125 ns | 98.3 / 98.0 | 77.5 (ff_cold), 123.0 (ss_hot) |
+| 100 ns | ENC at 10 pF | at most 900 e | 715 | 837 (ss_hot) |
+| 100 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.37 | 0, 0.46 us (ss_hot); 0 and 0.37 us in 8 mismatch samples at 10 and 63 fC |
+| 100 ns | integrator, biquad phase margins | at least 45 deg | 64.7, 49.1 | 60.2, 46.0 (ff_cold) |
+| every mode | five 63 fC at 400 kHz, change of a peak | at most 2% | 0.20 to 0.27 | 0.35% (100 ns, ff_hot) |
+| every mode | resting offset | within 30 mV | 0.2 to 0.6 | 10.4 mV (25 ns, ss_cold) |
+
+`signoff/addqfe.toml` ends SIGNOFF OPEN with the rows above marked unmet, the model's rows at
+ss_cold (its fit fails where the block runs reach their operating points only through ngspice's
+transient fallback) and the mode-change gain at the slow corners, each listed in `signoff/pending`
+with its best figure and reason. The 25 ns mode's gain and peaking time spread over the corners
+more than their windows allow, its integrator rings at ff_hot, and the 10 to 30 pF gain change is
+3.1% against 3%. The drawn core alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the
+extracted loop's phase margin and the layout fault) ends SIGNOFF PASS.
+
+The gain margin is 1.4% at ss_hot and 1.7% at ff_cold (0.9% and 1.8% before the fast
+preamplifier), and the peaking margin 1.6% at ss_hot and 3.7% at ff_cold (1.8% and 4.0% before).
+The follower's quiescent current is 44 uA at tt, inside the 1.69 mW. At ss_cold most channel
+benches reach their operating points only through ngspice's transient fallback, which runs 40 us
+(design review P3). The datasheet (doc/datasheet.rst) gives the specification's
+figures with the tester procedure and its window; its mode table is the one above.
 
 The core is 90.2 um wide and 319.4 um high (doc/layout.rst):
 
 ![drawn core](doc/addqfe_core_layout.png)
 
-The two plots below are from the CI run of commit 6478332 above (extracted core, schematic shaper,
-buffer and injector), drawn from its records by `make plots` (tools/plot_pulses.py).
+The two plots below are from the CI run of commit 6478332 (extracted core of the slower
+preamplifier, schematic shaper, buffer and injector), drawn from its records by `make plots`
+(tools/plot_pulses.py); they have not been redrawn for the fast preamplifier.
 
 ![10 fC pulses](doc/pulse_10fc.png)
 
