@@ -130,8 +130,10 @@ areas and estimated wire loads. The sequencer runs as RTL in Icarus through d_co
 column gives the netlists of each row.
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit 6478332 with an
-empty HOME, which ends with ``signoff run`` on both configurations. The README's results table
-comes from the same run.
+empty HOME, which ends with ``signoff run`` on both configurations, before the preamplifier drove
+Cpz through its follower and before the peaking-time modes. The README's results table gives the
+figures of the present channel (CI run of 58ff5d9) in the 75 ns mode and in each mode, and this
+table has not been redrawn from that run yet.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +282,49 @@ Gain and peaking time are untrimmed. Their margins to the limits are small at ss
 peaking 1.8%) and ff_cold (gain 1.8%, peaking 4.0%), where the MIM corner alone moves the gain by
 -9.1% and +11.1%. ENC is an estimate from .noise weighted by the shaper, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
+
+Peaking-time modes
+------------------
+
+The pins tp1 and tp0 select the peaking time. They are static CMOS levels from the chip's
+configuration register. Every row of the specification is held in the 75 ns mode. The other modes
+are held to the project's own rows at every corner. The figures are from the CI run of 58ff5d9
+on a clean clone (extracted core, schematic shaper, buffer and injector).
+
+.. list-table::
+   :header-rows: 1
+
+   * - tp1 tp0
+     - Peaking time at tt, holes / electrons
+     - Window
+     - Gain at tt, worst over corners
+     - ENC at 10 pF at tt, worst (limit)
+   * - 0 0
+     - 24.8 / 24.9 ns
+     - 18.75 to 31.25 ns (18.5 at ff_cold and 32.2 at ss_hot, unmet)
+     - 9.80 / 10.00 mV/fC, 8.27 (ss_cold) and 11.57 (ff_cold), unmet
+     - 944 e, 1,116 e (1,300 e)
+   * - 0 1
+     - 49.4 / 49.1 ns
+     - 37.5 to 62.5 ns
+     - 9.90 / 9.98 mV/fC, 8.61 (ss_hot) and 11.34 (ff_cold)
+     - 788 e, 922 e (1,000 e)
+   * - 1 0
+     - 73.8 / 73.5 ns
+     - 56.25 to 93.75 ns
+     - 9.88 / 9.91 mV/fC, 8.62 (ss_hot) and 11.31 (ff_cold)
+     - 741 e, 870 e (900 e)
+   * - 1 1
+     - 98.3 / 98.0 ns
+     - 75 to 125 ns
+     - 9.88 / 9.89 mV/fC, 8.67 (ss_hot) and 11.24 (ff_cold)
+     - 715 e, 837 e (900 e)
+
+After a change of the pins the output returns within 5 mV of its rest in at most 0.4 us, with an
+excursion of up to about 0.8 V on the way (design review P6), so a discriminator must ignore the
+first microsecond after a change. In the 25 ns mode the integrator has 37.6 deg of phase margin at
+ff_hot and undershoots 6.1% there, and its gain and peaking time leave their windows at the slow
+and fast corners. These rows are listed in ``signoff/pending``.
 
 Curves
 ------
