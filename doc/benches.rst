@@ -19,12 +19,12 @@ turns them into figures.
      - 10 fC of each polarity, 1 us each
      - gain, peaking time (1% of the peak to the peak), resting offset, rise of ``pre`` from 10 to
        90% of its peak (xtb.xch.xcore.pre, labelled in the drawn core too)
-     - 52 s
+     - 58 s
    * - noise
      - .noise of outp - outn from 1 kHz to 1 GHz and a 1 fC pulse for the gain, at 10 and 30 pF
      - ENC, the output rms over the peak of one electron; change of the gain (in percent of the
        10 pF gain) and of the peaking time from 10 to 30 pF, as magnitudes and signed
-     - 79 s
+     - 76 s
    * - enc_cdet
      - .noise and a 1 fC pulse as in the noise bench, at one detector capacitance a run (``make
        enc-curve``, sweeps/enc.toml, outside CI, at 5 to 40 pF)
@@ -33,14 +33,14 @@ turns them into figures.
    * - tail
      - 63 fC of each polarity, 5 us each, also in 8 mismatch samples
      - undershoot, recovery to 5% of the peak, resting offset
-     - 66 s
+     - 65 s
    * - modes
      - the 25, 50 and 100 ns modes one after another, each with 10 fC of each polarity (0.5, 0.7
        and 1 us), .noise at 10 pF as in the noise bench, and 63 fC of each polarity (3, 3 and 4 us);
        the mode pins are set through the tester's 1 kOhm
      - per mode: gain and peaking time of each polarity, ENC (the 10 fC electron pulse gives the
        gain), the worse undershoot and recovery to 5% at 63 fC, resting offset
-     - 265 s
+     - 303 s
    * - tail100
      - the 100 ns mode alone, 10 fC and 63 fC of each polarity, 4 us each, also in 8 mismatch
        samples
@@ -52,7 +52,7 @@ turns them into figures.
      - largest change of a peak from the first peak, in percent of the first, over pulses 2 to 5
        and both polarities; largest move of the baseline ahead of a pulse. Peaks are measured from
        the level at rest, as a discriminator with a fixed threshold sees them
-     - 124 s
+     - 126 s
    * - modetrain
      - the train bench's trains in the 25, 50 and 100 ns modes, each ending 15 peaking times after
        its last pulse, and in the 25 ns mode ten 20 fC pulses at 1 MHz (20 nA on average) of each
@@ -60,7 +60,7 @@ turns them into figures.
      - largest change of a peak from the first, as in the train bench, for each mode
        (``droop_25_pct``, ``droop_50_pct``, ``droop_100_pct``) and for the 1 MHz train
        (``droop_25_1mhz_pct``)
-     - MODE124 s
+     - 427 s
    * - modechange
      - the channel at rest in the 75 ns mode, the mode pins switched through the tester's 1 kOhm
        with 2 ns edges to 25 ns at 2 us and to 100 ns at 14 us, 10 fC of holes 10 us after the
@@ -68,29 +68,29 @@ turns them into figures.
      - time from each change until the output stays within 5 mV of its mean over the 200 ns
        before the change, the slower of both (a run that has not settled by the pulse fails);
        gain of each pulse as a magnitude, printed once a change and each judged
-     - 49 s
+     - 53 s
    * - linearity
      - 2, 5, 10, 20, 40 and 63 fC of each polarity, 1.2 us apart
      - largest deviation from the least-squares line over its value at 63 fC, resting offset
-     - 171 s
+     - 144 s
    * - tpcharge
      - the injector driving the drawn core alone (the shaper's input stood in for by 2 pF), codes
        0, 1, 8, 16, 31, 32, 48 and 63, one transient for each code with a hole pulse and then an
        electron pulse from the operating point, each with the sequencer's 3 us precharge, also in
        8 mismatch samples; the charge is Cinj times the step across it. The step is capped at 20 ns
      - largest residual of a gain and offset fit
-     - 121 s
+     - 120 s
    * - power
      - 1.2 us with the injector idle
      - mean supply and bias power
-     - 22 s
+     - 11 s
    * - stability
      - loop gains by Middlebrook's voltage and current injection, one loop at a time, in copies
        of the schematic cells opened in place (tools/loopbreak.py)
      - phase margins of the preamplifier, integrator, biquad, the shaper's reference copy and
        the buffer's two loops in the 75 ns mode, and of the integrator and biquad in the 25, 50
        and 100 ns modes (names ending in the mode)
-     - 98 s
+     - 95 s
    * - core_loop
      - AC current into the input of the drawn core, in the channel with 10 pF at the input; the
        transimpedance to pre is -1/(s Cf + Gf) T/(1+T), with Cf and Gf fitted from 200 to 500 kHz
@@ -102,7 +102,7 @@ turns them into figures.
        holes at 24.5 us, 26 us in all
      - time after 90% of vdd until pre, outp and outn stay within 5 mV of their values before the
        first test charge; given only if both test charges show a gain of 8.5 to 11.5 mV/fC
-     - 57 s
+     - 45 s
    * - model
      - a command bench (``python3 -m addqfe.model``): DC and AC runs of the channel testbench
        fit the model's parameters at the corner, then the model and the transistor channel take
@@ -117,74 +117,32 @@ turns them into figures.
      - largest deviation of the peak from 400 mV; precharge and hold of each sequence in clock
        cycles, from the analog pre and fire edges over the clock period in the VCD record of the
        digital nodes; largest output more than 1 us from a step, over the smaller test pulse
-     - 55 s
+     - about 110 s
 
 The sequencer's own benches, ``logic`` (testbench and reset test in Icarus) and ``flow`` (the
 stock OpenROAD flow), are command benches described in doc/logic.rst.
 
-The costs are wall-clock seconds of one single-threaded run at tt (``signoff sim
-signoff/addqfe.toml BENCH --corner tt --samples 0 -j 1``, core_loop from signoff/addqfe_core.toml)
-on commit 372dcdd, with the core extracted and two such runs at a time on the eight-core machine.
-The charge and function benches cap their step at 20 and 5 ns. Measured the same way, the charge
-bench took 145 s at the 5 ns cap it had before and the function bench 115 s at 1 ns. Their figures
-moved by less than 0.3% of their limits:
+The costs are wall-clock seconds of the single-threaded run at tt in the CI run of commit 58ff5d9
+on a clean clone, with the core extracted and up to eight runs sharing the eight cores, taken from
+the times of each run's files. The tail100, core_loop and model costs are from single runs of
+``signoff sim`` with one other run beside them, because in that CI run tail100 ran only in its
+mismatch samples and the model bench stopped early (README). The function bench is back at a 1 ns
+step cap after a 5 ns cap stopped it at ss_hot with a time reversal in the Icarus shim, and its
+cost is that of the earlier runs at 1 ns.
 
-.. list-table::
-   :header-rows: 1
+The CI run of 58ff5d9 took CI_MINUTES minutes on eight cores. It is over the 30 minutes that CI aims
+at, mostly because of the mode benches: modes (about 300 s a corner) and modetrain (about 430 s a
+corner) add about 3,700 s of single-core time at the five corners, and the planted mode fault
+repeats the modes bench at every corner. Shorter mode benches (one transient for each mode's
+10 fC pulse and 63 fC tail, the trains of the two polarities in one run) are the next step.
 
-   * - Figure
-     - Corner
-     - Old cap
-     - New cap
-     - 0.5 ns cap
-   * - tpcharge.residual_fc
-     - tt
-     - 0.02884
-     - 0.02872
-     -
-   * - tpcharge.residual_fc
-     - ff_hot
-     - 0.1337
-     - 0.1336
-     -
-   * - function.error_pct
-     - tt
-     - 4.061
-     - 4.012
-     - 4.074
-   * - function.error_pct
-     - ff_hot
-     - 19.02
-     - 18.94
-     -
-   * - function.companion_pct
-     - tt
-     - 0.5536
-     - 0.5533
-     - 0.5537
-   * - function.companion_pct
-     - ff_hot
-     - 0.8066
-     - 0.8059
-     -
-
-The precharge and hold stay exactly 120 cycles in every one of these runs. A 10 ns cap in the
-function bench moved the first precharge to 119.97 cycles at tt, so 5 ns is kept. The charge bench
-gave the same residual at a 50 ns cap, and its charges moved by at most 0.002 fC. Its remaining
-cost is mostly the operating point of each code, about 4 s of its 13 s a code.
-
-The modechange gain at tt (9.97 and 9.98 mV/fC) matches the startup bench's (9.97 and 9.98),
-whose pulses also come long after the start, while the pulse bench, with its pulse 100 ns after
-the operating point, gives 9.85 and 9.87. Until the shaper's modes are built, the pins change
-nothing, so modetrain gives the 75 ns droop in every 63 fC train (0.12%, as the train bench) and
-1.16% for the 1 MHz train, and modechange gives a settling time of 0.
-
-Per sign-off of signoff/addqfe.toml, the two caps save about 10 minutes of single-core time (13
-charge runs and 5 function runs), and the mode benches add about 37 minutes of it at the five
-corners, 33 of them in modetrain. The time of the whole CI run is given in the README. The
-enc_cdet figure is from its own run. The linearity bench runs at a 1 ns maximum step. At ff_hot its figure was 1.355% there,
-The modes and tail100 figures are from single runs at tt with one other run beside them. 1.272% at 0.5 ns and 1.275% at 0.2 ns (``signoff sim`` on the circuits of commit 6478332), so the step adds less
-than 0.1 point to a limit of 3%.
+The charge bench caps its step at 20 ns, because the precharge and hold stay quiet for 3 us each and
+the pulses take the error-controlled step. Its residual moved by less than 0.3% of its limit against
+the 5 ns cap (0.02884 and 0.02872 fC at tt, 0.1337 and 0.1336 fC at ff_hot, commit 372dcdd). The
+modetrain bench caps its step at a twentieth of the mode's peaking time. The linearity bench runs
+at a 1 ns maximum step. At ff_hot its figure was 1.355% there, 1.272% at 0.5 ns and 1.275% at
+0.2 ns (``signoff sim`` on the circuits of commit 6478332), so the step adds less than 0.1 point to
+a limit of 3%.
 
 The core_loop figure rests on the closed-loop relation alone, so it was compared with the
 Middlebrook figure of the stability bench on the same schematic: 104.9 against 106.6 deg at tt,

@@ -332,12 +332,12 @@ Curves
 The plots are drawn by ``make datasheet-plots`` (tools/plot_datasheet.py) from a sign-off run's
 records. Each names its run by its configuration and short commit hash and says which cells were
 extracted. The plots in ``doc/``
-are drawn from the CI run of commit 6478332.
+are drawn from the CI run of commit 58ff5d9, the fast preamplifier in the 75 ns mode.
 
 .. image:: datasheet_pulse.png
 
 The 10 fC pulses of both polarities at the five corners (pulse bench). The resting offset is left
-in, so the ss_cold curves start at 10.5 mV.
+in, so the ss_cold curves start at 9.4 mV.
 
 .. image:: datasheet_linearity.png
 
