@@ -11,7 +11,7 @@ JOBS ?= 2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 CELLS := addqfe_preamp addqfe_pz addqfe_shaper addqfe_buffer addqfe_tpgen
-BENCHES := power pulse noise stability tail train linearity tpcharge startup function model
+BENCHES := power pulse noise stability tail train linearity tpcharge startup function model modes tail100 modetrain modechange
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
