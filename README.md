@@ -33,7 +33,8 @@ few microseconds.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 58ff5d9 with an empty
-HOME and no PYTHON_EXE, which ends with `signoff run` on both configurations. The core
+HOME and no PYTHON_EXE, which took 43 minutes on eight cores (over the 30 minutes that CI aims at,
+see doc/benches.rst) and ends with `signoff run` on both configurations. The core
 (preamplifier and pole-zero network) is its drawn layout, extracted with capacitance, and the
 shaper, buffer and test-pulse generator are schematic netlists with junction areas. Every row is
 run at the five corners of the specification and, where a row asks for it, in 8 fixed-seed mismatch
