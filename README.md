@@ -97,10 +97,16 @@ the 25 ns mode change by 0.77% at tt and 0.99% at worst (ss_cold).
 | every mode | five 63 fC at 400 kHz, change of a peak | at most 2% | 0.20 to 0.27 | 0.35% (100 ns, ff_hot) |
 | every mode | resting offset | within 30 mV | 0.2 to 0.6 | 10.4 mV (25 ns, ss_cold) |
 
-`signoff/addqfe.toml` ends SIGNOFF OPEN with the rows above marked unmet, the model's rows at
-ss_cold (its fit fails where the block runs reach their operating points only through ngspice's
-transient fallback) and the mode-change gain at the slow corners, each listed in `signoff/pending`
-with its best figure and reason. The 25 ns mode's gain and peaking time spread over the corners
+In that run `signoff/addqfe.toml` ended SIGNOFF FAIL: besides the rows marked unmet above, the
+model bench gave no figure, the function bench stopped at ss_hot, and two planted faults were not
+caught. The model bench and the function bench were mended afterwards and run alone at the corners
+named above, and every failure that remains is listed in `signoff/pending` with its best figure and
+reason: the rows marked unmet, the model's rows at ss_cold (its fit fails where the block runs
+reach their operating points only through ngspice's transient fallback), the mode-change gain at
+the slow corners, and the faults shaper_reference_wrong_net (at ss_hot the faulty channel drifts
+out of the pulse record, so the row gives no value rather than a fail) and buffer_feedback_one_unit
+(its model row has no value at ss_cold without the fault). The whole sign-off has not been run
+again on the mended commit. The 25 ns mode's gain and peaking time spread over the corners
 more than their windows allow, its integrator rings at ff_hot, and the 10 to 30 pF gain change is
 3.1% against 3%. The drawn core alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the
 extracted loop's phase margin and the layout fault) ends SIGNOFF PASS.
