@@ -243,8 +243,8 @@ each must turn a passing row or check into a failing one.
 
 | fault | patch | slip | caught by |
 |---|---|---|---|
-| shaper_reference_wrong_net | shaper_reference_wrong_net.patch | the shaper's reference taken from vg_fb, the core port beside vin_ref | gain_positive (pulse bench) |
-| buffer_feedback_one_unit | buffer_feedback_one_unit.patch | the buffer's feedback resistor on the sh side drawn from one rppd unit instead of two | model_gain_positive (model bench) |
+| shaper_reference_wrong_net | shaper_reference_wrong_net.patch | the shaper's reference taken from vg_fb, the core port beside vin_ref | gain_positive (pulse bench); not caught in the CI run of 58ff5d9, listed in signoff/pending |
+| buffer_feedback_one_unit | buffer_feedback_one_unit.patch | the buffer's feedback resistor on the sh side drawn from one rppd unit instead of two | model_gain_positive (model bench); listed in signoff/pending while that row has no value at ss_cold |
 | tpseq_precharge_short | tpseq_precharge_short.patch | the precharge counter loaded one cycle short | logic_bench (sequencer testbench) |
 | mode_25_on_wrong_bit | mode_25_on_wrong_bit.patch | the switch of the 25 ns integrator branch driven by tp1_b instead of the decoded m25, so that it is also on in the 50 ns mode | mode_gain_pos_50 (modes bench) |
 | layout fault of addqfe_core | layout_cpz_open.patch | no Cpz unit reaches its driven net in the drawn core | LVS of signoff/addqfe_core.toml |
