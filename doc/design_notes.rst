@@ -790,3 +790,15 @@ Model more linear than the transistors at full scale
    bench run itself gave peak_error_63fc_pct 4.37 at ff_hot and 2.73 at ss_cold, with peak_error_pct
    0.61 and 0.99, in 124 s and 123 s. The other corners were not run. The model's 63 fC figures
    remain those of the table in doc/model.rst.
+
+Function bench stopped at ss_hot with a 5 ns step cap
+   With its step capped at 5 ns the function bench stopped at ss_hot in the CI run of 58ff5d9 with
+   a time reversal in the Icarus shim, after ngspice rejected a step that the shim had already
+   taken. It runs at the 1 ns cap again, which gives 2.6% at ss_hot and 120 cycles of precharge
+   and hold (``signoff sim`` at each corner on the final circuits).
+
+Model bench without figures after the pre rise was added
+   The pulse figures learned to read the preamplifier's output from the pulse records, and the
+   model bench, which measures its own records through the same function, stopped at every corner
+   because those records do not hold ``pre``. The model bench now measures gain, peaking time and
+   offset alone (``pulse_shape``), with a test that reads records without ``pre``.
