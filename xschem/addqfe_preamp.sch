@@ -312,11 +312,11 @@ C {lab_pin.sym} 20 2670 0 1 {name=lmstd lab=vdd}
 C {lab_pin.sym} -20 2700 0 0 {name=lmstg lab=follow_gate}
 C {lab_pin.sym} 20 2730 0 1 {name=lmsts lab=pref}
 C {lab_pin.sym} 20 2700 0 1 {name=lmstb lab=vdd}
-T {pull-up, eight units of mstd at 32 ua, 1u long for a gain error well below 1%} 40 2620 0 0 0.2 0.2 {}
+T {pull-up, eight units of mstd at 32 ua, 1u long to keep its output resistance off the follower's gain} 40 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 2700 0 0 {name=CQ model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 2670 0 1 {name=lcqa lab=follow_drain}
 C {lab_pin.sym} 400 2730 0 1 {name=lcqb lab=follow_gate}
-T {2 pf couples the drain diode to the pull-up gate, so the pull-up sources far more than its bias while pref catches up with pre} 440 2620 0 0 0.2 0.2 {}
+T {2 pf couples the drain diode to the pull-up gate, so the pull-up sources more than its bias while pref catches up with pre} 440 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 2700 0 0 {name=RQ w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 2670 0 1 {name=lrqa lab=follow_bias}
 C {lab_pin.sym} 800 2730 0 1 {name=lrqb lab=follow_gate}
