@@ -101,7 +101,7 @@ signoff: all
 # shortest benches at the crossings, outside CI
 # the longest benches come first so that both job slots stay busy to the end
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-CROSSING_BENCHES := tpcharge startup stability pulse
+CROSSING_BENCHES := tpcharge linearity startup stability pulse
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.txt))
 
 crossings: venv netlists lvs loops layout
