@@ -35,18 +35,18 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 lab=in_mid}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
 T {matched to m1s} 1000 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=ML1 l=1u w=9.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=ML1 l=1u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=st_p}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=pcm}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
-T {l=1u lowers load gm and noise, 42 ua under cmfb} 1320 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML2 l=1u w=9.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {l=1u lowers load gm and noise, 42 ua under cmfb, w balances the first stage so that the outputs rest on vmid} 1320 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML2 l=1u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=st_n}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pcm}
 C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
-T {l=1u lowers load gm and noise, 42 ua under cmfb} 1640 -70 0 0 0.2 0.2 {}
+T {matched to ml1} 1640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MK1 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=st_p}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=ib_buf}
@@ -215,3 +215,19 @@ C {lab_pin.sym} 1580 1560 0 0 {name=l118 lab=ib_buf}
 C {lab_pin.sym} 1620 1590 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1620 1560 0 1 {name=l120 lab=vss}
 T {one unit per side, 10 ua} 1640 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RPS w=1e-6 l=315.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1790 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 0 1850 0 1 {name=l122 lab=in_sh}
+T {twice rfs, lifts the input common mode by about 75 mv so that the pair's tail keeps its room at ss and -40 c} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=CPS model=cap_cmim w=11.3e-6 l=11.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1790 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 320 1850 0 1 {name=l124 lab=in_sh}
+T {half of cfs, same time constant as the feedback} 360 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1820 0 0 {name=RPM w=0.5e-6 l=795.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1790 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 640 1850 0 1 {name=l126 lab=in_mid}
+T {twice rfm, the same lift on the mid side} 680 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1820 0 0 {name=CPM model=cap_cmim w=24.73e-6 l=24.73e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1790 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 960 1850 0 1 {name=l128 lab=in_mid}
+T {half of cfm} 1000 1750 0 0 0.2 0.2 {}

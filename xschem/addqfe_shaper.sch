@@ -243,24 +243,24 @@ C {lab_pin.sym} 620 2800 0 0 {name=l138 lab=vp}
 C {lab_pin.sym} 660 2830 0 1 {name=l139 lab=n2}
 C {lab_pin.sym} 660 2800 0 1 {name=l140 lab=tail}
 T {non-inverting input, body to tail} 600 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2800 0 0 {name=MBL1 l=2.83u w=11.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2800 0 0 {name=MBL1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2770 0 1 {name=l141 lab=n1}
 C {lab_pin.sym} 940 2800 0 0 {name=l142 lab=n1}
 C {lab_pin.sym} 980 2830 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 980 2800 0 1 {name=l144 lab=vss}
-T {mirror load, 32 um2 for matching, w/l of 4 keeps n1 low for the pair} 920 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2800 0 0 {name=MBL2 l=2.83u w=11.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, 32 um2 for matching, w/l of 8 keeps n1 low for the pair} 920 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2800 0 0 {name=MBL2 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 2770 0 1 {name=l145 lab=n2}
 C {lab_pin.sym} 1260 2800 0 0 {name=l146 lab=n1}
 C {lab_pin.sym} 1300 2830 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1300 2800 0 1 {name=l148 lab=vss}
 T {mirror load, matched to mbl1} 1240 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=MBO l=2u w=18.67u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=MBO l=2u w=37.34u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2770 0 1 {name=l149 lab=sh}
 C {lab_pin.sym} 1580 2800 0 0 {name=l150 lab=n2}
 C {lab_pin.sym} 1620 2830 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1620 2800 0 1 {name=l152 lab=vss}
-T {output stage at the load density} 1560 2850 0 0 0.2 0.2 {}
+T {output stage at the load density, which is low so that sh reaches 0.15 v for holes at 1.08 v} 1560 2850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2800 0 0 {name=MBOL l=2u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 2770 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1900 2800 0 0 {name=l154 lab=vbp}
@@ -339,11 +339,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 4100 0 0 {name=CS model=cap_cmim w=28.3e-6 l=28.3e-
 C {lab_pin.sym} 0 4070 0 1 {name=l_CS_p lab=sum}
 C {lab_pin.sym} 0 4130 0 1 {name=l_CS_m lab=int}
 T {common part of cs, every mode} -40 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 4100 0 0 {name=RS25 w=0.5e-6 l=11.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 4100 0 0 {name=RS25 w=0.5e-6 l=11.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 4070 0 1 {name=l_RS25_p lab=int}
 C {lab_pin.sym} 320 4130 0 1 {name=l_RS25_m lab=rs25}
 T {rs of the 25 ns mode} 280 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 4100 0 0 {name=CS25 model=cap_cmim w=20.95e-6 l=20.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 4100 0 0 {name=CS25 model=cap_cmim w=22.22e-6 l=22.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 4070 0 1 {name=l_CS25_p lab=int}
 C {lab_pin.sym} 640 4130 0 1 {name=l_CS25_m lab=rs25}
 T {adds to cs in the 25 ns mode, sets its gain} 600 4150 0 0 0.2 0.2 {}
@@ -353,11 +353,11 @@ C {lab_pin.sym} 940 4100 0 0 {name=l_MS25_g lab=m25}
 C {lab_pin.sym} 980 4130 0 1 {name=l_MS25_s lab=sum}
 C {lab_pin.sym} 980 4100 0 1 {name=l_MS25_b lab=vss}
 T {on the virtual ground, wide for 1% of its branch at ss_cold} 920 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 4100 0 0 {name=RS50 w=0.5e-6 l=25.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 4100 0 0 {name=RS50 w=0.5e-6 l=25.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 4070 0 1 {name=l_RS50_p lab=int}
 C {lab_pin.sym} 1280 4130 0 1 {name=l_RS50_m lab=rs50}
 T {rs of the 50 ns mode} 1240 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 4100 0 0 {name=CS50 model=cap_cmim w=19.68e-6 l=19.68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 4100 0 0 {name=CS50 model=cap_cmim w=20.84e-6 l=20.84e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 4070 0 1 {name=l_CS50_p lab=int}
 C {lab_pin.sym} 1600 4130 0 1 {name=l_CS50_m lab=rs50}
 T {adds to cs in the 50 ns mode, sets its gain} 1560 4150 0 0 0.2 0.2 {}
@@ -367,11 +367,11 @@ C {lab_pin.sym} 1900 4100 0 0 {name=l_MS50_g lab=m50}
 C {lab_pin.sym} 1940 4130 0 1 {name=l_MS50_s lab=sum}
 C {lab_pin.sym} 1940 4100 0 1 {name=l_MS50_b lab=vss}
 T {1% of its branch at ss_cold} 1880 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 4100 0 0 {name=RS75 w=0.5e-6 l=36.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 4100 0 0 {name=RS75 w=0.5e-6 l=37.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 4070 0 1 {name=l_RS75_p lab=int}
 C {lab_pin.sym} 2240 4130 0 1 {name=l_RS75_m lab=rs75}
 T {rs of the 75 ns mode} 2200 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2560 4100 0 0 {name=CS75 model=cap_cmim w=22.11e-6 l=22.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2560 4100 0 0 {name=CS75 model=cap_cmim w=22.64e-6 l=22.64e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2560 4070 0 1 {name=l_CS75_p lab=int}
 C {lab_pin.sym} 2560 4130 0 1 {name=l_CS75_m lab=rs75}
 T {adds to cs in the 75 ns mode, sets its gain} 2520 4150 0 0 0.2 0.2 {}
@@ -381,11 +381,11 @@ C {lab_pin.sym} 2860 4100 0 0 {name=l_MS75_g lab=m75}
 C {lab_pin.sym} 2900 4130 0 1 {name=l_MS75_s lab=sum}
 C {lab_pin.sym} 2900 4100 0 1 {name=l_MS75_b lab=vss}
 T {1% of its branch at ss_cold} 2840 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 4100 0 0 {name=RS100 w=0.5e-6 l=48.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 4100 0 0 {name=RS100 w=0.5e-6 l=48.91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 4070 0 1 {name=l_RS100_p lab=int}
 C {lab_pin.sym} 3200 4130 0 1 {name=l_RS100_m lab=rs100}
 T {rs of the 100 ns mode} 3160 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3520 4100 0 0 {name=CS100 model=cap_cmim w=22.83e-6 l=22.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3520 4100 0 0 {name=CS100 model=cap_cmim w=23.05e-6 l=23.05e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3520 4070 0 1 {name=l_CS100_p lab=int}
 C {lab_pin.sym} 3520 4130 0 1 {name=l_CS100_m lab=rs100}
 T {adds to cs in the 100 ns mode, sets its gain} 3480 4150 0 0 0.2 0.2 {}
@@ -396,11 +396,11 @@ C {lab_pin.sym} 3860 4130 0 1 {name=l_MS100_s lab=sum}
 C {lab_pin.sym} 3860 4100 0 1 {name=l_MS100_b lab=vss}
 T {1% of its branch at ss_cold} 3800 4150 0 0 0.2 0.2 {}
 T {mfb capacitors, segments added with the mode} -100 4380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4500 0 0 {name=C1A model=cap_cmim w=33.51e-6 l=33.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4500 0 0 {name=C1A model=cap_cmim w=33.09e-6 l=33.09e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4470 0 1 {name=l_C1A_p lab=node_a}
 C {lab_pin.sym} 0 4530 0 1 {name=l_C1A_m lab=vss}
 T {25 ns part of c1, pole pair q 0.54} -40 4550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 4500 0 0 {name=C2A model=cap_cmim w=13.23e-6 l=13.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 4500 0 0 {name=C2A model=cap_cmim w=13.06e-6 l=13.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 4470 0 1 {name=l_C2A_p lab=vm}
 C {lab_pin.sym} 320 4530 0 1 {name=l_C2A_m lab=sh}
 T {25 ns part of c2, c1 over c2 kept in every segment} 280 4550 0 0 0.2 0.2 {}
@@ -410,11 +410,11 @@ C {lab_pin.sym} 620 4500 0 0 {name=l_MC1B_g lab=ge50}
 C {lab_pin.sym} 660 4530 0 1 {name=l_MC1B_s lab=c1b}
 C {lab_pin.sym} 660 4500 0 1 {name=l_MC1B_b lab=vss}
 T {top side, so that the off segment's node stays quiet} 600 4550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 4500 0 0 {name=C1B model=cap_cmim w=36.18e-6 l=36.18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 4500 0 0 {name=C1B model=cap_cmim w=36.84e-6 l=36.84e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 4470 0 1 {name=l_C1B_p lab=c1b}
 C {lab_pin.sym} 960 4530 0 1 {name=l_C1B_m lab=vss}
 T {added to c1 from the 50 ns mode up} 920 4550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 4500 0 0 {name=C2B model=cap_cmim w=14.22e-6 l=14.22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 4500 0 0 {name=C2B model=cap_cmim w=14.48e-6 l=14.48e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 4470 0 1 {name=l_C2B_p lab=c2b}
 C {lab_pin.sym} 1280 4530 0 1 {name=l_C2B_m lab=sh}
 T {same ratio to c1 as the segments below} 1240 4550 0 0 0.2 0.2 {}
@@ -436,11 +436,11 @@ C {lab_pin.sym} 2220 4500 0 0 {name=l_MC1C_g lab=ge75}
 C {lab_pin.sym} 2260 4530 0 1 {name=l_MC1C_s lab=c1c}
 C {lab_pin.sym} 2260 4500 0 1 {name=l_MC1C_b lab=vss}
 T {top side, so that the off segment's node stays quiet} 2200 4550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2560 4500 0 0 {name=C1C model=cap_cmim w=33.31e-6 l=33.31e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2560 4500 0 0 {name=C1C model=cap_cmim w=34.58e-6 l=34.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2560 4470 0 1 {name=l_C1C_p lab=c1c}
 C {lab_pin.sym} 2560 4530 0 1 {name=l_C1C_m lab=vss}
 T {added to c1 from the 75 ns mode up} 2520 4550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2880 4500 0 0 {name=C2C model=cap_cmim w=13.11e-6 l=13.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2880 4500 0 0 {name=C2C model=cap_cmim w=13.61e-6 l=13.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2880 4470 0 1 {name=l_C2C_p lab=c2c}
 C {lab_pin.sym} 2880 4530 0 1 {name=l_C2C_m lab=sh}
 T {same ratio to c1 as the segments below} 2840 4550 0 0 0.2 0.2 {}
