@@ -24,6 +24,7 @@ bench      blocks
 ========== ===================================================================================
 pulse      drawn core (preamplifier and pole-zero network), shaper and buffer, by gain and
            peaking time
+linearity  shaper and buffer at full swing, 2 to 63 fC of each polarity
 stability  every feedback loop, by its phase margin
 startup    the self-biased blocks
 tpcharge   test-pulse generator
@@ -36,7 +37,9 @@ Running the sweep
 
 ``sweeps/crossings.toml`` is a configuration of kind models with the leaf cells of
 ``signoff/addqfe.toml`` (the core from its extracted layout, the other cells from their
-schematics), the four benches, the six crossings and the specification's rows for those benches.
+schematics), the five benches, the six crossings and the specification's rows for those benches.
+Where gmin and source stepping find no operating point, ngspice's transient fallback runs 40 us,
+as in the sign-off configuration.
 It lies outside ``signoff/`` because CI signs off every configuration there.
 
 ::
@@ -53,12 +56,14 @@ with a non-zero status. No mismatch samples are run.
 Results
 -------
 
-The figures below come from one ``make crossings`` on the circuits of commit 339e2c9, which are
+The figures below come from one ``make crossings`` on the circuits of commit 019c3dd, which are
 those of the sign-off configuration. The core is its extracted layout, and the shaper, buffer and
 generator are schematics with junction areas and estimated wire loads. The charge bench runs the
-core and the generator alone, as in sign-off. Its six runs were made again on commit 6478332 with
-the sequencer's 3 us precharge, which the bench now keeps, and their figures are those below. The sweep took 16 minutes with two runs at a time
-on a shared machine, and every run ended with exit status 0.
+core and the generator alone, as in sign-off. Three runs (linearity and pulse at ss_bcs_cold,
+stability at ff_wcs_cold) found their operating point only through the transient fallback, and
+their figures are from the same runs made again once the fallback ran 40 us. The sweep took about
+40 minutes with five runs at a time beside other simulations, and every run ended with exit
+status 0.
 
 .. list-table::
    :header-rows: 1
@@ -73,143 +78,165 @@ on a shared machine, and every run ended with exit status 0.
      - ff_wcs_hot
    * - gain, holes (mV/fC)
      - 8.5 to 11.5
-     - 9.60
-     - 9.82
-     - 10.65
-     - 9.55
-     - 9.72
-     - 9.08
+     - 9.36
+     - 10.45
+     - 10.79
+     - 10.28
+     - 9.45
+     - 9.04
    * - gain, electrons (mV/fC)
      - 8.5 to 11.5
-     - 9.60
-     - 9.86
-     - 10.71
-     - 9.62
-     - 9.73
-     - 9.11
+     - 9.36
+     - 10.53
+     - 10.79
+     - 10.31
+     - 9.46
+     - 9.07
    * - peaking time, holes (ns)
      - 56.25 to 93.75
-     - 84.3
-     - 64.6
-     - 62.1
-     - 65.9
-     - 83.4
-     - 88.4
+     - 87.7
+     - 61.8
+     - 60.7
+     - 61.8
+     - 86.9
+     - 89.8
    * - peaking time, electrons (ns)
      - 56.25 to 93.75
-     - 84.2
-     - 64.5
-     - 61.3
-     - 65.3
-     - 83.1
-     - 88.2
+     - 87.5
+     - 61.4
+     - 60.5
+     - 61.5
+     - 86.6
+     - 89.3
    * - resting offset, pulse bench (mV)
      - none
-     - 10.3
-     - -8.2
-     - 11.2
-     - -2.8
-     - 2.7
-     - -4.8
+     - 10.5
+     - -4.7
+     - 11.4
+     - -1.5
+     - 3.6
+     - -0.4
+   * - rise of ``pre``, holes / electrons (ns)
+     - 5 at the corners (project row, not judged here)
+     - 3.12 / 3.18
+     - 6.37 / 6.08
+     - 4.73 / 4.76
+     - 5.88 / 5.93
+     - 2.94 / 2.97
+     - 3.99 / 3.99
+   * - linearity, 2 to 63 fC (%)
+     - at most 3
+     - 0.08
+     - 1.95
+     - 1.05
+     - 0.97
+     - 0.14
+     - 0.35
    * - preamplifier phase margin (deg)
      - at least 55
-     - 102.9
-     - 107.2
-     - 99.9
-     - 104.6
-     - 105.6
-     - 118.2
+     - 74.1
+     - 85.1
+     - 86.4
+     - 82.1
+     - 71.2
+     - 76.5
    * - integrator phase margin (deg)
      - at least 45
-     - 55.4
-     - 66.5
-     - 46.7
-     - 64.5
-     - 58.8
-     - 70.9
+     - 65.3
+     - 59.4
+     - 67.0
+     - 62.9
+     - 62.0
+     - 61.8
    * - biquad phase margin (deg)
      - at least 45
-     - 56.0
-     - 66.3
-     - 59.3
-     - 67.5
-     - 55.0
-     - 58.8
+     - 50.1
+     - 61.1
+     - 54.8
+     - 63.4
+     - 49.3
+     - 53.5
    * - reference copy phase margin (deg)
      - at least 45
-     - 94.5
-     - 69.6
-     - 78.4
-     - 69.6
-     - 87.0
-     - 75.1
+     - 93.5
+     - 69.4
+     - 78.1
+     - 69.4
+     - 86.9
+     - 75.0
    * - buffer phase margin (deg)
      - at least 45
-     - 63.8
-     - 64.0
-     - 62.2
-     - 63.5
-     - 64.3
+     - 64.9
+     - 65.5
+     - 63.4
      - 65.1
-   * - buffer common-mode phase margin (deg)
+     - 65.2
+     - 66.4
+   * - figure printed as the buffer's common-mode phase margin (deg)
      - at least 45
-     - 90.4
-     - 99.2
-     - 94.4
-     - 94.0
-     - 92.3
-     - 95.1
+     - 88.7
+     - 93.5
+     - 89.9
+     - 86.4
+     - 90.3
+     - 92.7
    * - start-up settling (us)
      - at most 20
-     - 7.25
-     - 6.49
-     - 7.73
-     - 12.55
-     - 6.24
-     - 6.50
+     - 7.37
+     - 6.08
+     - 14.39
+     - 14.98
+     - 6.48
+     - 6.76
    * - gain after start-up, holes / electrons (mV/fC)
      - 8.5 to 11.5
-     - 9.71 / 9.71
-     - 9.92 / 9.97
-     - 10.79 / 10.84
-     - 9.64 / 9.72
-     - 9.83 / 9.85
-     - 9.18 / 9.21
+     - 9.47 / 9.46
+     - 10.59 / 10.68
+     - 10.93 / 10.93
+     - 10.40 / 10.43
+     - 9.56 / 9.56
+     - 9.16 / 9.18
    * - test-pulse charge residual (fC)
      - at most 0.5
-     - 0.026
-     - 0.133
-     - 0.020
-     - 0.028
      - 0.027
-     - 0.303
+     - 0.131
+     - 0.020
+     - 0.027
+     - 0.026
+     - 0.304
 
 ``signoff sim`` printed every row of the configuration as met at every crossing. The reference
 copy's phase margin is a row of the sign-off configuration only and is listed here as printed.
-The charge runs also print the ranges of the deck's two measures (``holes_before`` and the like),
-which are kept in the text files and judge nothing.
+The stability bench opens the buffer's common-mode loop at the gates of both output devices,
+where the output stages' own Miller loops pass too, so the figure in its row is dominated by those
+loops and is not the common-mode loop's margin. The charge runs also print the ranges of the deck's
+two measures (``holes_before`` and the like), which are kept in the text files and judge nothing.
 
-The stability bench at ss_cold_high and ss_bcs_cold found its operating point only through
-ngspice's transient fallback, after gmin and source stepping failed, because it ran on KLU. On the
-default sparse solver the same bench converged by gmin stepping at both crossings, with phase
-margins within 0.3 deg of those above (``signoff sim sweeps/crossings.toml stability --corner C
---samples 0`` on the circuits of commit 6478332 with KLU removed, which the bench now is). No other run of the
-sweep used the fallback.
+Rows missed outside this configuration
+--------------------------------------
+
+The rise of ``pre`` is a row of the sign-off configuration at its five corners only. At ff_hot_low
+it is 6.37 ns for holes and at ss_bcs_hot 5.93 ns for electrons, against its 5 ns. The stability
+bench also prints the loops of the other peaking-time modes. In the 25 ns mode the integrator has
+38.7 deg at ff_hot_low, 43.0 deg at ss_bcs_hot and 44.3 deg at ff_wcs_hot, against 45 deg, as it
+misses at ff_hot in sign-off. Neither is mended here, and neither is a row of this configuration.
 
 Smallest margins
 ----------------
 
-The integrator's phase margin at ss_bcs_cold (46.7 deg) is 1.7 deg above its limit, and the
-biquad's at ff_wcs_cold (55.0 deg) 10 deg. The test-pulse residual at ff_wcs_hot (0.303 fC) is
-the largest. It is set by the electrons, whose charges bow away from their line (0.30 fC above it
-at code 0, 0.26 fC below at code 16 and 0.23 fC above at code 63) with fast transistors at 85 C. At ff_wcs_hot the gain (9.08 mV/fC) is
-0.58 mV/fC inside its limit and the peaking time (88.4 ns) 5.3 ns.
+The largest linearity error is 1.95% for holes at ff_hot_low, where ``sh`` falls to about 0.15 V
+at 63 fC. Before the biquad's output stage and the buffer's input pull-ups it was 3.28% there and
+9.60% at ss_bcs_cold (doc/design_notes.rst). Start-up takes 14.4 and 15.0 us at the two slow
+crossings with fast passives, where the level-shift reference is still settling when the shaper's
+power-on pulse ends. The test-pulse residual at ff_wcs_hot (0.304 fC) is the largest. It is set by
+the electrons, whose charges bow away from their line with fast transistors at 85 C. At ff_wcs_hot
+the gain (9.04 mV/fC) is 0.54 mV/fC inside its limit.
 
 Not run
 -------
 
-The noise, tail, train, linearity, power and function benches were not run at the crossings, nor
-was any mismatch sample. The sequencer has no analog corner.
+The noise, tail, train, power, function and mode benches were not run at the crossings, nor was any
+mismatch sample. The sequencer has no analog corner.
 
 Earlier sweep
 -------------

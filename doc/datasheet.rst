@@ -447,8 +447,9 @@ The offset of a condition is its resting offset plus its charge at code 0 times 
 offset window spans the lowest to the highest of these offsets, widened on each side by four
 sigmas of the resting offset over the tt samples (with the sigma of the charge at code 0 times the
 samples' mean gain added in quadrature) and then by the most negative and the most positive
-offset of the linearity bench's line (zero where there is none). The linearity bench runs at the
-five corners only, so the bend of the crossings is taken to be that of the corners.
+offset of the linearity bench's line (zero where there is none). The derivation reads the
+linearity bench at the five corners only, so the bend of the crossings is taken to be that of the
+corners.
 
 Four sigma is used because eight samples cover only about 1.5 sigma on either side of the mean.
 The 30-sample record of the resting offset (doc/offset_mismatch.rst) has a sigma of 9.0 mV, so

@@ -212,12 +212,14 @@ of Cs, which every mode contains.
    * - C1B and C2B, C1C and C2C, C1D and C2D
      - the biquad's pole pair from the 50, 75 and 100 ns mode up, C1 over C2 kept in each pair
 
-The modes are centred on the fast preamplifier (rise of pre about 3.7 ns at tt). Each mode's
-integrator and biquad time constants were scaled together to put its peaking time at tt at 98% of
-nominal, the geometric centre of its window for the RC corners' +22.4% and -19.8%. Each mode's CSxx
-then sets its gain at tt where the lowest gain at ss_hot and the highest at ff_cold have equal
-margins to the 8.5 to 11.5 mV/fC window, and its RSxx was shortened with it to keep Rs Cs. Figures
-are from the schematic of the whole channel.
+The modes are centred on the fast preamplifier (rise of pre about 3.7 ns at tt) and on the
+buffer with its input pull-ups. Each mode's integrator and biquad time constants were scaled
+together to put the geometric mean of its shortest peaking time (ff_cold) and longest (ss_hot or
+ss_cold) on the geometric centre of its window, which lands the peaking time at tt near 98% of
+nominal. Each mode's CSxx then sets its gain so that the lowest gain (ss_hot or ss_cold) and the
+highest (ff_cold) have equal margins to the 8.5 to 11.5 mV/fC window, and its RSxx moved with it to
+keep Rs Cs. Figures are from the whole channel with the extracted core and the schematic shaper and
+buffer.
 
 .. list-table::
    :header-rows: 1
@@ -226,17 +228,17 @@ are from the schematic of the whole channel.
      - Before
      - Now
    * - RS25, RS50, RS75, RS100 (length)
-     - 11.7, 23.3, 34.43, 45.4 um
      - 11.81, 25.87, 36.6, 48.22 um
+     - 11.01, 25.08, 37.02, 48.91 um
    * - CS25, CS50, CS75, CS100 (side)
-     - 13.0, 17.5, 21.1, 22.5 um
      - 20.95, 19.68, 22.11, 22.83 um
+     - 22.22, 20.84, 22.64, 23.05 um
    * - C1A, C1B, C1C, C1D (side)
-     - 29.5, 34.25, 34.3, 36.3 um
      - 33.51, 36.18, 33.31, 36.49 um
+     - 33.09, 36.84, 34.58, 36.49 um
    * - C2A, C2B, C2C, C2D (side)
-     - 11.64, 13.46, 13.5, 14.22 um
      - 13.23, 14.22, 13.11, 14.29 um
+     - 13.06, 14.48, 13.61, 14.29 um
 
 .. list-table:: Centred modes at tt, holes and electrons
    :header-rows: 1
@@ -244,28 +246,30 @@ are from the schematic of the whole channel.
    * - Mode
      - Gain (mV/fC)
      - Peaking time (ns)
-     - Before the centring
+     - Lowest and highest gain, shortest and longest peaking time over the corners
    * - 25 ns
-     - 9.85, 10.06
-     - 24.50, 24.64
-     - 12.49, 12.76 mV/fC and 22.65, 22.95 ns
+     - 9.71, 9.90
+     - 24.49, 24.59
+     - 8.37 (ss_cold), 11.70 mV/fC (ff_cold); 18.18 (ff_cold), 31.80 ns (ss_hot)
    * - 50 ns
-     - 9.91, 10.00
-     - 49.17, 48.91
-     - 10.54, 10.66 mV/fC and 41.18, 41.10 ns
+     - 9.80, 9.87
+     - 48.82, 48.53
+     - 8.71 (ss_hot), 11.23 mV/fC (ff_cold); 38.19 (ff_cold), 60.70 ns (ss_hot)
    * - 75 ns
-     - 9.90, 9.93
-     - 73.66, 73.32
-     - 10.12, 10.16 mV/fC and 67.42, 67.08 ns
+     - 9.87, 9.89
+     - 73.89, 73.58
+     - 8.71 (ss_hot), 11.25 mV/fC (ff_cold); 58.41 (ff_cold), 91.40 ns (ss_hot)
    * - 100 ns
-     - 9.90, 9.91
-     - 98.17, 97.85
-     - 9.94, 9.96 mV/fC and 92.12, 91.79 ns
+     - 9.89, 9.89
+     - 98.19, 97.92
+     - 8.76 (ss_hot), 11.24 mV/fC (ff_cold); 77.44 (ff_cold), 121.24 ns (ss_hot)
 
-In the 75 ns mode the lowest gain is now 8.63 mV/fC (ss_hot, holes) and the highest 11.33 mV/fC
-(ff_cold, electrons), a margin of 1.5% to each limit against 0.9% and 1.8% before. Its peaking time
-runs from 58.2 ns (ff_cold) to 92.0 ns (ss_hot). The 50 and 100 ns modes stay inside both windows at
-tt, ss_hot, ff_cold and ff_hot.
+The figures at tt and those of the 75 ns mode are from ``signoff sim`` of the pulse and modes
+benches on the circuits of commit 019c3dd. Those of the other modes at ss_hot, ss_cold and ff_cold
+are from the same benches on the circuits before the biquad's loads took their final size (22.6/2.83
+instead of 16/2 um), which moved the 75 ns mode's figures by less than 0.5%. The 25 ns mode stays
+outside its windows (below). The 50, 75 and 100 ns modes keep a margin of at least 1.8% to every
+limit.
 
 Gain lost in the 25 ns mode
    With Rs and the biquad capacitors scaled alone, the 25 ns mode gave 7.4 mV/fC and the 50 ns mode
@@ -278,7 +282,8 @@ Switches in the integrator's feedback
    The integrator's branches lie between int and sum, both near V_in, where only an NMOS conducts
    at ss_cold and its on-resistance is about 8 kOhm um. Each branch switch sits on the virtual
    ground, so it sees no signal swing, and is sized for 1% of its branch there. A DC check at ss,
-   1.08 V, -40 C with the switch at the operating point of sum (0.440 V) gave the figures below.
+   1.08 V, -40 C with the switch at the operating point of sum (0.440 V) gave the on-resistances
+   below. The branch resistors are those of that check scaled by the model to the present lengths.
    The switches carry no DC current, because the pole-zero network leaves no DC current in Rs.
 
    .. list-table::
@@ -290,20 +295,20 @@ Switches in the integrator's feedback
         - Ratio
       * - MS25, 200 um
         - 35.3 Ohm
-        - 6.68 kOhm
-        - 0.53%
+        - 6.24 kOhm
+        - 0.57%
       * - MS50, 100 um
         - 70.5 Ohm
-        - 14.46 kOhm
-        - 0.49%
+        - 14.02 kOhm
+        - 0.50%
       * - MS75, 60 um
         - 118 Ohm
-        - 20.40 kOhm
-        - 0.58%
+        - 20.63 kOhm
+        - 0.57%
       * - MS100, 40 um
         - 176 Ohm
-        - 26.83 kOhm
-        - 0.66%
+        - 27.21 kOhm
+        - 0.65%
 
    The capacitor segments' switches (MC1B to MC1D, 40 um, 219 Ohm, and MC2B to MC2D, 10 um,
    1.16 kOhm at vm's 0.456 V) add less than 0.4 ns to any time constant.
@@ -359,6 +364,16 @@ Full-scale compression in the 25 ns mode
    swing at int with the 25 ns mode's smaller Cs.
    No row measures linearity outside the 75 ns mode yet.
 
+Biquad output at the low supply
+   At ff, bcs, 1.08 V, 85 C a 63 fC hole pulse took sh from 0.50 to 0.15 V, and the output device
+   MBO, at 74 uA with a saturation voltage of 0.245 V, went into triode. The peak at sh per fC was
+   11% lower at 63 fC than at 10 fC (6% at 1.32 V) and the linearity bench gave 3.28% at that
+   crossing. MBO is now twice as wide (37.34/2 um) and its mirror loads MBL1 and MBL2 have w/l of 8
+   (16/2 um, the same 32 um2), so the output stage keeps its balance with the loads at half its
+   former density. The loads were first made 22.6/2.83 um, whose lower mirror pole left the
+   biquad 45.4 deg in the 100 ns mode at ff_cold. With the buffer's change below the crossing
+   gives 1.95%.
+
 Buffer
 ------
 
@@ -385,6 +400,34 @@ Wideband buffer noise
 Input tail crushed at ss_cold
    A 100 uA tail on the 20 um pair left 13 mV across the tail at ss_cold and 3.8% nonlinearity. A
    40 um pair with an 80 uA tail fixed it.
+
+Input common mode at the low supply
+   The buffer's input common mode follows sh by a third. At ss, bcs, 1.08 V, -40 C, where the gain
+   is high, a 63 fC hole pulse took the input pair's tail from 135 mV to 9 mV, outp fell to 11 mV
+   above vss and the linearity bench gave 9.6%. A resistor from each summing node to vdd (RPS,
+   twice RFS, and RPM, twice RFM) lifts the input common mode by about 75 mV at 1.08 V. A
+   capacitor across each (CPS, half of CFS, and CPM, half of CFM) gives the pull-up the time
+   constant of its side's feedback, so the two feedback factors stay equal at every frequency.
+   Without those capacitors the sh side and the mid side, whose time constants are 16 and 370 ns,
+   saw different feedback factors in the pulse band and the gain fell by 13% at ff_hot_low. The
+   pull-ups also change the balance of the first stage, so ML1 and ML2 were widened from 9.1 to
+   9.6 um, which puts the output common mode within -18 to +10 mV of vmid at the corners and the
+   low-supply crossings. The crossing now gives 1.05%, with at least 80 mV left across the tail.
+
+   PMOS current sources in place of the resistors left the gain and peaking time alone, but
+   raised the ENC at ss_hot from 870 to 901 e (891 e with the sh side's source alone). At this
+   headroom a MOSFET source carries more thermal and flicker noise than a resistor of the same
+   current, and the buffer passes it to the output unshaped. A filtered reference on the
+   common-mode error pair kept outp's swing off vmid's own movement but shortened the peaking time
+   by 3%, through the same vmid coupling as below.
+
+Mid-side coupling after the pull-ups
+   The pull-ups lower the summing nodes' swing, and with it the current that the buffer's mid-side
+   capacitors carry into vmid. At ff_hot_low a 10 fC pulse moves vmid by 8.3 mV against 60.6 mV at
+   sh, where it moved 10.9 against 61.7 mV before. Because vmid's movement is subtracted at the
+   output, every mode gained gain and lost peaking time (75 ns mode at ss_hot +2.9% and -4%, 25 ns
+   mode +6% and +1.5%, 100 ns mode +1.4% and -3.4%), and the spread of both over the corners
+   narrowed. The modes were centred again as described under Peaking-time modes.
 
 Common-mode loop read at the error pair
    Opened at the error pair's gate, the common-mode loop read as positive feedback, because the

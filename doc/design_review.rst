@@ -312,6 +312,13 @@ Their ids follow that review's own numbering.
      - minor
      - None here. It is below any threshold in use and belongs to a discriminator's own rows.
      - none
+   * - G6
+     - At 1.08 V with fast passives, holes gave 3.28% linearity at ff, 85 C (biquad output in triode
+       at 0.15 V) and 9.6% at ss, -40 C (buffer tail crushed).
+     - serious
+     - The biquad's output stage runs at half its density, and the buffer's summing nodes are
+       pulled up by RC copies of its feedback.
+     - linearity rows of sweeps/crossings.toml
 
 Review of the plan for peaking-time modes and a discriminator
 -------------------------------------------------------------
@@ -433,8 +440,8 @@ failing case.
      - None yet. No row asks for linearity in the short modes.
      - none yet
    * - P5
-     - The integrator's mode switches meet the 1% rule at rest (0.49 to 0.66%) but MS25 reaches
-       1.05% with ``sum`` at 0.485 V, its level at the peak of 63 fC of electrons at ss_cold.
+     - The integrator's mode switches meet the 1% rule at rest (0.50 to 0.65%) but MS25 reaches
+       about 1.1% with ``sum`` at 0.485 V, its level at the peak of 63 fC of electrons at ss_cold.
      - moderate
      - None yet. Wider switches or less swing on ``sum``.
      - mode peaking rows at ss_cold

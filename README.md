@@ -214,7 +214,7 @@ make test    # the measurement scripts' tests
 
 `make logic` runs the sequencer's testbench and reset test in Icarus, and `make flow` takes it
 through the stock OpenROAD flow (doc/logic.rst). `make signoff` runs the whole sign-off, and
-`.ci/run` is what CI runs. `make crossings` runs the pulse, stability, startup and tpcharge benches
+`.ci/run` is what CI runs. `make crossings` runs the pulse, stability, startup, tpcharge and linearity benches
 at the six crossings of the supply, temperature and process ranges from `sweeps/crossings.toml`,
 outside CI, and doc/crossings.rst records its last run.
 `make layout` draws the core (preamplifier and pole-zero network) into
