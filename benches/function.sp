@@ -67,6 +67,10 @@ rbusy busy 0 1meg
 .nodeset v(xch.vmid)={vdd/2} v(xch.sh)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
+* where stepping fails (ss, -40 C) the operating point comes from the transient fallback, and the
+* injector's electron branch relaxes through about 7 MOhm (up to 31 us), so the fallback runs
+* 200 us here; after 40 us the first electron pulse came out 25% low
+optran 1 1 1 100n 200u 0
 save v(outp) v(outn) v(fire) v(pre) v(pol) v(vdd)
 set wr_singlescale
 set wr_vecnames
