@@ -129,11 +129,11 @@ with capacitance. The shaper, buffer and test-pulse generator are schematic netl
 areas and estimated wire loads. The sequencer runs as RTL in Icarus through d_cosim. The source
 column gives the netlists of each row.
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 6478332 with an
-empty HOME, which ends with ``signoff run`` on both configurations, before the preamplifier drove
-Cpz through its follower and before the peaking-time modes. The README's results table gives the
-figures of the present channel (CI run of 58ff5d9) in the 75 ns mode and in each mode, and this
-table has not been redrawn from that run yet.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit ac23a1f with an
+empty HOME, which ends with ``signoff run`` on both configurations. In that run the function bench
+read 25.6% at ss_cold, where its operating point came from ngspice's transient fallback before the
+injector's electron branch had settled. The bench now runs that fallback for 200 us, and its
+ss_cold figure is from the same deck run again with it.
 
 .. list-table::
    :header-rows: 1
@@ -146,118 +146,123 @@ table has not been redrawn from that run yet.
      - Source
    * - gain, holes / electrons
      - 8.5 to 11.5 mV/fC
-     - 9.85 / 9.87
-     - 8.57 (ss_hot), 11.29 (ff_cold)
+     - 9.87 / 9.89
+     - 8.71 (ss_hot), 11.25 (ff_cold)
      - core extracted
-   * - peaking time, holes / electrons
+   * - peaking time (1% of the peak to the peak), holes / electrons
      - 56.25 to 93.75 ns
-     - 73.9 / 73.8
-     - 58.5 (ff_cold), 92.0 (ss_hot)
+     - 73.9 / 73.6
+     - 58.4 (ff_cold), 91.4 (ss_hot)
      - core extracted
    * - ENC at 10 pF
      - at most 900 e rms
-     - 729
-     - 858 (ss_hot)
+     - 730
+     - 853 (ss_hot)
      - core extracted
    * - ENC at 30 pF (stretch)
      - at most 2,500 e rms
-     - 1,245
-     - 1,467 (ff_hot)
+     - 1,242
+     - 1,450 (ff_hot)
      - core extracted
    * - undershoot after 63 fC
      - at most 2% of peak
      - 0
-     - 0 at every corner, 0.035% (mismatch)
+     - 0 at every corner and in every mismatch sample
      - core extracted
    * - recovery to 5% after 63 fC
      - at most 3 us
-     - 0.27
-     - 0.34 us (ss_hot), 0.27 us (mismatch)
+     - 0.28
+     - 0.36 us (ss_hot), 0.29 us (mismatch)
      - core extracted
    * - linearity error, 2 to 63 fC
      - at most 3% of full scale
-     - 0.66
-     - 1.36% (ff_hot)
+     - 0.22
+     - 1.28% (ff_hot), 1.95% at the crossing ff_hot_low
      - core extracted
    * - test-pulse charge residual after a gain and offset fit
      - at most 0.5 fC
      - 0.029
-     - 0.134 fC (ff_hot), 0.041 fC (mismatch)
+     - 0.134 fC (ff_hot), 0.049 fC (mismatch)
      - injector schematic, core extracted
    * - power, injector idle
      - at most 2 mW at tt
-     - 1.64
+     - 1.70
      -
      - core extracted
    * - preamplifier phase margin, schematic (Middlebrook)
      - at least 55 deg
-     - 106.6
-     - 101.6 deg (ff_cold)
+     - 75.7
+     - 75.5 deg (ff_cold)
      - schematic
    * - preamplifier phase margin, extracted core (closed loop)
      - at least 55 deg
-     - 103.7
-     - 99.5 deg (ff_cold)
+     - 77.1
+     - 76.7 deg (ss_hot)
      - core extracted
-   * - integrator, biquad, buffer, buffer common-mode phase margins
+   * - integrator, biquad and buffer phase margins
      - at least 45 deg
-     - 62.7, 58.9, 63.1, 93.4
-     - 49.2, 55.1, 61.1 (ff_cold), 91.6 deg (ss_cold)
+     - 63.1, 54.2, 64.5
+     - 57.5 (ff_hot), 49.9, 62.3 deg (ff_cold)
+     - schematic
+   * - figure printed as the buffer's common-mode phase margin (read at the output-stage gates, see below)
+     - at least 45 deg
+     - 90.2
+     - 87.6 deg (ss_hot)
      - schematic
    * - shaper reference copy phase margin
      - at least 45 deg
-     - 74.8
-     - 65.6 deg (ff_hot)
+     - 74.7
+     - 65.3 deg (ff_hot)
      - schematic
    * - start-up settling, test charges of both polarities after it
      - at most 20 us
-     - 7.0
-     - 9.0 us (ss_hot)
+     - 6.7
+     - 13.4 us (ss_cold)
      - core extracted
    * - code 40 through sequencer and channel
      - 15% at tt, 25% at every corner
-     - 4.1
-     - 19.0% (ff_hot)
+     - 3.8
+     - 15.6% (ff_hot), 7.2% at ss_cold with the 200 us fallback
      - core extracted, sequencer RTL
    * - pulse train, five 63 fC at 400 kHz, change of a peak
      - at most 2%
-     - 0.12
-     - 0.96% (ff_hot)
+     - 0.21
+     - 0.26% (ff_hot)
      - core extracted
    * - precharge and hold of each sequence, from the analog edges
      - 119.5 to 120.5 cycles
      - 120.00
-     - 119.96 (ss_cold)
+     - 120.04 (ss_hot)
      - core extracted, sequencer RTL
    * - largest output outside the test pulses
      - at most 2% of the test pulse
-     - 0.55
-     - 0.81% (ff_hot)
+     - 0.56
+     - 0.78% (ff_hot)
      - core extracted, sequencer RTL
    * - resting offset, outp - outn
      - within 30 mV (mismatch)
-     - 0.4
-     - 10.5 mV (ss_cold), -10.1 to 10.0 mV (mismatch)
+     - 1.6
+     - 10.8 mV (ss_cold), -7.0 to 10.0 mV (mismatch)
      - core extracted
    * - model against transistors, peak amplitude at 10 fC
      - at most 3%
-     - 0.79
-     - 0.99% (ss_cold)
+     - 0.45
+     - 1.12% (ff_hot), no value at ss_cold and ss_hot
      - model, core extracted
    * - model against transistors, peak amplitude at 63 fC (project row)
      - at most 3%
-     - 2.15
-     - 4.37% (ff_hot), unmet
+     - 1.92
+     - 6.25% (ff_hot), unmet
      - model, core extracted
    * - model gain, holes / electrons
      - 8.5 to 11.5 mV/fC
-     - 9.81 / 9.79
-     - 8.55 (ss_hot), 11.22 (ff_cold)
+     - 9.92 / 9.89
+     - 11.25 / 11.22 (ff_cold), no value at ss_cold and ss_hot
      - model
    * - model peaking time, holes / electrons
      - 56.25 to 93.75 ns
-     - 73.9 / 73.8
-     - 58.5 (ff_cold), 91.8 (ss_hot)
+     - 74.7 / 74.7
+     - 59.0 (ff_cold), no value at ss_cold and ss_hot
      - model
    * - sequencer testbench failures, unknown outputs after reset
      - 0, 0
@@ -275,21 +280,25 @@ table has not been redrawn from that run yet.
      -
      - routed layout
 
-Every row is met but the model's agreement at 63 fC, a row of the project's own that is listed in
-``signoff/pending``. The sequencer's rows have no analog corner.
+Every row is met but the model's rows at ss_cold and ss_hot, where its fits fail, the model's
+agreement at 63 fC and the 10 to 30 pF gain change, rows that are listed in ``signoff/pending``. The
+sequencer's rows have no analog corner. The stability bench opens the buffer's common-mode loop at
+the gates of both output devices, where the output stages' own Miller loops pass too, so the figure
+in its row is dominated by those loops and is not the common-mode loop's margin.
 
-Gain and peaking time are untrimmed. Their margins to the limits are small at ss_hot (gain 0.9%,
-peaking 1.8%) and ff_cold (gain 1.8%, peaking 4.0%), where the MIM corner alone moves the gain by
--9.1% and +11.1%. ENC is an estimate from .noise weighted by the shaper, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+Gain and peaking time are untrimmed. Their margins to the limits are 2.5% for the gain and 2.5%
+for the peaking time at ss_hot, and 2.1% and 3.8% at ff_cold, where the MIM corner alone moves the
+gain by -9.1% and +11.1%. ENC is an estimate from .noise weighted by the shaper, because ngspice has
+no periodic noise analysis and its devices are silent in transient.
 
 Peaking-time modes
 ------------------
 
 The pins tp1 and tp0 select the peaking time. They are static CMOS levels from the chip's
 configuration register. Every row of the specification is held in the 75 ns mode. The other modes
-are held to the project's own rows at every corner. The figures are from the CI run of 58ff5d9
-on a clean clone (extracted core, schematic shaper, buffer and injector).
+are held to the project's own rows at every corner. The figures are from the CI run of ac23a1f
+on a clean clone (extracted core, schematic shaper, buffer and injector). Peaking times are
+measured from 1% of the peak to the peak.
 
 .. list-table::
    :header-rows: 1
@@ -300,30 +309,30 @@ on a clean clone (extracted core, schematic shaper, buffer and injector).
      - Gain at tt, worst over corners
      - ENC at 10 pF at tt, worst (limit)
    * - 0 0
-     - 24.8 / 24.9 ns
-     - 18.75 to 31.25 ns (18.5 at ff_cold and 32.2 at ss_hot, unmet)
-     - 9.80 / 10.00 mV/fC, 8.27 (ss_cold) and 11.57 (ff_cold), unmet
-     - 944 e, 1,116 e (1,300 e)
+     - 24.5 / 24.6 ns
+     - 18.75 to 31.25 ns (18.3 at ff_cold and 31.95 at ss_hot, unmet)
+     - 9.71 / 9.90 mV/fC, 8.27 (ss_cold) and 11.49 (ff_cold), unmet
+     - 958 e, 1,136 e (1,300 e)
    * - 0 1
-     - 49.4 / 49.1 ns
+     - 48.8 / 48.5 ns
      - 37.5 to 62.5 ns
-     - 9.90 / 9.98 mV/fC, 8.61 (ss_hot) and 11.34 (ff_cold)
-     - 788 e, 922 e (1,000 e)
+     - 9.80 / 9.87 mV/fC, 8.67 (ss_hot) and 11.19 (ff_hot)
+     - 786 e, 917 e (1,000 e)
    * - 1 0
-     - 73.8 / 73.5 ns
+     - 73.9 / 73.6 ns
      - 56.25 to 93.75 ns
-     - 9.88 / 9.91 mV/fC, 8.62 (ss_hot) and 11.31 (ff_cold)
-     - 741 e, 870 e (900 e)
+     - 9.87 / 9.89 mV/fC, 8.71 (ss_hot) and 11.25 (ff_cold)
+     - 730 e, 853 e (900 e)
    * - 1 1
-     - 98.3 / 98.0 ns
+     - 98.2 / 97.9 ns
      - 75 to 125 ns
-     - 9.88 / 9.89 mV/fC, 8.67 (ss_hot) and 11.24 (ff_cold)
-     - 715 e, 837 e (900 e)
+     - 9.89 / 9.89 mV/fC, 8.74 (ss_hot) and 11.22 (ff_cold)
+     - 704 e, 821 e (900 e)
 
 After a change of the pins the output returns within 5 mV of its rest in at most 0.4 us, with an
 excursion of up to about 0.8 V on the way (design review P6), so a discriminator must ignore the
-first microsecond after a change. In the 25 ns mode the integrator has 37.6 deg of phase margin at
-ff_hot and undershoots 6.1% there, and its gain and peaking time leave their windows at the slow
+first microsecond after a change. In the 25 ns mode the integrator has 37.1 deg of phase margin at
+ff_hot and undershoots 9.5% there, and its gain and peaking time leave their windows at the slow
 and fast corners. These rows are listed in ``signoff/pending``.
 
 Curves
@@ -332,12 +341,13 @@ Curves
 The plots are drawn by ``make datasheet-plots`` (tools/plot_datasheet.py) from a sign-off run's
 records. Each names its run by its configuration and short commit hash and says which cells were
 extracted. The plots in ``doc/``
-are drawn from the CI run of commit 58ff5d9, the fast preamplifier in the 75 ns mode.
+are drawn from the CI run of commit ac23a1f, the fast preamplifier and the buffer with its input
+pull-ups in the 75 ns mode.
 
 .. image:: datasheet_pulse.png
 
 The 10 fC pulses of both polarities at the five corners (pulse bench). The resting offset is left
-in, so the ss_cold curves start at 9.4 mV.
+in, so the ss_cold curves start at 10.8 mV.
 
 .. image:: datasheet_linearity.png
 

@@ -249,27 +249,24 @@ buffer.
      - Lowest and highest gain, shortest and longest peaking time over the corners
    * - 25 ns
      - 9.71, 9.90
-     - 24.49, 24.59
-     - 8.37 (ss_cold), 11.70 mV/fC (ff_cold); 18.18 (ff_cold), 31.80 ns (ss_hot)
+     - 24.49, 24.58
+     - 8.27 (ss_cold), 11.49 mV/fC (ff_cold); 18.27 (ff_cold), 31.95 ns (ss_hot)
    * - 50 ns
      - 9.80, 9.87
      - 48.82, 48.53
-     - 8.71 (ss_hot), 11.23 mV/fC (ff_cold); 38.19 (ff_cold), 60.70 ns (ss_hot)
+     - 8.67 (ss_hot), 11.19 mV/fC (ff_hot); 38.47 (ff_cold), 61.14 ns (ss_hot)
    * - 75 ns
      - 9.87, 9.89
      - 73.89, 73.58
      - 8.71 (ss_hot), 11.25 mV/fC (ff_cold); 58.41 (ff_cold), 91.40 ns (ss_hot)
    * - 100 ns
      - 9.89, 9.89
-     - 98.19, 97.92
-     - 8.76 (ss_hot), 11.24 mV/fC (ff_cold); 77.44 (ff_cold), 121.24 ns (ss_hot)
+     - 98.19, 97.91
+     - 8.74 (ss_hot), 11.22 mV/fC (ff_cold); 77.65 (ff_cold), 121.57 ns (ss_hot)
 
-The figures at tt and those of the 75 ns mode are from ``signoff sim`` of the pulse and modes
-benches on the circuits of commit 019c3dd. Those of the other modes at ss_hot, ss_cold and ff_cold
-are from the same benches on the circuits before the biquad's loads took their final size (22.6/2.83
-instead of 16/2 um), which moved the 75 ns mode's figures by less than 0.5%. The 25 ns mode stays
-outside its windows (below). The 50, 75 and 100 ns modes keep a margin of at least 1.8% to every
-limit.
+The figures are from the CI run of commit ac23a1f on a clean clone. The 25 ns mode stays outside
+its windows (below). The 50, 75 and 100 ns modes keep a margin of at least 1.9% to every limit,
+against 0.3% (the 50 ns mode's peaking time at ss_cold) in the CI run of 58ff5d9.
 
 Gain lost in the 25 ns mode
    With Rs and the biquad capacitors scaled alone, the 25 ns mode gave 7.4 mV/fC and the 50 ns mode
@@ -321,9 +318,9 @@ Off capacitor segments pulled below vss
    segment is held at vss by a small NMOS, which loads sh only.
 
 25 ns mode outside its windows at the corners
-   Centred at tt, the 25 ns mode gives 8.41 mV/fC for holes and 31.90 ns for electrons at ss_hot,
-   11.62 mV/fC and 18.30 ns at ff_cold and 11.62 mV/fC at ff_hot (modes bench, schematic). Its gain
-   runs from 0.85 to 1.17 of the value at tt and its peaking time from 0.75 to 1.30, wider than the
+   Centred on its extremes, the 25 ns mode gives 8.27 mV/fC for holes at ss_cold, 31.95 ns for
+   electrons at ss_hot, and 11.49 mV/fC and 18.27 ns at ff_cold (CI run of ac23a1f). Its gain
+   runs from 0.85 to 1.16 of the value at tt and its peaking time from 0.75 to 1.30, wider than the
    windows (1.35 and 1.67 from end to end), so no centring fits. In the 50, 75 and 100 ns modes the
    peaking time runs from 0.79 to 1.25 of tt, within 2% of the RC corners alone. The 25 ns mode goes
    6% beyond them at ss_hot and 7% at ff_cold, against a budget of 3%. The preamplifier's rise
@@ -332,12 +329,13 @@ Off capacitor segments pulled below vss
    The two shares were not separated by a run. This is open.
 
 Integrator margin in the 25 ns mode
-   The integrator's loop in the 25 ns mode has 48.7 deg at tt, 62.5 at ss_cold, 50.5 at ss_hot,
-   47.6 at ff_cold and 37.6 deg at ff_hot (stability bench, schematic), against 45.1, 61.9, 46.7,
-   44.6 and 34.4 deg before the centring. Before the centring the loop crossed at about 19 MHz at
-   ff_hot, next to the zero of the 25 ns branch's Rs Cs, where the branch's pole-zero pair takes
-   about 27 deg by hand calculation. At ff_hot a 10 fC pulse undershoots by 6.1% in this mode and
-   the ENC is 1,100 e. This is open and needs compensation that covers the 25 ns mode at ff_hot.
+   The integrator's loop in the 25 ns mode has 48.1 deg at tt, 61.8 at ss_cold, 50.0 at ss_hot, 46.9
+   at ff_cold and 37.1 deg at ff_hot (stability bench, CI run of ac23a1f), against 45.1, 61.9, 46.7,
+   44.6 and 34.4 deg before the first centring. Before that centring the loop crossed at about 19
+   MHz at ff_hot, next to the zero of the 25 ns branch's Rs Cs, where the branch's pole-zero pair
+   takes about 27 deg by hand calculation. At ff_hot a 63 fC pulse undershoots by 9.5% in this mode
+   (6.1% before the present centring) and the ENC is 1,136 e. This is open and needs compensation
+   that covers the 25 ns mode at ff_hot.
 
 vmid moved by the buffer's mid-side input
    In the 25 ns mode at tt a 10 fC pulse moves vmid by 17 mV while sh moves by 79 mV (schematic,
@@ -425,9 +423,10 @@ Mid-side coupling after the pull-ups
    The pull-ups lower the summing nodes' swing, and with it the current that the buffer's mid-side
    capacitors carry into vmid. At ff_hot_low a 10 fC pulse moves vmid by 8.3 mV against 60.6 mV at
    sh, where it moved 10.9 against 61.7 mV before. Because vmid's movement is subtracted at the
-   output, every mode gained gain and lost peaking time (75 ns mode at ss_hot +2.9% and -4%, 25 ns
-   mode +6% and +1.5%, 100 ns mode +1.4% and -3.4%), and the spread of both over the corners
-   narrowed. The modes were centred again as described under Peaking-time modes.
+   output, every mode gained gain and most lost peaking time (pulse and modes benches at ss_hot
+   before the centring: 75 ns mode +2.9% and -4%, 25 ns mode +6% and +1.5%, 100 ns mode +1.4% and
+   -3.4%), and the spread of both over the corners narrowed. The modes were centred again as
+   described under Peaking-time modes.
 
 Common-mode loop read at the error pair
    Opened at the error pair's gate, the common-mode loop read as positive feedback, because the
@@ -504,6 +503,16 @@ Train bench at ss_cold through the transient fallback
    is, the train gives 0.49%. Measured from the baseline ahead of each pulse, the peaks change by
    at most 0.17%. No fix has been made. The other corners of the train bench converge by dynamic
    gmin stepping.
+
+Function bench's first electron pulse after the transient fallback
+   After the buffer's input pull-ups the function bench at ss_cold again found its operating point
+   only through the transient fallback, and read 25.6% against 25% (CI run of ac23a1f). The
+   electron pulse came out at 298 mV and the hole pulse at 427 mV. The injector's electron branch
+   relaxes to its idle level through about 7 MOhm with up to 31 us, and 40 us of fallback left it
+   short, so the first electron test pulse carried about 32 fC. Whether stepping converges at
+   ss_cold changes with small changes of the shaper or the buffer, so the figure depended on
+   chance. The bench now runs its own fallback for 200 us (``optran`` in its control block), which
+   gives 7.2% at ss_cold on the same circuit.
 
 Start-up bench with constant bias currents
    The first start-up bench fed the bias pins their full currents while vdd was still ramping,

@@ -169,7 +169,10 @@ and ss_cold and on commit 2c12296 at the other corners, which differs from cc3de
 tests and the CI's tool check only. The core is the extracted layout and the shaper, buffer and
 injector are schematic netlists. The model's figures come from the model, the transistors' from
 the same bench's transistor run. The wall time is that of the bench's command, single-threaded,
-with up to seven other simulations of the project on the machine's eight cores.
+with up to seven other simulations of the project on the machine's eight cores. These runs predate
+the fast preamplifier and the buffer's input pull-ups. In the CI run of commit ac23a1f the model's
+fit fails at ss_cold (swing) and at ss_hot (preamplifier, 0.0803 against 0.08), and the figures at
+the other corners are those of the README and ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
