@@ -79,7 +79,7 @@ build/loops/addqfe_shaper_loop.spice: build/xschem/addqfe_shaper.spice tools/loo
 	python3 tools/loopbreak.py $< addqfe_shaper loop XMI1:2@integrator XMBP1:2@biquad XMR1:2@refcopy -o $@
 
 build/loops/addqfe_buffer_loop.spice: build/xschem/addqfe_buffer.spice tools/loopbreak.py
-	python3 tools/loopbreak.py $< addqfe_buffer loop XM1S:2:+@buffer XM1M:2:-@buffer XMOP:2:+@buffer_cm XMON:2:+@buffer_cm -o $@
+	python3 tools/loopbreak.py $< addqfe_buffer loop XM1S:2:+@buffer XM1M:2:-@buffer XME1:2@buffer_cm -o $@
 
 test: venv
 	$(PYTHON) -m pytest -q

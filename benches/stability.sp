@@ -111,19 +111,19 @@ let ivt = (i(v.xbuffer.vloop0) - i(v.xbuffer.vloop1)) / 2
 wrdata loop_buffer_i.txt ivt
 alterparam loop_i_buffer=0
 
-* buffer common-mode loop, opened at both output-stage gates, because the input pair's tail closes a
-* second common-mode loop that an opening at the sensing gate would miss
+* buffer common-mode loop, opened at the error pair's sensing gate (ME1), between the sense network and
+* the pair, where only the common-mode feedback passes; the output stages' own Miller loops stay closed
 alterparam loop_v_buffer_cm=1
 reset
 ac dec 20 1k 10g
-let va = (v(xbuffer.st_p) + v(xbuffer.st_n)) / 2
-let vb = (v(xbuffer.loop_2) + v(xbuffer.loop_3)) / 2
+let va = v(xbuffer.vcm)
+let vb = v(xbuffer.loop_2)
 wrdata loop_buffer_cm_v.txt va vb
 alterparam loop_v_buffer_cm=0
 alterparam loop_i_buffer_cm=1
 reset
 ac dec 20 1k 10g
-let ivt = (i(v.xbuffer.vloop2) + i(v.xbuffer.vloop3)) / 2
+let ivt = i(v.xbuffer.vloop2)
 wrdata loop_buffer_cm_i.txt ivt
 alterparam loop_i_buffer_cm=0
 

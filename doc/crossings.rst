@@ -56,14 +56,13 @@ with a non-zero status. No mismatch samples are run.
 Results
 -------
 
-The figures below come from one ``make crossings`` on the circuits of commit 019c3dd, which are
-those of the sign-off configuration. The core is its extracted layout, and the shaper, buffer and
-generator are schematics with junction areas and estimated wire loads. The charge bench runs the
-core and the generator alone, as in sign-off. Three runs (linearity and pulse at ss_bcs_cold,
-stability at ff_wcs_cold) found their operating point only through the transient fallback, and
-their figures are from the same runs made again once the fallback ran 40 us. The sweep took about
-40 minutes with five runs at a time beside other simulations, and every run ended with exit
-status 0.
+The charge residuals come from one ``make crossings`` on the circuits of commit 019c3dd. The
+buffer's common-mode compensation changed after it, so the pulse, linearity, stability and
+startup benches were run again at the six crossings on the present circuits with
+``signoff sim sweeps/crossings.toml BENCH --corner ... --samples 0``, and their rows below come
+from those runs. The charge bench runs the core and the generator alone, as in sign-off, and does
+not see the buffer. The core is its extracted layout, and the shaper, buffer and generator are
+schematics with junction areas and estimated wire loads. Every run ended with exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -78,58 +77,58 @@ status 0.
      - ff_wcs_hot
    * - gain, holes (mV/fC)
      - 8.5 to 11.5
-     - 9.36
-     - 10.45
-     - 10.79
-     - 10.28
-     - 9.45
-     - 9.04
+     - 9.30
+     - 10.40
+     - 10.71
+     - 10.23
+     - 9.39
+     - 8.99
    * - gain, electrons (mV/fC)
      - 8.5 to 11.5
-     - 9.36
-     - 10.53
-     - 10.79
-     - 10.31
-     - 9.46
-     - 9.07
+     - 9.30
+     - 10.48
+     - 10.71
+     - 10.27
+     - 9.40
+     - 9.02
    * - peaking time, holes (ns)
      - 56.25 to 93.75
-     - 87.7
-     - 61.8
-     - 60.7
-     - 61.8
-     - 86.9
-     - 89.8
+     - 87.6
+     - 61.0
+     - 60.4
+     - 61.1
+     - 86.8
+     - 89.1
    * - peaking time, electrons (ns)
      - 56.25 to 93.75
-     - 87.5
-     - 61.4
-     - 60.5
-     - 61.5
-     - 86.6
-     - 89.3
+     - 87.4
+     - 60.6
+     - 60.2
+     - 60.8
+     - 86.5
+     - 88.7
    * - resting offset, pulse bench (mV)
      - none
-     - 10.5
-     - -4.7
-     - 11.4
+     - 10.4
+     - -4.5
+     - 11.5
      - -1.5
-     - 3.6
-     - -0.4
+     - 3.7
+     - -0.2
    * - rise of ``pre``, holes / electrons (ns)
      - 5 at the corners (project row, not judged here)
-     - 3.12 / 3.18
+     - 3.13 / 3.19
      - 6.37 / 6.08
-     - 4.73 / 4.76
+     - 4.72 / 4.75
      - 5.88 / 5.93
      - 2.94 / 2.97
      - 3.99 / 3.99
    * - linearity, 2 to 63 fC (%)
      - at most 3
-     - 0.08
-     - 1.95
-     - 1.05
-     - 0.97
+     - 0.10
+     - 1.97
+     - 1.00
+     - 1.09
      - 0.14
      - 0.35
    * - preamplifier phase margin (deg)
@@ -150,10 +149,10 @@ status 0.
      - 61.8
    * - biquad phase margin (deg)
      - at least 45
-     - 50.1
-     - 61.1
-     - 54.8
-     - 63.4
+     - 50.0
+     - 61.0
+     - 54.7
+     - 63.3
      - 49.3
      - 53.5
    * - reference copy phase margin (deg)
@@ -166,36 +165,36 @@ status 0.
      - 75.0
    * - buffer phase margin (deg)
      - at least 45
+     - 64.8
+     - 65.4
+     - 63.2
      - 64.9
-     - 65.5
-     - 63.4
-     - 65.1
      - 65.2
      - 66.4
-   * - figure printed as the buffer's common-mode phase margin (deg)
+   * - buffer common-mode phase margin (deg)
      - at least 45
-     - 88.7
-     - 93.5
-     - 89.9
-     - 86.4
-     - 90.3
-     - 92.7
+     - 60.8
+     - 54.2
+     - 54.0
+     - 51.3
+     - 61.7
+     - 61.4
    * - start-up settling (us)
      - at most 20
-     - 7.37
+     - 7.46
      - 6.08
-     - 14.39
-     - 14.98
-     - 6.48
-     - 6.76
+     - 14.50
+     - 15.15
+     - 6.60
+     - 6.81
    * - gain after start-up, holes / electrons (mV/fC)
      - 8.5 to 11.5
-     - 9.47 / 9.46
-     - 10.59 / 10.68
-     - 10.93 / 10.93
-     - 10.40 / 10.43
-     - 9.56 / 9.56
-     - 9.16 / 9.18
+     - 9.41 / 9.40
+     - 10.55 / 10.64
+     - 10.85 / 10.86
+     - 10.37 / 10.40
+     - 9.50 / 9.50
+     - 9.10 / 9.13
    * - test-pulse charge residual (fC)
      - at most 0.5
      - 0.027
@@ -205,11 +204,11 @@ status 0.
      - 0.026
      - 0.304
 
-``signoff sim`` printed every row of the configuration as met at every crossing. The reference
+``signoff sim`` printed every row of the configuration as met at every crossing. The buffer's
+common-mode loop is opened at the error pair's sensing gate, where only that loop passes; its
+smallest margin, 51.3 deg at ss_bcs_hot, is where the MIM corner makes the loop fastest. The reference
 copy's phase margin is a row of the sign-off configuration only and is listed here as printed.
-The stability bench opens the buffer's common-mode loop at the gates of both output devices,
-where the output stages' own Miller loops pass too, so the figure in its row is dominated by those
-loops and is not the common-mode loop's margin. The charge runs also print the ranges of the deck's
+The charge runs also print the ranges of the deck's
 two measures (``holes_before`` and the like), which are kept in the text files and judge nothing.
 
 Rows missed outside this configuration
@@ -224,13 +223,13 @@ misses at ff_hot in sign-off. Neither is mended here, and neither is a row of th
 Smallest margins
 ----------------
 
-The largest linearity error is 1.95% for holes at ff_hot_low, where ``sh`` falls to about 0.15 V
+The largest linearity error is 1.97% for holes at ff_hot_low, where ``sh`` falls to about 0.15 V
 at 63 fC. Before the biquad's output stage and the buffer's input pull-ups it was 3.28% there and
-9.60% at ss_bcs_cold (doc/design_notes.rst). Start-up takes 14.4 and 15.0 us at the two slow
+9.60% at ss_bcs_cold (doc/design_notes.rst). Start-up takes 14.5 and 15.2 us at the two slow
 crossings with fast passives, where the level-shift reference is still settling when the shaper's
 power-on pulse ends. The test-pulse residual at ff_wcs_hot (0.304 fC) is the largest. It is set by
 the electrons, whose charges bow away from their line with fast transistors at 85 C. At ff_wcs_hot
-the gain (9.04 mV/fC) is 0.54 mV/fC inside its limit.
+the gain (8.99 mV/fC) is 0.49 mV/fC inside its limit.
 
 Not run
 -------

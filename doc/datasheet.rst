@@ -204,10 +204,10 @@ ss_cold figure is from the same deck run again with it.
      - 63.1, 54.2, 64.5
      - 57.5 (ff_hot), 49.9, 62.3 deg (ff_cold)
      - schematic
-   * - figure printed as the buffer's common-mode phase margin (read at the output-stage gates, see below)
+   * - buffer common-mode phase margin
      - at least 45 deg
-     - 90.2
-     - 87.6 deg (ss_hot)
+     - 57.6
+     - 56.5 deg (ss_hot)
      - schematic
    * - shaper reference copy phase margin
      - at least 45 deg
@@ -282,9 +282,7 @@ ss_cold figure is from the same deck run again with it.
 
 Every row is met but the model's rows at ss_cold and ss_hot, where its fits fail, the model's
 agreement at 63 fC and the 10 to 30 pF gain change, rows that are listed in ``signoff/pending``. The
-sequencer's rows have no analog corner. The stability bench opens the buffer's common-mode loop at
-the gates of both output devices, where the output stages' own Miller loops pass too, so the figure
-in its row is dominated by those loops and is not the common-mode loop's margin.
+sequencer's rows have no analog corner.
 
 Gain and peaking time are untrimmed. Their margins to the limits are 2.5% for the gain and 2.5%
 for the peaking time at ss_hot, and 2.1% and 3.8% at ff_cold, where the MIM corner alone moves the

@@ -428,11 +428,38 @@ Mid-side coupling after the pull-ups
    -3.4%), and the spread of both over the corners narrowed. The modes were centred again as
    described under Peaking-time modes.
 
-Common-mode loop read at the error pair
-   Opened at the error pair's gate, the common-mode loop read as positive feedback, because the
-   input pair's tail, which follows the output common mode through the feedback resistors, closes
-   a second loop that does not pass there. The stability bench opens it at both output-stage
-   gates, where every common-mode path passes.
+Common-mode loop margin
+   The stability bench opened the common-mode loop at the gates of both output devices, where each
+   output stage's own Miller loop passes too, so its figure (86 to 94 degrees) was that local
+   loop's. Opened at the error pair's sensing gate (ME1), between the sense network and the pair,
+   the loop gave 45.9 degrees at tt, 43.4 at ff_hot and 39.3 at ss, bcs, 1.08 V, 85 C, and a 2 mV
+   step on the pair's reference overshot the output common mode by 21 to 31%. The loop crossed at
+   12.6 to 15.9 MHz, within a factor of four of two poles of the error amplifier: pcm, where ME3's
+   55 uS drives the gates of ML1 and ML2 (near 45 MHz), and vcm, where the sense resistors drive
+   ME1's gate (near 26 MHz).
+
+   RED is now 160 kOhm, twice its old value, which halves the error pair's transconductance and
+   brings the crossover down to 7 to 12.6 MHz. The stability bench gives 56.5 to 58.8 degrees at
+   the corners and 51.3 to 61.7 at the crossings (signoff sim, extracted core, schematic buffer),
+   and the closed-loop step overshoots by 5.9% at tt and 11.7% at ss, bcs, 1.08 V, 85 C. With the
+   pair's systematic current imbalance now worth twice the voltage, ML1 and ML2 went from 9.6 to
+   9.55 um, so that the output common mode stays within the same distance of vmid as
+   before. A RED of 1.5 times the old value gave 46.2 degrees at ss, bcs, 1.08 V, 85 C, and larger
+   sense capacitors (10 um sides) alone gained 2.5 degrees, or 1.5 degrees beside the doubled RED,
+   for extra load on the outputs, so neither was kept.
+
+   The slower loop lets the output common mode follow the signal by 0.155 of sh's swing at
+   0.5 MHz against 0.109 before. The buffer's own differential gain from sh and vmid is unchanged
+   (AC, 0.5 to 3.5 MHz), yet the pulse bench gives 0.7% less channel gain at tt (9.87 to
+   9.80 mV/fC) and 0.5% less at ss_hot (8.71 to 8.67), with peaking 0.5 ns shorter. The loss
+   therefore arises ahead of the buffer's gain, most likely through its loading of sh and vmid,
+   which was not traced further. Every gain row still holds, and no trim was made for it.
+
+   Read at ME1, the return ratio is negative at low frequency, because the input pair's tail,
+   which follows the output common mode through the feedback resistors, closes a positive
+   common-mode loop of its own while ME1's gate is held. The error pair overrides it, the
+   Nyquist plot encircles -1 once as that open-loop pole on the right half-plane requires, and the
+   margin is the distance of the unity-gain phase from -180 degrees, as for any loop.
 
 Channel peaking after the quieter buffer
    The buffer's lower bandwidth moved the channel's peaking from 73.6 to 83.5 ns at tt and its gain

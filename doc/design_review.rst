@@ -319,6 +319,12 @@ Their ids follow that review's own numbering.
      - The biquad's output stage runs at half its density, and the buffer's summing nodes are
        pulled up by RC copies of its feedback.
      - linearity rows of sweeps/crossings.toml
+   * - G7
+     - The common-mode loop, opened at the error pair's gate, gave 43.4 deg at ff_hot and 39.3 deg
+       at ss, bcs, 1.08 V, 85 C.
+     - serious
+     - RED doubled, which halves the error pair's transconductance.
+     - buffer_cm_phase_margin rows, corners and crossings
 
 Review of the plan for peaking-time modes and a discriminator
 -------------------------------------------------------------

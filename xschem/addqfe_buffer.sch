@@ -35,13 +35,13 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 lab=in_mid}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
 T {matched to m1s} 1000 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=ML1 l=1u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=ML1 l=1u w=9.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=st_p}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=pcm}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
 T {l=1u lowers load gm and noise, 42 ua under cmfb, w balances the first stage so that the outputs rest on vmid} 1320 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML2 l=1u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML2 l=1u w=9.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=st_n}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pcm}
 C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=vdd}
@@ -187,10 +187,10 @@ C {lab_pin.sym} -20 1560 0 0 {name=l100 lab=vmid}
 C {lab_pin.sym} 20 1590 0 1 {name=l101 lab=es2}
 C {lab_pin.sym} 20 1560 0 1 {name=l102 lab=vss}
 T {weak inversion for headroom at ss cold} 40 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 1560 0 0 {name=RED w=0.5e-6 l=155e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 1560 0 0 {name=RED w=0.5e-6 l=310e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 1530 0 1 {name=l103 lab=es1}
 C {lab_pin.sym} 320 1590 0 1 {name=l104 lab=es2}
-T {80k, lowers the cm loop gain for phase margin} 360 1490 0 0 0.2 0.2 {}
+T {160k, holds the cm crossover near 9 mhz, well under the pcm and vcm poles} 360 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1560 0 0 {name=ME3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1590 0 1 {name=l105 lab=pcm}
 C {lab_pin.sym} 620 1560 0 0 {name=l106 lab=pcm}

@@ -62,7 +62,7 @@ Peaking times are measured from 1% of the peak to the peak.
 | largest output outside the test pulses | at most 2% of the test pulse | 0.56 | 0.78% (ff_hot) |
 | preamplifier phase margin, schematic (Middlebrook) | at least 55 deg | 75.7 | 75.5 deg (ff_cold) |
 | integrator, biquad and buffer phase margins | at least 45 deg | 63.1, 54.2, 64.5 | 57.5 (ff_hot), 49.9, 62.3 deg (ff_cold) |
-| figure printed as the buffer's common-mode phase margin | at least 45 deg | 90.2 | 87.6 deg (ss_hot), read at the output-stage gates (below) |
+| buffer common-mode phase margin | at least 45 deg | 57.6 | 56.5 deg (ss_hot); 51.3 at the crossing ss_bcs_hot |
 | shaper reference copy phase margin | at least 45 deg | 74.7 | 65.3 deg (ff_hot) |
 | resting offset, corners and 8 mismatch samples | within 30 mV (mismatch) | 1.6 | 10.8 mV (ss_cold), -7.0 to 10.0 mV (mismatch) |
 | preamplifier rise of `pre`, 10 to 90%, holes / electrons | at most 5 ns | 3.96 / 4.01 | 4.96 ns (ff_hot) |
@@ -107,10 +107,7 @@ gain at the slow corners, and the faults shaper_reference_wrong_net (at ss_hot t
 drifts out of the pulse record, so the row gives no value rather than a fail) and
 buffer_feedback_one_unit (its model row has no value at ss_cold and ss_hot without the fault). The
 25 ns mode's gain and peaking time spread over the corners more than their windows allow, its
-integrator rings at ff_hot, and the 10 to 30 pF gain change is 3.1% against 3%. The stability bench
-opens the buffer's common-mode loop at the gates of both output devices, where the output stages'
-own Miller loops pass too, so its figure is dominated by those loops and is not the common-mode
-loop's margin. The drawn core alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the
+integrator rings at ff_hot, and the 10 to 30 pF gain change is 3.1% against 3%. The drawn core alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the
 extracted loop's phase margin and the layout fault) ends SIGNOFF PASS.
 
 The gain margin is 2.5% at ss_hot and 2.1% at ff_cold, and the peaking margin 2.5% at ss_hot and
