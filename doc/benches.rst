@@ -131,11 +131,10 @@ mismatch samples and the model bench stopped early (README). The function bench 
 step cap after a 5 ns cap stopped it at ss_hot with a time reversal in the Icarus shim, and its
 cost is that of the earlier runs at 1 ns.
 
-The CI run of ac23a1f took 99 minutes on eight cores, 72 of them in the sign-off of
-signoff/addqfe.toml's rows and 25 in its faults, on a machine where the same pulse bench at tt took
-about 2 minutes instead of the 58 s above, with the circuits of the commit before and after the
-buffer's input pull-ups alike. The CI run of 58ff5d9 took 43 minutes, 26.8 of them in the rows and
-14.7 in the faults. Both are over the 30 minutes that CI aims
+The CI run of d9151dc took 60 minutes on eight cores, 37 of them in the sign-off of
+signoff/addqfe.toml's rows and 21 in its faults. The CI run of ac23a1f took 99 minutes, 72 and 25,
+on a machine where the same pulse bench at tt took about 2 minutes instead of the 58 s above. The
+CI run of 58ff5d9 took 43 minutes, 26.8 of them in the rows and 14.7 in the faults. All are over the 30 minutes that CI aims
 at, mostly because of the mode benches: modes (about 300 s a corner) and modetrain (about 430 s a
 corner) add about 3,700 s of single-core time at the five corners, and the planted mode fault
 repeats the modes bench at every corner. Shorter mode benches (one transient for each mode's

@@ -129,11 +129,8 @@ with capacitance. The shaper, buffer and test-pulse generator are schematic netl
 areas and estimated wire loads. The sequencer runs as RTL in Icarus through d_cosim. The source
 column gives the netlists of each row.
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit ac23a1f with an
-empty HOME, which ends with ``signoff run`` on both configurations. In that run the function bench
-read 25.6% at ss_cold, where its operating point came from ngspice's transient fallback before the
-injector's electron branch had settled. The bench now runs that fallback for 200 us, and its
-ss_cold figure is from the same deck run again with it.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit d9151dc with an
+empty HOME, which ends with ``signoff run`` on both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -146,23 +143,23 @@ ss_cold figure is from the same deck run again with it.
      - Source
    * - gain, holes / electrons
      - 8.5 to 11.5 mV/fC
-     - 9.87 / 9.89
-     - 8.71 (ss_hot), 11.25 (ff_cold)
+     - 9.80 / 9.83
+     - 8.67 (ss_hot), 11.17 (ff_cold)
      - core extracted
    * - peaking time (1% of the peak to the peak), holes / electrons
      - 56.25 to 93.75 ns
-     - 73.9 / 73.6
-     - 58.4 (ff_cold), 91.4 (ss_hot)
+     - 73.4 / 73.1
+     - 58.1 (ff_cold), 90.9 (ss_hot)
      - core extracted
    * - ENC at 10 pF
      - at most 900 e rms
-     - 730
-     - 853 (ss_hot)
+     - 734
+     - 858 (ss_hot)
      - core extracted
    * - ENC at 30 pF (stretch)
      - at most 2,500 e rms
-     - 1,242
-     - 1,450 (ff_hot)
+     - 1,247
+     - 1,453 (ff_hot)
      - core extracted
    * - undershoot after 63 fC
      - at most 2% of peak
@@ -171,13 +168,13 @@ ss_cold figure is from the same deck run again with it.
      - core extracted
    * - recovery to 5% after 63 fC
      - at most 3 us
-     - 0.28
+     - 0.29
      - 0.36 us (ss_hot), 0.29 us (mismatch)
      - core extracted
    * - linearity error, 2 to 63 fC
      - at most 3% of full scale
      - 0.22
-     - 1.28% (ff_hot), 1.95% at the crossing ff_hot_low
+     - 1.22% (ff_hot), 1.97% at the crossing ff_hot_low
      - core extracted
    * - test-pulse charge residual after a gain and offset fit
      - at most 0.5 fC
@@ -201,8 +198,8 @@ ss_cold figure is from the same deck run again with it.
      - core extracted
    * - integrator, biquad and buffer phase margins
      - at least 45 deg
-     - 63.1, 54.2, 64.5
-     - 57.5 (ff_hot), 49.9, 62.3 deg (ff_cold)
+     - 63.1, 54.2, 64.4
+     - 57.5 (ff_hot), 49.8, 62.3 deg (ff_cold)
      - schematic
    * - buffer common-mode phase margin
      - at least 45 deg
@@ -214,55 +211,56 @@ ss_cold figure is from the same deck run again with it.
      - 74.7
      - 65.3 deg (ff_hot)
      - schematic
-   * - start-up settling, test charges of both polarities after it
+   * - start-up from a discharged supply, until pre, outp and outn each stay within 5 mV of
+       their values 22 us after the ramp, test charges of both polarities after it
      - at most 20 us
      - 6.7
-     - 13.4 us (ss_cold)
+     - 13.5 us (ss_cold)
      - core extracted
    * - code 40 through sequencer and channel
      - 15% at tt, 25% at every corner
-     - 3.8
-     - 15.6% (ff_hot), 7.2% at ss_cold with the 200 us fallback
+     - 4.5
+     - 15.9% (ff_hot)
      - core extracted, sequencer RTL
    * - pulse train, five 63 fC at 400 kHz, change of a peak
      - at most 2%
-     - 0.21
-     - 0.26% (ff_hot)
+     - 0.22
+     - 0.42% (ss_cold)
      - core extracted
    * - precharge and hold of each sequence, from the analog edges
      - 119.5 to 120.5 cycles
      - 120.00
-     - 120.04 (ss_hot)
+     - 119.97 (tt), 120.04 (ss_hot)
      - core extracted, sequencer RTL
    * - largest output outside the test pulses
      - at most 2% of the test pulse
      - 0.56
-     - 0.78% (ff_hot)
+     - 0.79% (ff_hot)
      - core extracted, sequencer RTL
    * - resting offset, outp - outn
      - within 30 mV (mismatch)
      - 1.6
-     - 10.8 mV (ss_cold), -7.0 to 10.0 mV (mismatch)
+     - 10.1 mV (ss_cold), -7.1 to 9.9 mV (mismatch)
      - core extracted
    * - model against transistors, peak amplitude at 10 fC
      - at most 3%
-     - 0.45
-     - 1.12% (ff_hot), no value at ss_cold and ss_hot
+     - 0.50
+     - 0.95% (ff_hot), no value at ss_cold
      - model, core extracted
    * - model against transistors, peak amplitude at 63 fC (project row)
      - at most 3%
-     - 1.92
-     - 6.25% (ff_hot), unmet
+     - 1.86
+     - 5.60% (ff_hot), unmet
      - model, core extracted
    * - model gain, holes / electrons
      - 8.5 to 11.5 mV/fC
-     - 9.92 / 9.89
-     - 11.25 / 11.22 (ff_cold), no value at ss_cold and ss_hot
+     - 9.85 / 9.83
+     - 8.69 / 8.67 (ss_hot), 11.18 / 11.16 (ff_cold), no value at ss_cold
      - model
-   * - model peaking time, holes / electrons
+   * - model peaking time (1% of the peak to the peak), holes / electrons
      - 56.25 to 93.75 ns
-     - 74.7 / 74.7
-     - 59.0 (ff_cold), no value at ss_cold and ss_hot
+     - 74.5 / 74.5
+     - 58.9 (ff_cold), 92.7 (ss_hot), no value at ss_cold
      - model
    * - sequencer testbench failures, unknown outputs after reset
      - 0, 0
@@ -280,12 +278,21 @@ ss_cold figure is from the same deck run again with it.
      -
      - routed layout
 
-Every row is met but the model's rows at ss_cold and ss_hot, where its fits fail, the model's
-agreement at 63 fC and the 10 to 30 pF gain change, rows that are listed in ``signoff/pending``. The
+Every row is met but the model's rows at ss_cold, where its fit fails, the model's agreement at
+63 fC and the 10 to 30 pF gain change, rows that are listed in ``signoff/pending``. The
 sequencer's rows have no analog corner.
 
-Gain and peaking time are untrimmed. Their margins to the limits are 2.5% for the gain and 2.5%
-for the peaking time at ss_hot, and 2.1% and 3.8% at ff_cold, where the MIM corner alone moves the
+The start-up row judges a start from a discharged supply. In the records of that bench outp - outn
+is still drifting by about 1 mV in the last 2 us before the first test charge (signoff sim on
+commit d9151dc at the five corners, ss_cold aside), so the differential output reaches its final
+rest later than the row's figure: at tt it is 3.4 mV from its rest 22 us after the ramp and 1 mV
+at 29 us. After a power-down of 5 us the channel fails the row. In one run of the start-up deck at
+tt with the supply and bias currents off from 41 to 46 us (outside the bench, on the same commit),
+outp - outn is still 7.4 mV from its rest 22 us after the supply returns, although the row's own
+measure gives 15.4 us. The start-up bench has no such case yet.
+
+Gain and peaking time are untrimmed. Their margins to the limits are 2.0% for the gain and 3.1%
+for the peaking time at ss_hot, and 2.9% and 3.3% at ff_cold, where the MIM corner alone moves the
 gain by -9.1% and +11.1%. ENC is an estimate from .noise weighted by the shaper, because ngspice has
 no periodic noise analysis and its devices are silent in transient.
 
@@ -294,43 +301,42 @@ Peaking-time modes
 
 The pins tp1 and tp0 select the peaking time. They are static CMOS levels from the chip's
 configuration register. Every row of the specification is held in the 75 ns mode. The other modes
-are held to the project's own rows at every corner. The figures are from the CI run of ac23a1f
-on a clean clone (extracted core, schematic shaper, buffer and injector). Peaking times are
-measured from 1% of the peak to the peak.
+are held to the project's own rows at every corner. The figures are from the CI run of d9151dc
+on a clean clone (extracted core, schematic shaper, buffer and injector).
 
 .. list-table::
    :header-rows: 1
 
    * - tp1 tp0
-     - Peaking time at tt, holes / electrons
+     - Peaking time (1% of the peak to the peak) at tt, holes / electrons
      - Window
      - Gain at tt, worst over corners
      - ENC at 10 pF at tt, worst (limit)
    * - 0 0
      - 24.5 / 24.6 ns
-     - 18.75 to 31.25 ns (18.3 at ff_cold and 31.95 at ss_hot, unmet)
-     - 9.71 / 9.90 mV/fC, 8.27 (ss_cold) and 11.49 (ff_cold), unmet
-     - 958 e, 1,136 e (1,300 e)
+     - 18.75 to 31.25 ns (18.3 at ff_cold and 32.0 at ss_hot, unmet)
+     - 9.76 / 9.94 mV/fC, 8.31 (ss_cold) and 11.53 (ff_cold), unmet
+     - 961 e, 1,141 e (1,300 e)
    * - 0 1
-     - 48.8 / 48.5 ns
+     - 48.2 / 48.0 ns
      - 37.5 to 62.5 ns
-     - 9.80 / 9.87 mV/fC, 8.67 (ss_hot) and 11.19 (ff_hot)
-     - 786 e, 917 e (1,000 e)
+     - 9.80 / 9.87 mV/fC, 8.67 (ss_hot) and 11.22 (ff_hot)
+     - 787 e, 919 e (1,000 e)
    * - 1 0
-     - 73.9 / 73.6 ns
+     - 73.4 / 73.1 ns
      - 56.25 to 93.75 ns
-     - 9.87 / 9.89 mV/fC, 8.71 (ss_hot) and 11.25 (ff_cold)
-     - 730 e, 853 e (900 e)
+     - 9.80 / 9.83 mV/fC, 8.67 (ss_hot) and 11.17 (ff_cold)
+     - 734 e, 858 e (900 e)
    * - 1 1
-     - 98.2 / 97.9 ns
+     - 98.3 / 98.1 ns
      - 75 to 125 ns
-     - 9.89 / 9.89 mV/fC, 8.74 (ss_hot) and 11.22 (ff_cold)
-     - 704 e, 821 e (900 e)
+     - 9.83 / 9.83 mV/fC, 8.69 (ss_hot) and 11.16 (ff_cold)
+     - 708 e, 826 e (900 e)
 
 After a change of the pins the output returns within 5 mV of its rest in at most 0.4 us, with an
 excursion of up to about 0.8 V on the way (design review P6), so a discriminator must ignore the
 first microsecond after a change. In the 25 ns mode the integrator has 37.1 deg of phase margin at
-ff_hot and undershoots 9.5% there, and its gain and peaking time leave their windows at the slow
+ff_hot and undershoots 10.5% there, and its gain and peaking time leave their windows at the slow
 and fast corners. These rows are listed in ``signoff/pending``.
 
 Curves
@@ -339,13 +345,12 @@ Curves
 The plots are drawn by ``make datasheet-plots`` (tools/plot_datasheet.py) from a sign-off run's
 records. Each names its run by its configuration and short commit hash and says which cells were
 extracted. The plots in ``doc/``
-are drawn from the CI run of commit ac23a1f, the fast preamplifier and the buffer with its input
-pull-ups in the 75 ns mode.
+are drawn from the CI run of commit d9151dc in the 75 ns mode.
 
 .. image:: datasheet_pulse.png
 
 The 10 fC pulses of both polarities at the five corners (pulse bench). The resting offset is left
-in, so the ss_cold curves start at 10.8 mV.
+in, so the ss_cold curves start at 10.1 mV.
 
 .. image:: datasheet_linearity.png
 

@@ -453,7 +453,11 @@ Common-mode loop margin
    (AC, 0.5 to 3.5 MHz), yet the pulse bench gives 0.7% less channel gain at tt (9.87 to
    9.80 mV/fC) and 0.5% less at ss_hot (8.71 to 8.67), with peaking 0.5 ns shorter. The loss
    therefore arises ahead of the buffer's gain, most likely through its loading of sh and vmid,
-   which was not traced further. Every gain row still holds, and no trim was made for it.
+   which was not traced further. Every gain row of the 75, 50 and 100 ns modes still holds, and no
+   trim was made for it. The 25 ns mode moved the other way: in the CI run of d9151dc its electron
+   gain is 8.37 mV/fC at ss_cold and 11.53 at ff_cold (8.34 and 11.49 in the CI run of ac23a1f),
+   so that row now misses at ff_cold too, and its undershoot at ff_hot is 10.5% against 9.5%. Both
+   rows were already listed as unmet.
 
    Read at ME1, the return ratio is negative at low frequency, because the input pair's tail,
    which follows the output common mode through the feedback resistors, closes a positive

@@ -170,9 +170,9 @@ tests and the CI's tool check only. The core is the extracted layout and the sha
 injector are schematic netlists. The model's figures come from the model, the transistors' from
 the same bench's transistor run. The wall time is that of the bench's command, single-threaded,
 with up to seven other simulations of the project on the machine's eight cores. These runs predate
-the fast preamplifier and the buffer's input pull-ups. In the CI run of commit ac23a1f the model's
-fit fails at ss_cold (swing) and at ss_hot (preamplifier, 0.0803 against 0.08), and the figures at
-the other corners are those of the README and ``signoff/pending``.
+the fast preamplifier and the buffer's input pull-ups. In the CI run of commit d9151dc the model's
+feedback-law fit fails at ss_cold (0.598 against 0.05), and the figures at the other corners are
+those of the README and ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

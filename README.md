@@ -32,87 +32,90 @@ few microseconds.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ac23a1f with an empty
-HOME and no PYTHON_EXE, which took 99 minutes on eight cores (72 in the rows of
-`signoff/addqfe.toml` and 25 in its faults, against the 30 minutes that CI aims at, see
+The figures below come from one run of `.ci/run` on a clean clone of commit d9151dc with an empty
+HOME and no PYTHON_EXE, which took 60 minutes on eight cores (37 in the rows of
+`signoff/addqfe.toml` and 21 in its faults, against the 30 minutes that CI aims at, see
 doc/benches.rst) and ends with `signoff run` on both configurations. The core (preamplifier and
 pole-zero network) is its drawn layout, extracted with capacitance, and the shaper, buffer and
 test-pulse generator are schematic netlists with junction areas. Every row is run at the five
 corners of the specification and, where a row asks for it, in 8 fixed-seed mismatch samples at tt.
-In that run the function bench read 25.6% at ss_cold, where its operating point came from
-ngspice's transient fallback before the injector's electron branch had settled. The bench now runs
-that fallback for 200 us, and its ss_cold figure below is from the same deck run again with it.
-Peaking times are measured from 1% of the peak to the peak.
 
 | row | limit | tt | worst over corners (where) |
 |---|---|---|---|
-| gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.87 / 9.89 | 8.71 (ss_hot), 11.25 (ff_cold) |
-| peaking time, holes / electrons | 56.25 to 93.75 ns | 73.9 / 73.6 | 58.4 (ff_cold), 91.4 (ss_hot) |
-| ENC at 10 pF | at most 900 e rms | 730 | 853 (ss_hot) |
-| ENC at 30 pF (stretch) | at most 2,500 e rms | 1,242 | 1,450 (ff_hot) |
+| gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.80 / 9.83 | 8.67 (ss_hot), 11.17 (ff_cold) |
+| peaking time (1% of the peak to the peak), holes / electrons | 56.25 to 93.75 ns | 73.4 / 73.1 | 58.1 (ff_cold), 90.9 (ss_hot) |
+| ENC at 10 pF | at most 900 e rms | 734 | 858 (ss_hot) |
+| ENC at 30 pF (stretch) | at most 2,500 e rms | 1,247 | 1,453 (ff_hot) |
 | undershoot after 63 fC | at most 2% | 0 | 0 at every corner and in every mismatch sample |
-| recovery to 5% after 63 fC | at most 3 us | 0.28 | 0.36 us (ss_hot), 0.29 us (mismatch) |
-| linearity, 2 to 63 fC | at most 3% | 0.22 | 1.28% (ff_hot); 1.95% at the crossing ff_hot_low (doc/crossings.rst) |
+| recovery to 5% after 63 fC | at most 3 us | 0.29 | 0.36 us (ss_hot), 0.29 us (mismatch) |
+| linearity, 2 to 63 fC | at most 3% | 0.22 | 1.22% (ff_hot); 1.97% at the crossing ff_hot_low (doc/crossings.rst) |
 | test-pulse charge residual | at most 0.5 fC | 0.029 | 0.134 fC (ff_hot), 0.049 fC (mismatch) |
 | power, injector idle | at most 2 mW at tt | 1.70 | |
-| start-up settling, with test charges of both polarities after it | at most 20 us | 6.7 | 13.4 us (ss_cold) |
-| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.21 | 0.26% (ff_hot) |
-| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 3.8 | 15.6% (ff_hot); 7.2% at ss_cold with the 200 us fallback |
-| precharge and hold of each sequence, from the analog edges | 119.5 to 120.5 cycles | 120 | 120.04 (ss_hot) |
-| largest output outside the test pulses | at most 2% of the test pulse | 0.56 | 0.78% (ff_hot) |
+| start-up from a discharged supply, until pre, outp and outn each stay within 5 mV of their values 22 us after the ramp, with test charges of both polarities after it | at most 20 us | 6.7 | 13.5 us (ss_cold) |
+| pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.22 | 0.42% (ss_cold) |
+| function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 4.5 | 15.9% (ff_hot) |
+| precharge and hold of each sequence, from the analog edges | 119.5 to 120.5 cycles | 120 | 119.97 (tt), 120.04 (ss_hot) |
+| largest output outside the test pulses | at most 2% of the test pulse | 0.56 | 0.79% (ff_hot) |
 | preamplifier phase margin, schematic (Middlebrook) | at least 55 deg | 75.7 | 75.5 deg (ff_cold) |
-| integrator, biquad and buffer phase margins | at least 45 deg | 63.1, 54.2, 64.5 | 57.5 (ff_hot), 49.9, 62.3 deg (ff_cold) |
+| integrator, biquad and buffer phase margins | at least 45 deg | 63.1, 54.2, 64.4 | 57.5 (ff_hot), 49.8, 62.3 deg (ff_cold) |
 | buffer common-mode phase margin | at least 45 deg | 57.6 | 56.5 deg (ss_hot); 51.3 at the crossing ss_bcs_hot |
 | shaper reference copy phase margin | at least 45 deg | 74.7 | 65.3 deg (ff_hot) |
-| resting offset, corners and 8 mismatch samples | within 30 mV (mismatch) | 1.6 | 10.8 mV (ss_cold), -7.0 to 10.0 mV (mismatch) |
+| resting offset, corners and 8 mismatch samples | within 30 mV (mismatch) | 1.6 | 10.1 mV (ss_cold), -7.1 to 9.9 mV (mismatch) |
 | preamplifier rise of `pre`, 10 to 90%, holes / electrons | at most 5 ns | 3.96 / 4.01 | 4.96 ns (ff_hot) |
-| gain change from 10 to 30 pF (project row at tt) | at most 3% | 3.11, unmet | 4.89% (ff_hot) |
-| peaking change from 10 to 30 pF (project row at tt) | at most 3 ns | 2.59 | 4.54 ns (ff_hot) |
-| model against transistors, peak at 10 fC | at most 3% | 0.45 | 1.12% (ff_hot), no value at ss_cold and ss_hot |
-| model against transistors, peak at 63 fC (project row) | at most 3% | 1.92 | 6.25% (ff_hot), unmet |
+| gain change from 10 to 30 pF (project row at tt) | at most 3% | 3.10, unmet | 4.95% (ff_hot, signoff sim of the noise bench at the corners) |
+| peaking change from 10 to 30 pF (project row at tt) | at most 3 ns | 2.62 | 4.62 ns (ff_hot, the same sim) |
+| model against transistors, peak at 10 fC | at most 3% | 0.50 | 0.95% (ff_hot), no value at ss_cold |
+| model against transistors, peak at 63 fC (project row) | at most 3% | 1.86 | 5.60% (ff_hot), unmet |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
+
+The start-up row judges a start from a discharged supply. In the records of that bench outp - outn
+is still drifting by about 1 mV in the last 2 us before the first test charge (signoff sim on
+commit d9151dc at the five corners, ss_cold aside), so the differential output reaches its final
+rest later than the row's figure: at tt it is 3.4 mV from its rest 22 us after the ramp and 1 mV
+at 29 us. After a power-down of 5 us the channel fails the row. In one run of the start-up deck at
+tt with the supply and bias currents off from 41 to 46 us (outside the bench, on the same commit),
+outp - outn is still 7.4 mV from its rest 22 us after the supply returns, although the row's own
+measure gives 15.4 us. The start-up bench has no such case yet.
 
 Every mode below is a set of project rows at every corner, from the modes, stability and
 modetrain benches of the same run. A mode change from 75 to 25 ns and on to 100 ns settles within
-0.38 us at tt and 0.40 us at worst (ss_hot), and the 10 fC pulse after each change gives 9.87 and
-10.0 mV/fC at tt, 8.42 mV/fC at worst (ss_cold, in the 25 ns mode). Ten 20 fC pulses at 1 MHz in
-the 25 ns mode change by 0.38% at tt and 1.09% at worst (ss_cold).
+0.38 us at tt and 0.40 us at worst (ss_hot), and the 10 fC pulse after each change gives 9.91 and
+9.94 mV/fC at tt, 8.46 mV/fC at worst (ss_cold, in the 25 ns mode). Ten 20 fC pulses at 1 MHz in
+the 25 ns mode change by 0.38% at tt, which is also the worst corner.
 
 | mode | figure | limit | tt | worst over corners (where) |
 |---|---|---|---|---|
-| 25 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.71 / 9.90 | 8.27 (ss_cold), 11.49 (ff_cold), unmet |
-| 25 ns | peaking time | 18.75 to 31.25 ns | 24.5 / 24.6 | 18.3 (ff_cold), 31.95 (ss_hot), unmet |
-| 25 ns | ENC at 10 pF | at most 1,300 e | 958 | 1,136 (ff_hot) |
-| 25 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.12 | 9.5% (ff_hot), unmet; 0.15 us (ss_hot) |
-| 25 ns | integrator, biquad phase margins | at least 45 deg | 48.1, 82.8 | 37.1 (ff_hot), unmet; 71.2 (ff_hot) |
-| 50 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.80 / 9.87 | 8.67 (ss_hot), 11.19 (ff_hot) |
-| 50 ns | peaking time | 37.5 to 62.5 ns | 48.8 / 48.5 | 38.5 (ff_cold), 61.1 (ss_hot) |
-| 50 ns | ENC at 10 pF | at most 1,000 e | 786 | 917 (ss_hot) |
-| 50 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.20 | 0, 0.25 us (ss_hot) |
-| 50 ns | integrator, biquad phase margins | at least 45 deg | 60.0, 65.5 | 51.4 (ff_hot), 59.9 (ff_cold) |
-| 100 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.89 / 9.89 | 8.74 (ss_hot), 11.22 (ff_cold) |
-| 100 ns | peaking time | 75 to 125 ns | 98.2 / 97.9 | 77.6 (ff_cold), 121.6 (ss_hot) |
-| 100 ns | ENC at 10 pF | at most 900 e | 704 | 821 (ss_hot) |
-| 100 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.37 | 0, 0.46 us (ss_hot); 0 and 0.38 us in 8 mismatch samples at 10 and 63 fC |
+| 25 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.76 / 9.94 | 8.31 (ss_cold), 11.53 (ff_cold), unmet |
+| 25 ns | peaking time (1% of the peak to the peak) | 18.75 to 31.25 ns | 24.5 / 24.6 | 18.3 (ff_cold), 32.0 (ss_hot), unmet |
+| 25 ns | ENC at 10 pF | at most 1,300 e | 961 | 1,141 (ff_hot) |
+| 25 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.12 | 10.5% (ff_hot), unmet; 0.15 us (ss_hot) |
+| 25 ns | integrator, biquad phase margins | at least 45 deg | 48.1, 83.1 | 37.1 (ff_hot), unmet; 71.6 (ff_hot) |
+| 50 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.80 / 9.87 | 8.67 (ss_hot), 11.22 (ff_hot) |
+| 50 ns | peaking time (1% of the peak to the peak) | 37.5 to 62.5 ns | 48.2 / 48.0 | 37.9 (ff_cold), 60.5 (ss_hot) |
+| 50 ns | ENC at 10 pF | at most 1,000 e | 787 | 919 (ss_hot) |
+| 50 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.20 | 0, 0.26 us (ss_hot) |
+| 50 ns | integrator, biquad phase margins | at least 45 deg | 60.0, 65.4 | 51.4 (ff_hot), 59.9 (ff_cold) |
+| 100 ns | gain, holes / electrons | 8.5 to 11.5 mV/fC | 9.83 / 9.83 | 8.69 (ss_hot), 11.16 (ff_cold) |
+| 100 ns | peaking time (1% of the peak to the peak) | 75 to 125 ns | 98.3 / 98.1 | 77.9 (ff_cold), 121.6 (ss_hot) |
+| 100 ns | ENC at 10 pF | at most 900 e | 708 | 826 (ss_hot) |
+| 100 ns | undershoot, recovery after 63 fC | 2%, 3 us | 0, 0.37 | 0, 0.47 us (ss_hot); 0 and 0.38 us in 8 mismatch samples at 10 and 63 fC |
 | 100 ns | integrator, biquad phase margins | at least 45 deg | 64.6, 50.3 | 60.1, 46.5 (ff_cold) |
-| every mode | five 63 fC at 400 kHz, change of a peak | at most 2% | 0.23 to 0.24 | 0.84% (50 ns, ff_hot) |
+| every mode | five 63 fC at 400 kHz, change of a peak | at most 2% | 0.23 to 0.29 | 0.29% (100 ns, tt) |
 | every mode | resting offset | within 30 mV | 1.3 to 1.7 | 11.5 mV (25 ns, ss_cold) |
 
-In that run `signoff/addqfe.toml` ended SIGNOFF FAIL on the function row at ss_cold alone, which the
-bench's longer fallback mends. Every other failure is listed in `signoff/pending` with its best
-figure and reason: the rows marked unmet, the model's rows at ss_cold and ss_hot (at ss_cold its
-swing fit fails where the block runs reach their operating points only through the transient
-fallback, and at ss_hot its preamplifier fit ends at 0.0803 against its own 0.08), the mode-change
-gain at the slow corners, and the faults shaper_reference_wrong_net (at ss_hot the faulty channel
-drifts out of the pulse record, so the row gives no value rather than a fail) and
-buffer_feedback_one_unit (its model row has no value at ss_cold and ss_hot without the fault). The
-25 ns mode's gain and peaking time spread over the corners more than their windows allow, its
-integrator rings at ff_hot, and the 10 to 30 pF gain change is 3.1% against 3%. The drawn core alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the
+In that run `signoff/addqfe.toml` ended SIGNOFF OPEN, with every failure listed in
+`signoff/pending` with its best figure and reason: the rows marked unmet, the model's rows at
+ss_cold (its feedback-law fit ends there with an error of 0.598 against its own 0.05), the
+mode-change gain at ss_cold, and the faults
+shaper_reference_wrong_net (at ss_hot the faulty channel drifts out of the pulse record, so the row
+gives no value rather than a fail) and buffer_feedback_one_unit (its model row has no value at
+ss_cold without the fault). The 25 ns mode's gain and peaking time spread over the corners more
+than their windows allow, its integrator rings at ff_hot, and the 10 to 30 pF gain change is 3.1%
+against 3%. The drawn core alone (`signoff/addqfe_core.toml`, DRC, LVS, extraction, the
 extracted loop's phase margin and the layout fault) ends SIGNOFF PASS.
 
-The gain margin is 2.5% at ss_hot and 2.1% at ff_cold, and the peaking margin 2.5% at ss_hot and
-3.8% at ff_cold (1.4%, 1.7%, 1.6% and 3.7% in the CI run of 58ff5d9, before the buffer's input
-pull-ups and the centring that followed them). At ss_cold several channel benches reach their
+The gain margin is 2.0% at ss_hot and 2.9% at ff_cold, and the peaking margin 3.1% at ss_hot and
+3.3% at ff_cold. At ss_cold several channel benches reach their
 operating points only through ngspice's transient fallback, which runs 40 us (200 us in the
 function bench; design review P3). The datasheet (doc/datasheet.rst) gives the specification's
 figures with the tester procedure and its window; its mode table is the one above.
