@@ -19,7 +19,7 @@ from .modes import modechange, modes, modetrain, tail100
 from .noise import enc
 from .pulse import baseline, flatness, gain, peak, peaking_time, rise_time
 from .stability import loop_gain, phase_margin
-from .startup import settle_time, supply_up
+from .startup import settle_time, supply_ramps
 from .tail import recovery, undershoot
 from .vcd import read_vcd, rising_edges
 from .waveform import figure_line, read_table
@@ -32,6 +32,8 @@ COMPANION_GAP = 1e-6
 # above the feedback corner (about 160 kHz) and two decades below the crossover
 CORE_LOOP_BAND = (200e3, 500e3)
 TRAIN_PULSES = 5
+# the start-up bench's records end 1.5 us after the last test charge of each case
+STARTUP_PULSE_WINDOW = 1.5e-6
 
 
 def injections(t, current, gap=50e-9):
@@ -234,26 +236,39 @@ def stability(folder):
 
 
 def startup(folder):
+    """Settling after a start from a discharged supply, and after the supply's return from a
+    power-down; each is followed by one test charge of each polarity, which must see the gain."""
     table = read_table(Path(folder) / "startup.txt", ("vdd", "pre", "outp", "outn", "vdiff", "iin"))
     t = table["time"]
-    t_up = supply_up(t, table["vdd"])
-
-    # the channel must answer a test charge of each polarity after settling, or no time is given
+    ramps = supply_ramps(t, table["vdd"])
+    if len(ramps) != 2:
+        raise MeasurementError(f"startup: expected a start and one return after a power-down, found {len(ramps)} ramps")
     pulses = injections(t, table["iin"])
-    if sorted(charge > 0 for _, charge in pulses) != [False, True]:
-        raise MeasurementError(f"startup: expected one injection of each polarity, found {len(pulses)}")
-    charges, heights = pulse_heights(t, table["vdiff"], pulses)
+    # the first case ends where the supply leaves its value again
+    t_fall = float(t[np.flatnonzero((t > ramps[0]) & (table["vdd"] < 0.9 * table["vdd"][-1]))[0]])
     figures = {}
-    for charge, height in zip(charges, heights):
-        gain = height / abs(charge) * 1e-12
-        key = "pos" if charge > 0 else "neg"
-        if not GAIN_WINDOW[0] <= gain <= GAIN_WINDOW[1]:
-            raise MeasurementError(f"startup: gain {gain:.3g} mV/fC for {key} charge lies outside {GAIN_WINDOW}")
-        figures[f"gain_{key}_mv_per_fc"] = gain
-
-    quiet = t < pulses[0][0]
-    signals = {name: table[name][quiet] for name in ("pre", "outp", "outn")}
-    figures["settle_us"] = settle_time(t[quiet], signals, t_up) * 1e6
+    for case, (t_up, t_end) in zip(("", "powerdown_"), ((ramps[0], t_fall), (ramps[1], t[-1] + 1))):
+        own = [pulse for pulse in pulses if t_up < pulse[0] < t_end]
+        if sorted(charge > 0 for _, charge in own) != [False, True]:
+            raise MeasurementError(
+                f"startup: expected one injection of each polarity after the ramp at {t_up * 1e6:.2f} us, "
+                f"found {len(own)}"
+            )
+        # each pulse is judged up to the next, the last up to STARTUP_PULSE_WINDOW after its start
+        inside = t < min(t_end, max(start for start, _ in own) + STARTUP_PULSE_WINDOW)
+        charges, heights = pulse_heights(t[inside], table["vdiff"][inside], own)
+        for charge, height in zip(charges, heights):
+            gain = height / abs(charge) * 1e-12
+            key = "pos" if charge > 0 else "neg"
+            if not GAIN_WINDOW[0] <= gain <= GAIN_WINDOW[1]:
+                raise MeasurementError(
+                    f"startup: gain {gain:.3g} mV/fC for {key} charge after the ramp at {t_up * 1e6:.2f} us "
+                    f"lies outside {GAIN_WINDOW}"
+                )
+            figures[f"{case}gain_{key}_mv_per_fc"] = gain
+        quiet = (t >= t_up) & (t < min(start for start, _ in own))
+        signals = {name: table[name][quiet] for name in ("pre", "outp", "outn")}
+        figures[f"{case}settle_us"] = settle_time(t[quiet], signals, t_up) * 1e6
     return figures
 
 

@@ -3,17 +3,27 @@ import numpy as np
 from . import MeasurementError
 
 
-def supply_up(t, vdd, fraction=0.9):
-    """First time the supply reaches `fraction` of its final value."""
+def supply_ramps(t, vdd, fraction=0.9, off=0.1):
+    """Times at which the supply rises through `fraction` of its final value, from a start at 0
+    or after falling below `off` of it; a supply that dips and recovers without falling that far
+    is not counted as off."""
     final = vdd[-1]
     if final <= 0:
         raise MeasurementError("the supply never rises")
-    up = np.flatnonzero(vdd >= fraction * final)
-    if up.size == 0 or up[0] == 0:
+    level = fraction * final
+    ramps, down = [], True
+    if vdd[0] >= level:
         raise MeasurementError("the supply ramp is not in the record")
-    index = int(up[0])
-    v0, v1 = vdd[index - 1], vdd[index]
-    return float(t[index - 1] + (fraction * final - v0) * (t[index] - t[index - 1]) / (v1 - v0))
+    for index in range(1, t.size):
+        if down and vdd[index - 1] < level <= vdd[index]:
+            v0, v1 = vdd[index - 1], vdd[index]
+            ramps.append(float(t[index - 1] + (level - v0) * (t[index] - t[index - 1]) / (v1 - v0)))
+            down = False
+        elif not down and vdd[index] < off * final:
+            down = True
+    if down:
+        raise MeasurementError("the record ends with the supply off")
+    return ramps
 
 
 def settle_time(t, signals, t_up, tolerance=5e-3, settled=2e-6):

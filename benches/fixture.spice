@@ -11,13 +11,14 @@ ibuf vdd ib_buf {ibuf}
 ical vdd ib_cal {ical}
 .ends addqfe_bias
 
-* the same currents rising with a supply ramped from 0 in 1 us
+* the same currents, each in proportion to the start-up bench's supply: up from 0 in 1 us, down
+* in 1 us from t_off, back in 1 us from t_on
 .subckt addqfe_bias_ramp ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss
-ipre vdd ib_pre pwl(0 0 1u {ipre})
-ifb vdd ib_fb pwl(0 0 1u {ifb})
-ish vdd ib_sh pwl(0 0 1u {ish})
-ibuf vdd ib_buf pwl(0 0 1u {ibuf})
-ical vdd ib_cal pwl(0 0 1u {ical})
+ipre vdd ib_pre pwl(0 0 1u {ipre} {t_off} {ipre} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ipre})
+ifb vdd ib_fb pwl(0 0 1u {ifb} {t_off} {ifb} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ifb})
+ish vdd ib_sh pwl(0 0 1u {ish} {t_off} {ish} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ish})
+ibuf vdd ib_buf pwl(0 0 1u {ibuf} {t_off} {ibuf} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ibuf})
+ical vdd ib_cal pwl(0 0 1u {ical} {t_off} {ical} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ical})
 .ends addqfe_bias_ramp
 
 * discriminator input: 1 pF on each side, 40 kOhm across

@@ -1,9 +1,12 @@
-addqfe startup: settling after the supply ramps from 0 in 1 us, then a test charge of each polarity
+addqfe startup: settling after the supply ramps from 0 in 1 us, and again after a 5 us power-down, each followed by a test charge of each polarity
 
 .include ../spice/addqfe_channel.spice
 .include fixture.spice
 
-vdd vdd 0 pwl(0 0 1u {vdd})
+* up from a discharged supply at 0 to 1 us; down from t_off to t_off + 1 us, off for 5 us, back
+* from t_on to t_on + 1 us; the bias currents follow
+.param t_off=40u t_on=46u
+vdd vdd 0 pwl(0 0 1u {vdd} {t_off} {vdd} {t_off+1u} 0 {t_on} 0 {t_on+1u} {vdd})
 xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel tp1 tp0 ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_channel
 xmode tp1 tp0 vdd 0 addqfe_mode75
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias_ramp
@@ -11,9 +14,10 @@ xload outp outn 0 addqfe_discriminator
 xidle code5 code4 code3 code2 code1 code0 pol pre fire sel 0 addqfe_idle
 cdet in 0 10p
 
-* 10 fC of electrons 2 us after the settling limit, then 10 fC of holes; a channel still held
-* in reset or latched fails
-iin 0 in pwl(0 0 23u 0 23.001u -10u 23.002u 0 24.5u 0 24.501u 10u 24.502u 0)
+* after each ramp, 10 fC of electrons 2 us after the settling limit, then 10 fC of holes; a
+* channel still held in reset or latched fails
+iin 0 in pwl(0 0 23u 0 23.001u -10u 23.002u 0 24.5u 0 24.501u 10u 24.502u 0
++ 69u 0 69.001u -10u 69.002u 0 70.5u 0 70.501u 10u 70.502u 0)
 
 .options method=gear reltol=1e-4
 
@@ -21,7 +25,7 @@ iin 0 in pwl(0 0 23u 0 23.001u -10u 23.002u 0 24.5u 0 24.501u 10u 24.502u 0)
 save v(vdd) v(xch.xcore.pre) v(outp) v(outn) @iin[current]
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 26u 0 5n
+tran 0.5n 72u 0 5n
 linearize
 let pre = v(xch.xcore.pre)
 let outp = v(outp)

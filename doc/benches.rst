@@ -99,10 +99,12 @@ turns them into figures.
      - 19 s
    * - startup
      - vdd and the bias currents ramped from 0 in 1 us, then 10 fC of electrons at 23 us and of
-       holes at 24.5 us, 26 us in all
-     - time after 90% of vdd until pre, outp and outn stay within 5 mV of their values before the
-       first test charge; given only if both test charges show a gain of 8.5 to 11.5 mV/fC
-     - 45 s
+       holes at 24.5 us; the supply and currents then fall in 1 us from 40 us, stay off for 5 us
+       and ramp back in 1 us from 46 us, with the same two charges at 69 and 70.5 us, 72 us in all
+     - for each ramp, time after 90% of vdd until pre, outp and outn stay within 5 mV of their
+       values before its first test charge; given only if both of its test charges show a gain of
+       8.5 to 11.5 mV/fC
+     - 150 s
    * - model
      - a command bench (``python3 -m addqfe.model``): DC and AC runs of the channel testbench
        fit the model's parameters at the corner, then the model and the transistor channel take

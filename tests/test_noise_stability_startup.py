@@ -4,7 +4,7 @@ import pytest
 from addqfe import MeasurementError
 from addqfe.noise import ELECTRON, enc, rms
 from addqfe.stability import loop_gain, phase_margin
-from addqfe.startup import settle_time, supply_up
+from addqfe.startup import settle_time, supply_ramps
 
 
 def test_rms_and_enc_of_white_noise():
@@ -58,7 +58,7 @@ def test_phase_margin_needs_a_crossing():
 def test_settle_time_of_known_exponential():
     t = np.arange(0, 30e-6, 10e-9)
     vdd = np.clip(t / 1e-6, 0, 1) * 1.2
-    t_up = supply_up(t, vdd)
+    (t_up,) = supply_ramps(t, vdd)
     assert t_up == pytest.approx(0.9e-6, abs=1e-9)
     pre = 0.35 + 0.5 * np.exp(-np.clip(t - 1e-6, 0, None) / 2e-6)
     expected = 1e-6 + 2e-6 * np.log(0.5 / 5e-3) - t_up
@@ -72,3 +72,23 @@ def test_settle_time_needs_a_settled_record():
     ramp = t * 1e5
     with pytest.raises(MeasurementError):
         settle_time(t, {"pre": ramp}, 1e-6)
+
+
+def test_supply_ramps_of_a_power_down():
+    t = np.arange(0, 60e-6, 10e-9)
+    knots = ([0, 1e-6, 40e-6, 41e-6, 46e-6, 47e-6], [0, 1.2, 1.2, 0, 0, 1.2])
+    ramps = supply_ramps(t, np.interp(t, *knots))
+    assert ramps == pytest.approx([0.9e-6, 46.9e-6], abs=1e-9)
+    # a dip to half the supply that recovers is not a power-down
+    dip = np.interp(t, [0, 1e-6, 40e-6, 41e-6, 46e-6, 47e-6], [0, 1.2, 1.2, 0.6, 0.6, 1.2])
+    assert supply_ramps(t, dip) == pytest.approx([0.9e-6], abs=1e-9)
+
+
+def test_supply_ramps_need_a_ramp_and_a_supply_at_the_end():
+    t = np.arange(0, 60e-6, 10e-9)
+    with pytest.raises(MeasurementError):
+        supply_ramps(t, np.interp(t, [0, 1e-6, 40e-6, 41e-6], [0, 1.2, 1.2, 0]))
+    with pytest.raises(MeasurementError):
+        supply_ramps(t, np.full(t.size, 1.2))
+    with pytest.raises(MeasurementError):
+        supply_ramps(t, np.zeros(t.size))

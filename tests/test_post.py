@@ -242,24 +242,42 @@ def test_function_with_wrong_sign_or_short_record_fails(tmp_path):
     assert post.main(["function", str(tmp_path)]) == 1
 
 
-def startup_record(path, gain=10e-3 / 1e-15, first=23e-6, second=24.5e-6):
-    t = np.arange(0, 26e-6, 0.5e-9)
-    vdd = np.clip(t / 1e-6, 0, 1) * 1.2
-    pre = 0.35 + 0.5 * np.exp(-np.clip(t - 1e-6, 0, None) / 2e-6)
-    vdiff = semi_gaussian(t, first + 1e-9, TAU, gain * 10e-15) - semi_gaussian(t, second + 1e-9, TAU, gain * 10e-15)
-    iin = triangle(t, first, 2e-9, -10e-15) + triangle(t, second, 2e-9, 10e-15)
+def startup_record(path, gain=10e-3 / 1e-15, late_gain=None, ramps=2):
+    """A start from a discharged supply that settles with 2 us, and a return after a power-down from
+    40 to 47 us that settles with 3 us; 10 fC of each polarity after each."""
+    t = np.arange(0, 72e-6, 0.5e-9)
+    late_gain = gain if late_gain is None else late_gain
+    knots = [0, 1e-6, 40e-6, 41e-6, 46e-6, 47e-6], [0, 1.2, 1.2, 0, 0, 1.2] if ramps == 2 else [0, 1.2, 1.2, 1.2, 1.2, 1.2]
+    vdd = np.interp(t, *knots)
+    pre = np.where(
+        t < 40e-6,
+        0.35 + 0.5 * np.exp(-np.clip(t - 1e-6, 0, None) / 2e-6),
+        0.35 + 0.5 * np.exp(-np.clip(t - 47e-6, 0, None) / 3e-6),
+    )
+    vdiff = np.zeros_like(t)
+    iin = np.zeros_like(t)
+    for start, height in ((23e-6, gain), (24.5e-6, -gain), (69e-6, late_gain), (70.5e-6, -late_gain)):
+        vdiff += semi_gaussian(t, start + 1e-9, TAU, height * 10e-15)
+        iin += triangle(t, start, 2e-9, -np.sign(height) * 10e-15)
     outp = 0.6 + vdiff / 2
     outn = 0.6 - vdiff / 2
     write_record(path, {"time": t, "vdd": vdd, "pre": pre, "outp": outp, "outn": outn, "vdiff": vdiff, "iin": iin})
-    return 1e-6 + 2e-6 * np.log(0.5 / 5e-3) - 0.9e-6
+    # each band is 5 mV about the value just before the first test charge, which still holds the
+    # tail of the second exponential, 0.5 exp(-22/3) V
+    return (
+        1e-6 + 2e-6 * np.log(0.5 / 5e-3) - 0.9e-6,
+        47e-6 + 3e-6 * np.log(0.5 / (5e-3 + 0.5 * np.exp(-22 / 3))) - 46.9e-6,
+    )
 
 
 def test_startup_of_known_channel(tmp_path):
-    expected = startup_record(tmp_path / "startup.txt")
+    first, second = startup_record(tmp_path / "startup.txt")
     figures = post.startup(tmp_path)
-    assert figures["settle_us"] == pytest.approx(expected * 1e6, abs=0.02)
-    assert figures["gain_neg_mv_per_fc"] == pytest.approx(10.0, rel=5e-3)
-    assert figures["gain_pos_mv_per_fc"] == pytest.approx(10.0, rel=5e-3)
+    assert figures["settle_us"] == pytest.approx(first * 1e6, abs=0.02)
+    assert figures["powerdown_settle_us"] == pytest.approx(second * 1e6, abs=0.02)
+    for case in ("", "powerdown_"):
+        assert figures[f"{case}gain_neg_mv_per_fc"] == pytest.approx(10.0, rel=5e-3)
+        assert figures[f"{case}gain_pos_mv_per_fc"] == pytest.approx(10.0, rel=5e-3)
 
 
 def test_startup_of_dead_or_weak_channel_fails(tmp_path):
@@ -270,14 +288,25 @@ def test_startup_of_dead_or_weak_channel_fails(tmp_path):
     startup_record(tmp_path / "startup.txt", gain=12e-3 / 1e-15)
     with pytest.raises(MeasurementError, match="outside"):
         post.startup(tmp_path)
+    # a channel that starts but does not come back after the power-down
+    startup_record(tmp_path / "startup.txt", late_gain=5e-3 / 1e-15)
+    with pytest.raises(MeasurementError, match="46.90 us lies outside"):
+        post.startup(tmp_path)
+
+
+def test_startup_needs_a_power_down(tmp_path):
+    startup_record(tmp_path / "startup.txt", ramps=1)
+    with pytest.raises(MeasurementError, match="found 1 ramps"):
+        post.startup(tmp_path)
 
 
 def test_startup_needs_both_polarities(tmp_path):
     startup_record(tmp_path / "startup.txt")
     table = read_table(tmp_path / "startup.txt", ("vdd", "pre", "outp", "outn", "vdiff", "iin"))
-    table["iin"] = -np.abs(table["iin"])
+    late = table["time"] > 47e-6
+    table["iin"][late] = -np.abs(table["iin"][late])
     write_record(tmp_path / "startup.txt", table)
-    with pytest.raises(MeasurementError, match="each polarity"):
+    with pytest.raises(MeasurementError, match="each polarity after the ramp at 46.90"):
         post.startup(tmp_path)
     (tmp_path / "startup.txt").write_text(" time vdd pre\n0 0 0\n1e-9 0.1 nan\n")
     assert post.main(["startup", str(tmp_path)]) == 1
