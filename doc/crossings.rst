@@ -62,7 +62,10 @@ startup benches were run again at the six crossings on the present circuits with
 ``signoff sim sweeps/crossings.toml BENCH --corner ... --samples 0``, and their rows below come
 from those runs. The charge bench runs the core and the generator alone, as in sign-off, and does
 not see the buffer. The core is its extracted layout, and the shaper, buffer and generator are
-schematics with junction areas and estimated wire loads. Every run ended with exit status 0.
+schematics with junction areas and estimated wire loads. Every run ended with exit status 0. The
+startup bench was then run at the six crossings once more, with its power-down case, after the
+power-on clamps were added (one ``signoff sim`` of the six, its exit status not kept); its rows
+below come from that run, which printed both start-up rows as met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -182,11 +185,19 @@ schematics with junction areas and estimated wire loads. Every run ended with ex
    * - start-up settling (us)
      - at most 20
      - 7.46
-     - 6.08
-     - 14.50
-     - 15.15
+     - 6.16
+     - 14.51
+     - 15.16
      - 6.60
-     - 6.81
+     - 6.99
+   * - start-up after a 5 us power-down (us)
+     - at most 20
+     - 5.93
+     - 4.13
+     - 10.56
+     - 14.77
+     - 5.71
+     - 6.05
    * - gain after start-up, holes / electrons (mV/fC)
      - 8.5 to 11.5
      - 9.41 / 9.40
@@ -227,7 +238,8 @@ The largest linearity error is 1.97% for holes at ff_hot_low, where ``sh`` falls
 at 63 fC. Before the biquad's output stage and the buffer's input pull-ups it was 3.28% there and
 9.60% at ss_bcs_cold (doc/design_notes.rst). Start-up takes 14.5 and 15.2 us at the two slow
 crossings with fast passives, where the level-shift reference is still settling when the shaper's
-power-on pulse ends. The test-pulse residual at ff_wcs_hot (0.304 fC) is the largest. It is set by
+power-on pulse ends. After a 5 us power-down the slowest return is 14.8 us, at ss_bcs_hot. The
+test-pulse residual at ff_wcs_hot (0.304 fC) is the largest. It is set by
 the electrons, whose charges bow away from their line with fast transistors at 85 C. At ff_wcs_hot
 the gain (8.99 mV/fC) is 0.49 mV/fC inside its limit.
 

@@ -557,6 +557,29 @@ Start-up figure on a dead channel
    and then of holes after the settling window, and gives a settling time only when both peaks
    lie within 8.5 to 11.5 mV/fC (10.04 and 10.03 mV/fC at tt).
 
+Power-on pulses after a short power-down
+   Each power-on pulse comes from an RC differentiator, CPOR from vdd to por_rc and RPOR from
+   por_rc to vss (about 2.3 us in the preamplifier, 5 us in the shaper). por_rc holds only MOS
+   gates, a MIM plate and a poly resistor, so nothing on it conducts when it goes below vss. A
+   falling supply drove it there by about the supply (-0.97 V in the shaper at ss_cold), and it
+   relaxed through RPOR alone: after 5 us off it was still 0.43 V (shaper) and 0.15 V
+   (preamplifier) below vss when the supply returned. The shaper's pulse then lasted 2.6 us
+   instead of 5.7 us and released vp 51 mV from its rest (1.7 mV from a discharged supply), and
+   at ss_cold outp and outn were still moving 22 us after the return (startup bench with its
+   power-down case on the circuit of b3475b9: no value at ss_cold, 15.5 us at tt, 15.6 us at
+   ss_hot). A diode-connected NMOS from por_rc to vss in each block (gate and drain on vss, so
+   that por_rc is its source once it falls below vss) now empties CPOR as the supply falls.
+   Clamps of 2, 10 and 40 um at 0.13 um, added to the netlists of one run folder of that deck at
+   ss_cold, left por_rc at -0.18, -0.16 and -0.14 V in the shaper 5 us after the fall, and the
+   row read 12.8, 12.1 and 11.8 us. The residue is set by the clamp's subthreshold conduction,
+   which widening lowers only slowly, so 10 um was kept (ten 1 um fingers, which fit the short
+   NMOS row of the drawn core). With it at
+   ss_cold the shaper's pulse after the return lasts 4.7 us, vp is released 2.2 mV from its rest,
+   and the row reads 12.4 us. At rest por_rc sits at vss and the clamp is off; during the pulse its
+   off-state leakage at ff_hot shortens the shaper's pulse from a discharged supply from 4.78 to
+   4.68 us. The start-up row is unchanged at ff_hot (4.80 us) and moves from 6.81 to 6.99 us at
+   the ff_wcs_hot crossing and from 6.08 to 6.16 us at ff_hot_low.
+
 Resting offset with mismatch
    The differential output rested 2.9 to 52 mV off zero over the eight mismatch samples at tt
    (sigma 22.7 mV) although it stayed within 7.9 mV over the corners. The level shift multiplies

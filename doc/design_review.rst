@@ -325,6 +325,12 @@ Their ids follow that review's own numbering.
      - serious
      - RED doubled, which halves the error pair's transconductance.
      - buffer_cm_phase_margin rows, corners and crossings
+   * - G8
+     - After a 5 us power-down the power-on RC nodes stayed up to 0.43 V below vss; at ss_cold
+       the outputs had not settled 22 us after the return.
+     - moderate
+     - A 10 um NMOS clamp on each node.
+     - startup_after_powerdown, corners and crossings
 
 Review of the plan for peaking-time modes and a discriminator
 -------------------------------------------------------------

@@ -40,6 +40,7 @@ set bias_nmos {
     mspn   {w 1 l 0.13 nf 1}
     mspp   {w 1 l 0.13 nf 1}
     mspc   {w 1 l 0.13 nf 1}
+    mcl    {w 1 l 0.13 nf 10}
 }
 set bias_pmos {
     mpfd    {w 0.5 l 4 nf 2 m 5}
@@ -369,8 +370,9 @@ bias_row pmos {mpfd mpfb mpd mpboost mpbn mpi mpc mpu mpi2} $bias_pmos 1.6 192.8
 set first_trunk [tcl::mathfunc::min {*}[lmap {net x} [array get trunk_x] {set x}]]
 if {$dev(mpi2,right) > $first_trunk - 0.8} {error "the pmos bias row runs under the trunks"}
 
-tie p 0.8 213.8 20.0 214.1
-bias_row nmos {mncd mni2 msw mspn mspp mspc} $bias_nmos 3.2 214.8 2.5
+tie p 0.8 213.8 29.5 214.1
+bias_row nmos {mncd mni2 msw mspn mspp mspc mcl} $bias_nmos 3.2 214.8 2.5
+if {$dev(mcl,right) > $first_trunk - 0.8} {error "the short nmos row runs under the trunks"}
 
 # capacitors; the generator stops at 30 um a side, so the bound is raised to the
 # deck's own limit for one device (MIM.g, 5625 um2) and each filter capacitor stays one device
@@ -1027,6 +1029,8 @@ want_pin c2 vbp_diode mspp D down
 want_pin c2 vbp mspp S down
 want_pin c2 vcg_diode mspc D down
 want_pin c2 vcg mspc S down
+want_pin c2 vss mcl D down
+want_pin c2 por_rc mcl S down
 
 # above the short nmos
 want_gate c3 vcn_diode mncd
@@ -1035,6 +1039,7 @@ want_gate c3 por_b msw
 want_gate c3 por mspn
 want_gate c3 por mspp
 want_gate c3 por mspc
+want_gate c3 vss mcl
 
 set channel_base [list c0 167.9 c1 $c1_base c2 202.9 c3 217.9]
 foreach {name base} $channel_base {

@@ -271,6 +271,12 @@ C {lab_pin.sym} 1980 2100 0 0 {name=l160 lab=por_rc}
 C {lab_pin.sym} 2020 2130 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 2020 2100 0 1 {name=l162 lab=vss}
 T {strong side, low threshold} 2040 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=MCL l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2070 0 1 {name=l_MCL_d lab=vss}
+C {lab_pin.sym} 2380 2100 0 0 {name=l_MCL_g lab=vss}
+C {lab_pin.sym} 2420 2130 0 1 {name=l_MCL_s lab=por_rc}
+C {lab_pin.sym} 2420 2100 0 1 {name=l_MCL_b lab=vss}
+T {10 um clamp: a falling supply drives por_rc below vss, and this diode then empties cpor, so that a return after a short power-down still gives nearly a full pulse} 2440 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} -20 2400 0 0 {name=l164 lab=por_b}

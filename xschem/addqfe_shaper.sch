@@ -308,6 +308,12 @@ C {lab_pin.sym} 1580 3300 0 0 {name=l_MNI2_g lab=por_b}
 C {lab_pin.sym} 1620 3330 0 1 {name=l_MNI2_s lab=vss}
 C {lab_pin.sym} 1620 3300 0 1 {name=l_MNI2_b lab=vss}
 T {active-high reset} 1640 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3300 0 0 {name=MCL l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 3270 0 1 {name=l_MCL_d lab=vss}
+C {lab_pin.sym} 1900 3300 0 0 {name=l_MCL_g lab=vss}
+C {lab_pin.sym} 1940 3330 0 1 {name=l_MCL_s lab=por_rc}
+C {lab_pin.sym} 1940 3300 0 1 {name=l_MCL_b lab=vss}
+T {10 um clamp: a falling supply drives por_rc below vss, and this diode then empties cpor, so that a return after a short power-down still gives nearly a full pulse} 1960 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MSVF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3670 0 1 {name=l_MSVF_d lab=vin_ref}
 C {lab_pin.sym} -20 3700 0 0 {name=l_MSVF_g lab=por}

@@ -28,7 +28,8 @@ copy of Mf carrying I_fb with its source on vin_ref. The integrator's input is a
 pair of long devices whose second gate is a filtered vin_ref, so that `sum` follows `in` within
 2 mV at every corner whatever the preamplifier's unit density is. A power-on pulse in each of the
 preamplifier and the shaper holds Mf fully on and shorts the slow reference filters for the first
-few microseconds.
+few microseconds; a clamp on each pulse's RC node empties its capacitor when the supply falls, so
+that a return after a short power-down gets nearly the whole pulse again.
 
 ## Results
 
