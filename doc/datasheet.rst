@@ -217,6 +217,12 @@ empty HOME, which ends with ``signoff run`` on both configurations.
      - 6.7
      - 13.5 us (ss_cold)
      - core extracted
+   * - start-up after a 5 us power-down from a settled start, the same band 22 us after the
+       supply returns (project row; signoff sim of the startup bench on commit 81c435e)
+     - at most 20 us
+     - 5.2
+     - 12.4 us (ss_cold)
+     - core extracted
    * - code 40 through sequencer and channel
      - 15% at tt, 25% at every corner
      - 4.5
@@ -282,14 +288,16 @@ Every row is met but the model's rows at ss_cold, where its fit fails, the model
 63 fC and the 10 to 30 pF gain change, rows that are listed in ``signoff/pending``. The
 sequencer's rows have no analog corner.
 
-The start-up row judges a start from a discharged supply. In the records of that bench outp - outn
-is still drifting by about 1 mV in the last 2 us before the first test charge (signoff sim on
-commit d9151dc at the five corners, ss_cold aside), so the differential output reaches its final
-rest later than the row's figure: at tt it is 3.4 mV from its rest 22 us after the ramp and 1 mV
-at 29 us. After a power-down of 5 us the channel fails the row. In one run of the start-up deck at
-tt with the supply and bias currents off from 41 to 46 us (outside the bench, on the same commit),
-outp - outn is still 7.4 mV from its rest 22 us after the supply returns, although the row's own
-measure gives 15.4 us. The start-up bench has no such case yet.
+The start-up row judges a start from a discharged supply, each signal within 5 mV, so it passes
+while outp - outn still drifts slowly. In the start-up records of commit 81c435e (signoff sim of
+the startup bench at the five corners, core extracted) outp - outn moves by 0.7 to 1.2 mV in the
+last 2 us before the first test charge (ss_cold aside), and by 1.4 mV (ff_cold) to 5.8 mV (ss_hot)
+from that charge at 23 us to the power-down at 40 us; at tt it reads 4.9 mV at 23 us, 2.5 mV at
+30 us and 1.5 mV at 40 us. The same bench then switches the supply and bias currents off for 5 us
+and back, and the project row startup_after_powerdown holds that return to the same band and
+20 us. In the same runs it takes 5.2 us at tt and 12.4 us at ss_cold, and 22 us after the return
+outp - outn lies within 0.7 mV of its value 22 us after the start from a discharged supply, at
+each of the five corners.
 
 Gain and peaking time are untrimmed. Their margins to the limits are 2.0% for the gain and 3.1%
 for the peaking time at ss_hot, and 2.9% and 3.3% at ff_cold, where the MIM corner alone moves the

@@ -53,6 +53,7 @@ corners of the specification and, where a row asks for it, in 8 fixed-seed misma
 | test-pulse charge residual | at most 0.5 fC | 0.029 | 0.134 fC (ff_hot), 0.049 fC (mismatch) |
 | power, injector idle | at most 2 mW at tt | 1.70 | |
 | start-up from a discharged supply, until pre, outp and outn each stay within 5 mV of their values 22 us after the ramp, with test charges of both polarities after it | at most 20 us | 6.7 | 13.5 us (ss_cold) |
+| start-up after a 5 us power-down from a settled start, the same band 22 us after the supply returns (project row; signoff sim of the startup bench on commit 81c435e) | at most 20 us | 5.2 | 12.4 us (ss_cold) |
 | pulse train, five 63 fC at 400 kHz, change of a peak from the first | at most 2% | 0.22 | 0.42% (ss_cold) |
 | function, code 40 through sequencer and channel | 15% at tt, 25% at every corner | 4.5 | 15.9% (ff_hot) |
 | precharge and hold of each sequence, from the analog edges | 119.5 to 120.5 cycles | 120 | 119.97 (tt), 120.04 (ss_hot) |
@@ -69,14 +70,16 @@ corners of the specification and, where a row asks for it, in 8 fixed-seed misma
 | model against transistors, peak at 63 fC (project row) | at most 3% | 1.86 | 5.60% (ff_hot), unmet |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
 
-The start-up row judges a start from a discharged supply. In the records of that bench outp - outn
-is still drifting by about 1 mV in the last 2 us before the first test charge (signoff sim on
-commit d9151dc at the five corners, ss_cold aside), so the differential output reaches its final
-rest later than the row's figure: at tt it is 3.4 mV from its rest 22 us after the ramp and 1 mV
-at 29 us. After a power-down of 5 us the channel fails the row. In one run of the start-up deck at
-tt with the supply and bias currents off from 41 to 46 us (outside the bench, on the same commit),
-outp - outn is still 7.4 mV from its rest 22 us after the supply returns, although the row's own
-measure gives 15.4 us. The start-up bench has no such case yet.
+The start-up row judges a start from a discharged supply, each signal within 5 mV, so it passes
+while outp - outn still drifts slowly. In the start-up records of commit 81c435e (signoff sim of
+the startup bench at the five corners, core extracted) outp - outn moves by 0.7 to 1.2 mV in the
+last 2 us before the first test charge (ss_cold aside), and by 1.4 mV (ff_cold) to 5.8 mV (ss_hot)
+from that charge at 23 us to the power-down at 40 us; at tt it reads 4.9 mV at 23 us, 2.5 mV at
+30 us and 1.5 mV at 40 us. The same bench then switches the supply and bias currents off for 5 us
+and back, and the project row startup_after_powerdown holds that return to the same band and
+20 us. In the same runs it takes 5.2 us at tt and 12.4 us at ss_cold, and 22 us after the return
+outp - outn lies within 0.7 mV of its value 22 us after the start from a discharged supply, at
+each of the five corners.
 
 Every mode below is a set of project rows at every corner, from the modes, stability and
 modetrain benches of the same run. A mode change from 75 to 25 ns and on to 100 ns settles within
