@@ -27,11 +27,12 @@ LAW_ERROR_LIMIT = 0.05
 CHARGE = 10e-15
 FULL_SCALE = 63e-15
 
-# first guesses, the typical corner's values
+# first guesses, near the typical corner's values of an earlier fit
 START = {
     "cf": 0.62e-12,
     "fpre": 60e6,
     "qpre": 0.3,
+    "tfol": 4e-9,
     "cpz": 4.9e-12,
     "npz": 8.0,
     "rs": 17.3e3,
@@ -56,6 +57,7 @@ BOUNDS = {
     "cf": (1e-13, 1e-11),
     "fpre": (5e6, 1e9),
     "qpre": (0.15, 5.0),
+    "tfol": (0.1e-9, 100e-9),
     "cpz": (1e-13, 1e-10),
     "npz": (1.0, 30.0),
     "rs": (1e3, 1e6),
@@ -89,9 +91,16 @@ def preamp_response(p, s, conductance):
     return -rise / (s * p["cf"] + conductance * rise)
 
 
+def follower_response(p, s):
+    """pref over pre: the follower that drives Cpz, a lag of tfol."""
+    return 1 / (1 + s * p["tfol"])
+
+
 def charge_gain(p, s, conductance):
-    """Current into the integrator's virtual ground over the input current, with the sign of the chain."""
-    return -(s * p["cpz"] + p["npz"] * conductance) * preamp_response(p, s, conductance)
+    """Current into the integrator's virtual ground over the input current, with the sign of the chain.
+
+    Cpz takes the rate of the follower's output pref, Mpz the current of Mf's copy on pre."""
+    return -(s * p["cpz"] * follower_response(p, s) + p["npz"] * conductance) * preamp_response(p, s, conductance)
 
 
 def integrator_response(p, s):
@@ -250,7 +259,7 @@ def importance(frequency, chain):
 def fit_blocks(frequency, from_input, from_sum, conductance, start=START):
     """Parameters of every linear block from the two AC runs.
 
-    `from_input` holds pre, integ and vdiff for a current into `in`, and `from_sum`
+    `from_input` holds pre, pref, integ and vdiff for a current into `in`, and `from_sum`
     integ, sh and vdiff for a current into `sum`, each per ampere.
     """
     weight = importance(frequency, from_input["vdiff"])
@@ -261,6 +270,12 @@ def fit_blocks(frequency, from_input, from_sum, conductance, start=START):
 
     p = dict(start)
     gf = {"conductance": conductance}
+
+    # the follower's own lag, from its output over its input, so that the charge gain's rise is the
+    # preamplifier's alone; it is a lag in the pulse's band, and above 10 MHz its response dips and
+    # recovers (to about 0.7 near 20 to 40 MHz), which one lag cannot follow
+    follower = from_input["pref"] / from_input["pre"]
+    p.update(fit_response(follower_response, ["tfol"], p, frequency, follower, weight, band=PRE_BAND, fixed=p, label="follower"))
 
     def pre_model(q, s):
         return preamp_response(q, s, gf["conductance"])
@@ -316,9 +331,10 @@ set wr_singlescale
 set wr_vecnames
 ac dec 20 10k 200meg
 let pre = v(xtb.xch.xcore.pre)
+let pref = v(xtb.xch.xcore.pref)
 let integ = v(xtb.xch.xshaper.int)
 let vdiff = v(outp) - v(outn)
-wrdata ac_input.txt pre integ vdiff
+wrdata ac_input.txt pre pref integ vdiff
 
 alter iin ac=0
 alter isum ac=1
@@ -533,7 +549,7 @@ def law_points(folder):
 
 
 def ac_records(folder):
-    first = read_table(Path(folder) / "ac_input.txt", ("pre", "integ", "vdiff"))
+    first = read_table(Path(folder) / "ac_input.txt", ("pre", "pref", "integ", "vdiff"))
     second = read_table(Path(folder) / "ac_sum.txt", ("integ", "sh", "vdiff"))
     frequency = first["frequency"]
     if not np.allclose(frequency, second["frequency"]):

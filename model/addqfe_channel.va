@@ -4,48 +4,51 @@
 module addqfe_channel(in, outp, outn, vdd, vss);
     inout in, outp, outn, vdd, vss;
     electrical in, outp, outn, vdd, vss;
-    electrical charge, pre, pre_rate, pz_int, integ, integ_lag, bq, bq_rate, lead, band, band_rate;
+    electrical charge, pre, pre_rate, pref_rate, pz_int, integ, integ_lag, bq, bq_rate, lead, band, band_rate;
 
     // preamplifier and feedback transistor
-    parameter real vin0 = 0.3435 from (0:inf);
+    parameter real vin0 = 0.3434 from (0:inf);
     parameter real gin = 1.0 from (0:inf);
-    parameter real cf = 6.327e-13 from (0:inf);
-    parameter real fpre = 6.484e+07 from (0:inf);
-    parameter real qpre = 0.2327 from (0:inf);
-    parameter real ispec = 1.844e-08 from (0:inf);
-    parameter real xpinch = 3.027;
-    parameter real uslope = 0.03011 from (0:inf);
+    parameter real cf = 6.259e-13 from (0:inf);
+    parameter real fpre = 8.003e+07 from (0:inf);
+    parameter real qpre = 0.8471 from (0:inf);
+    parameter real ispec = 2.372e-08 from (0:inf);
+    parameter real xpinch = 2.494;
+    parameter real uslope = 0.02818 from (0:inf);
+
+    // follower on Cpz
+    parameter real tfol = 3.331e-09 from (0:inf);
 
     // pole-zero network
-    parameter real cpz = 4.898e-12 from (0:inf);
-    parameter real npz = 8.032 from (0:inf);
+    parameter real cpz = 4.814e-12 from (0:inf);
+    parameter real npz = 8.0 from (0:inf);
 
     // shaper integrator
-    parameter real rs = 1.731e+04 from (0:inf);
-    parameter real cs = 1.797e-12 from (0:inf);
-    parameter real tint = 2.327e-09 from (0:inf);
-    parameter real zint = 3.218e-09 from [0:inf);
+    parameter real rs = 1.852e+04 from (0:inf);
+    parameter real cs = 1.768e-12 from (0:inf);
+    parameter real tint = 4.162e-09 from (0:inf);
+    parameter real zint = 3.351e-09 from [0:inf);
 
     // shaper biquad
-    parameter real kbq = 4.55 from (0:inf);
-    parameter real fbq = 5.144e+06 from (0:inf);
-    parameter real qbq = 0.5404 from (0:inf);
-    parameter real zbq = 2.471e-09 from [0:inf);
+    parameter real kbq = 4.552 from (0:inf);
+    parameter real fbq = 4.497e+06 from (0:inf);
+    parameter real qbq = 0.5495 from (0:inf);
+    parameter real zbq = 2.437e-09 from [0:inf);
 
     // buffer
-    parameter real gbuf = 1.961 from (0:inf);
-    parameter real tbuf = 2.484e-08 from (0:inf);
-    parameter real zbuf = 8.711e-09 from [0:inf);
-    parameter real fbuf = 3.6e+07 from (0:inf);
-    parameter real qbuf = 0.9574 from (0:inf);
+    parameter real gbuf = 1.954 from (0:inf);
+    parameter real tbuf = 2.499e-08 from (0:inf);
+    parameter real zbuf = 1.051e-08 from [0:inf);
+    parameter real fbuf = 2.978e+07 from (0:inf);
+    parameter real qbuf = 0.7812 from (0:inf);
 
     // output stage
-    parameter real kcm = 0.4817 from (0:1);
-    parameter real voff = 0.000386;
-    parameter real kquad = -0.0008236;
-    parameter real vhigh = 0.9783 from (0:inf);
-    parameter real vlow = -0.9696 from (-inf:0);
-    parameter real vsoft = 0.06707 from (0:inf);
+    parameter real kcm = 0.4767 from (0:1);
+    parameter real voff = 0.001578;
+    parameter real kquad = 8.831e-05;
+    parameter real vhigh = 0.9534 from (0:inf);
+    parameter real vlow = -1.025 from (-inf:0);
+    parameter real vsoft = 0.06927 from (0:inf);
     parameter real rout = 10.0 from (0:inf);
 
     // every internal state is a voltage against vss; cnorm scales its equation so that its charge
@@ -95,8 +98,12 @@ module addqfe_channel(in, outp, outn, vdd, vss);
         I(pre, vss) <+ cnorm * (ddt(V(pre, vss)) - w_pre * V(pre_rate, vss));
         I(pre_rate, vss) <+ cnorm * (ddt(V(pre_rate, vss)) - w_pre * (V(charge, vss) - V(pre, vss)) + w_pre / qpre * V(pre_rate, vss));
 
-        // pole-zero network, Cpz and Mpz of npz times Mf
-        i_pz = cpz * w_pre * V(pre_rate, vss) + npz * i_fb;
+        // follower that drives Cpz, a lag of tfol behind pre; its output's rate is kept as a state,
+        // like pre's, so that Cpz's current is no difference of two states
+        I(pref_rate, vss) <+ cnorm * (tfol * ddt(V(pref_rate, vss)) + V(pref_rate, vss) - V(pre_rate, vss));
+
+        // pole-zero network, Cpz on the follower's output and Mpz of npz times Mf on pre
+        i_pz = cpz * w_pre * V(pref_rate, vss) + npz * i_fb;
 
         // shaper integrator, Rs and Cs
         I(pz_int, vss) <+ cnorm * (ddt(V(pz_int, vss)) + (V(pz_int, vss) / rs + i_pz) / cs);

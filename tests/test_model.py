@@ -13,7 +13,7 @@ FLAT = np.ones_like(FREQUENCY)
 
 TRUE = dict(model.START)
 TRUE.update(
-    cf=0.7e-12, fpre=50e6, qpre=0.4, cpz=5.6e-12, npz=8.0, rs=20e3, cs=1.5e-12, tint=2e-9, zint=3e-9,
+    cf=0.7e-12, fpre=50e6, qpre=0.4, tfol=5e-9, cpz=5.6e-12, npz=8.0, rs=20e3, cs=1.5e-12, tint=2e-9, zint=3e-9,
     kbq=4.0, fbq=6e6, qbq=0.6, zbq=2e-9, gbuf=2.0, tbuf=20e-9, zbuf=8e-9, fbuf=45e6, qbuf=0.8,
 )
 CONDUCTANCE = 1e-6
@@ -46,18 +46,54 @@ def test_integrator_fit_recovers_time_constant():
     assert fitted["rs"] * fitted["cs"] == pytest.approx(30e-9, rel=1e-3)
 
 
-def test_whole_chain_fit_recovers_every_gain():
+def chain_records(true):
+    """The two AC records of the model bench for a channel that is the model with `true`."""
     # a current into the input reaches the integrator as the charge gain times it, with the chain's sign
+    pre = model.preamp_response(true, S, CONDUCTANCE)
     from_input = {
-        "pre": model.preamp_response(TRUE, S, CONDUCTANCE),
-        "integ": -model.charge_gain(TRUE, S, CONDUCTANCE) * model.integrator_response(TRUE, S),
-        "vdiff": model.chain_response(TRUE, S, CONDUCTANCE),
+        "pre": pre,
+        "pref": pre * model.follower_response(true, S),
+        "integ": -model.charge_gain(true, S, CONDUCTANCE) * model.integrator_response(true, S),
+        "vdiff": model.chain_response(true, S, CONDUCTANCE),
     }
-    sh = model.integrator_response(TRUE, S) * model.biquad_response(TRUE, S)
-    from_sum = {"integ": model.integrator_response(TRUE, S), "sh": sh, "vdiff": sh * model.buffer_response(TRUE, S)}
-    fitted = model.fit_blocks(FREQUENCY, from_input, from_sum, CONDUCTANCE)
+    sh = model.integrator_response(true, S) * model.biquad_response(true, S)
+    from_sum = {"integ": model.integrator_response(true, S), "sh": sh, "vdiff": sh * model.buffer_response(true, S)}
+    return from_input, from_sum
+
+
+def test_whole_chain_fit_recovers_every_gain():
+    fitted = model.fit_blocks(FREQUENCY, *chain_records(TRUE), CONDUCTANCE)
     for name, tolerance in (("cf", 0.01), ("cpz", 0.01), ("npz", 0.01), ("rs", 0.002), ("kbq", 0.002), ("gbuf", 0.002)):
         assert fitted[name] == pytest.approx(TRUE[name], rel=tolerance), name
+    for name in ("tfol", "fpre", "qpre"):
+        assert fitted[name] == pytest.approx(TRUE[name], rel=0.01), name
+
+
+def test_follower_lag_stays_out_of_the_preamplifier_rise():
+    # a follower twice as slow is seen as such, and the preamplifier's rise does not move
+    slow = dict(TRUE, tfol=10e-9)
+    fitted = model.fit_blocks(FREQUENCY, *chain_records(slow), CONDUCTANCE)
+    assert fitted["tfol"] == pytest.approx(10e-9, rel=0.01)
+    assert fitted["fpre"] == pytest.approx(50e6, rel=0.01)
+
+
+def write_ac(path, frequency, columns):
+    header = " frequency " + " ".join(f"{name} {name}" for name in columns)
+    rows = [" ".join([f"{f:.6e}"] + [f"{part:.6e}" for value in values for part in (value.real, value.imag)])
+            for f, values in zip(frequency, zip(*columns.values()))]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_ac_records_need_the_follower_output(tmp_path):
+    from_input, from_sum = chain_records(TRUE)
+    write_ac(tmp_path / "ac_sum.txt", FREQUENCY, from_sum)
+    write_ac(tmp_path / "ac_input.txt", FREQUENCY, from_input)
+    frequency, first, _ = model.ac_records(tmp_path)
+    assert np.allclose(first["pref"] / first["pre"], model.follower_response(TRUE, S), rtol=1e-5)
+    del from_input["pref"]
+    write_ac(tmp_path / "ac_input.txt", FREQUENCY, from_input)
+    with pytest.raises(MeasurementError, match="missing pref"):
+        model.ac_records(tmp_path)
 
 
 def weak_inversion(v, saturation=20e-9, slope=0.026):
