@@ -248,25 +248,26 @@ empty HOME, which ends with ``signoff run`` on both configurations.
      - 1.6
      - 10.1 mV (ss_cold), -7.1 to 9.9 mV (mismatch)
      - core extracted
-   * - model against transistors, peak amplitude at 10 fC
+   * - model against transistors, peak amplitude at 10 fC (this and the next three rows: signoff
+       sim of the model bench on commit 9ad0fd8)
      - at most 3%
-     - 0.50
-     - 0.95% (ff_hot), no value at ss_cold
+     - 0.40
+     - 0.83% (ff_hot), no value at ss_cold
      - model, core extracted
    * - model against transistors, peak amplitude at 63 fC (project row)
      - at most 3%
-     - 1.86
-     - 5.60% (ff_hot), unmet
+     - 1.77
+     - 5.49% (ff_hot), unmet
      - model, core extracted
    * - model gain, holes / electrons
      - 8.5 to 11.5 mV/fC
-     - 9.85 / 9.83
-     - 8.69 / 8.67 (ss_hot), 11.18 / 11.16 (ff_cold), no value at ss_cold
+     - 9.84 / 9.82
+     - 8.68 / 8.67 (ss_hot), 11.17 / 11.15 (ff_cold), no value at ss_cold
      - model
    * - model peaking time (1% of the peak to the peak), holes / electrons
      - 56.25 to 93.75 ns
-     - 74.5 / 74.5
-     - 58.9 (ff_cold), 92.7 (ss_hot), no value at ss_cold
+     - 74.4 / 74.4
+     - 58.7 (ff_cold), 92.5 (ss_hot), no value at ss_cold
      - model
    * - sequencer testbench failures, unknown outputs after reset
      - 0, 0
@@ -608,7 +609,8 @@ Model
 
 The Verilog-A model ``model/addqfe_channel.va`` describes the channel from the strip input to the
 differential output as the equations of its blocks. Mf's current follows the EKV interpolation, the
-pole-zero network adds Cpz and eight times Mf's current, the integrator, biquad and buffer are
+pole-zero network adds Cpz, driven by the follower's output (a lag behind ``pre``), and eight
+times Mf's current, the integrator, biquad and buffer are
 transfer functions, and the output carries the resting offset, a second-order bend and a soft
 clamp. OpenVAF compiles it for ngspice (``make model``). The test-pulse generator is not part of
 the model. The equations, parameters and bench are described in doc/model.rst.
@@ -616,8 +618,9 @@ the model. The equations, parameters and bench are described in doc/model.rst.
 The parameters are fitted at each corner by the ``model`` bench, from DC and AC runs of the
 extracted core with the schematic shaper and buffer at that corner, with the 10 pF detector and
 the discriminator load. The same bench then drives 10 fC of each polarity into the model and into
-the transistors. The figures below come from ``make model-sweeps`` on commit cc3de5d (tt, ss_cold)
-and 2c12296 (the other corners, which differs from cc3de5d in documents, tests and CI only).
+the transistors. The figures below come from one ``signoff sim signoff/addqfe.toml model`` at four
+corners with the model of commit 9ad0fd8 on the circuit of commit c16e70b; ss_cold was not run,
+where the fit of Mf's law stops (doc/model.rst).
 
 .. list-table::
    :header-rows: 1
@@ -629,45 +632,41 @@ and 2c12296 (the other corners, which differs from cc3de5d in documents, tests a
      - Peaking, transistors (ns)
      - Peak error (%)
    * - tt
-     - 9.815 / 9.791
-     - 9.852 / 9.868
-     - 73.87 / 73.84
-     - 73.94 / 73.75
-     - 0.79
-   * - ss_cold
-     - 9.294 / 9.251
-     - 9.311 / 9.344
-     - 86.40 / 86.38
-     - 87.07 / 86.28
-     - 0.99
+     - 9.843 / 9.823
+     - 9.804 / 9.826
+     - 74.39 / 74.38
+     - 73.38 / 73.10
+     - 0.40
    * - ss_hot
-     - 8.559 / 8.548
-     - 8.574 / 8.619
-     - 91.84 / 91.80
-     - 92.03 / 91.43
-     - 0.83
+     - 8.680 / 8.665
+     - 8.667 / 8.677
+     - 92.54 / 92.53
+     - 90.89 / 90.58
+     - 0.15
    * - ff_cold
-     - 11.218 / 11.183
-     - 11.263 / 11.292
-     - 58.59 / 58.55
-     - 58.70 / 58.51
-     - 0.96
+     - 11.173 / 11.146
+     - 11.141 / 11.172
+     - 58.75 / 58.75
+     - 58.42 / 58.11
+     - 0.29
    * - ff_hot
-     - 10.307 / 10.289
-     - 10.301 / 10.352
-     - 62.60 / 62.56
-     - 62.56 / 62.40
-     - 0.61
+     - 10.789 / 10.758
+     - 10.700 / 10.780
+     - 61.02 / 61.01
+     - 59.57 / 59.16
+     - 0.83
 
 The peak error is the larger of the two polarities' difference between the model's and the
 transistors' peak, and the row model_agreement holds it to at most 3%.
 
 A parameter set holds for the corner, supply and 10 pF detector it was fitted at. The model is more
 linear than the transistors, because their bend at full scale comes from inside the shaper and
-buffer. Up to 20 fC its peaks agree with theirs within 3% at every corner, but at 40 and 63 fC they
-differ by up to 3.25% for electrons (ss_cold) and 4.77% for holes (ff_hot). In a train of 63 fC
-pulses at 400 kHz its peaks stay within 0.09% of the first, where the transistors' change by up to
-0.96% (holes at ff_hot). The model has no noise and no swing limit or slew inside the channel.
+buffer. In the runs above the 63 fC peaks of model and transistors differ by 0.99% (ss_hot) to
+5.49% (ff_hot). The long sweeps of doc/model.rst, which predate the fast preamplifier and the
+follower's lag in the model (commits cc3de5d and 2c12296), gave agreement within 3% up to 20 fC at
+every corner, and in a train of 63 fC pulses at 400 kHz the model's peaks stayed within 0.09% of
+the first, where the transistors' changed by up to 0.96% (holes at ff_hot). The model has no noise
+and no swing limit or slew inside the channel.
 
 Sequencer logic and flow
 ------------------------

@@ -897,6 +897,26 @@ Model more linear than the transistors at full scale
    0.61 and 0.99, in 124 s and 123 s. The other corners were not run. The model's 63 fC figures
    remain those of the table in doc/model.rst.
 
+Preamplifier fit at its limit at ss_hot
+   Cpz is driven by the follower's output pref, but the model fed it the rate of pre, so the
+   charge gain's fit put the follower's lag (3 to 4.5 ns) into the preamplifier's second-order
+   rise, and the model's pre lagged the transistors' by 6.4 deg at 4.5 MHz at ss_hot. The fit of Cf
+   to pre, weighted by the chain's response, then ended at 0.0799 to 0.0803 there against its limit
+   of 0.08, so that small changes of the chain (the buffer's input pull-ups, the modes' centring)
+   decided whether the model had parameters at ss_hot. The model now has the follower as a lag
+   tfol on Cpz's path, fitted from pref over pre, and the preamplifier's rise comes from the charge
+   gain with that lag taken out. Fitted over the whole 10 kHz to 50 MHz band the lag missed pref by
+   0.061 to 0.074 (weighted), because the follower's response dips to about 0.7 near 20 to 40 MHz
+   and recovers; it is fitted in the pulse's band, 0.2 to 5 MHz as Cf, where it misses by at most
+   0.023. A first Verilog-A form kept pref as a state and took Cpz's current as cpz (pre - pref) /
+   tfol: the difference of two integrated states carried their truncation error times cpz / tfol
+   (1.5 mS), and the model's 10 fC gain came out 1.2% high (peak agreement 1.74% at tt, and 6.74% at
+   63 fC at ff_hot against 5.61% before), although its transfer function matched the fitted one.
+   The rate of pref is now a state of its own, a lag behind the rate of pre. The preamplifier fit
+   ends at 0.0066 at ss_hot and at most 0.011 at tt, ff_cold and ff_hot, with peak agreement 0.15
+   to 0.83% at 10 fC and 0.99 to 5.49% at 63 fC (one signoff sim of the model bench at the four
+   corners on 9ad0fd8).
+
 Function bench stopped at ss_hot with a 5 ns step cap
    With its step capped at 5 ns the function bench stopped at ss_hot in the CI run of 58ff5d9 with
    a time reversal in the Icarus shim, after ngspice rejected a step that the shim had already

@@ -260,6 +260,12 @@ cases below were found there.
      - moderate
      - Three equations were tried without effect (doc/design_notes.rst). The row stays open.
      - model bench, row model_agreement_full_scale (pending)
+   * - M5
+     - The model put the Cpz follower's lag into the preamplifier's rise; the ss_hot preamplifier
+       fit reached 0.0799 to 0.0803 against 0.08.
+     - moderate
+     - The follower is its own lag.
+     - model bench, four corners
 
 
 Review of the channel as built

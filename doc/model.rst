@@ -28,11 +28,14 @@ In weak inversion (``xpinch`` well below zero) this is the weak-inversion law I_
 uslope)). For electrons (current out of ``in``) ``pre`` rises and the current saturates at ispec
 F(xpinch), near the feedback bias. For holes ``pre`` falls, Mf conducts in reverse and the current
 grows exponentially. The Mf now drawn (0.5 um by 20 um at about 45 nA) runs in moderate inversion,
-with ``xpinch`` about 3, where the hole side grows exponentially at first and then quadratically.
+with ``xpinch`` about 2.5, where the hole side grows exponentially at first and then quadratically.
 A law of pure weak inversion was fitted to the same points and missed them by up to 29%.
 
-The pole-zero network delivers Cpz times the rate of ``pre`` plus ``npz`` times Mf's current into
-the integrator's virtual ground, because Mpz sees the same voltages as Mf. The shaper and the buffer
+The pole-zero network delivers Cpz times the rate of ``pref`` plus ``npz`` times Mf's current into
+the integrator's virtual ground: Mpz has its drain on ``pre`` and sees the same voltages as Mf, and
+the Cpz units are driven by the follower's output ``pref``, which the model takes as a lag of
+``tfol`` behind ``pre``. The rate of ``pref`` is a state of its own, a lag of ``tfol`` behind the
+rate of ``pre``, so that Cpz's current is not the difference of two states. The shaper and the buffer
 follow as transfer functions, each written as state equations:
 
 .. list-table::
@@ -59,7 +62,9 @@ sit at ``kcm`` times the supply, plus and minus half the differential voltage, e
 Parameters
 ----------
 
-The values are those of the fit at tt in the run of commit cc3de5d on the ``model`` bench.
+The values are those of the fit at tt in one ``signoff sim signoff/addqfe.toml model --corner tt``
+with the model of commit 9ad0fd8 (run on its working tree before the Verilog-A defaults were set to
+this fit; the bench's card sets every fitted parameter).
 
 .. list-table::
    :header-rows: 1
@@ -70,47 +75,51 @@ The values are those of the fit at tt in the run of commit cc3de5d on the ``mode
      - Fitted from
    * - vin0
      - input rest level
-     - 0.3435 V
+     - 0.3434 V
      - DC, ``in`` at zero current
    * - cf
      - feedback capacitance
-     - 0.633 pF
+     - 0.626 pF
      - AC, ``pre`` over a current into ``in``, 0.2 to 5 MHz
    * - fpre, qpre
      - preamplifier rise
-     - 64.8 MHz, 0.23
-     - AC, current into the integrator over a current into ``in``
+     - 80.0 MHz, 0.85
+     - AC, current into the integrator over a current into ``in``, with tfol
+   * - tfol
+     - lag of the follower on Cpz
+     - 3.33 ns
+     - AC, ``pref`` over ``pre``, 0.2 to 5 MHz
    * - ispec, xpinch, uslope
      - Mf's law
-     - 18.4 nA, 3.03, 30.1 mV
+     - 23.7 nA, 2.49, 28.2 mV
      - DC, currents of both signs into ``in`` against pre - in, within 0.2 V
    * - cpz, npz
      - pole-zero capacitance and current ratio
-     - 4.90 pF, 8.03
+     - 4.81 pF, 8.00
      - AC, current into the integrator over a current into ``in``
    * - rs, cs, tint, zint
      - integrator
-     - 17.3 kOhm, 1.80 pF, 2.33 ns, 3.22 ns
+     - 18.5 kOhm, 1.77 pF, 4.16 ns, 3.35 ns
      - AC, integrator output over a current into ``sum``
    * - kbq, fbq, qbq, zbq
      - biquad
-     - 4.55, 5.14 MHz, 0.54, 2.47 ns
+     - 4.55, 4.50 MHz, 0.55, 2.44 ns
      - AC, ``sh`` over the integrator output
    * - gbuf, tbuf, zbuf, fbuf, qbuf
      - buffer
-     - 1.961, 24.8 ns, 8.71 ns, 36.0 MHz, 0.96
+     - 1.954, 25.0 ns, 10.5 ns, 29.8 MHz, 0.78
      - AC, outp - outn over ``sh``, with the discriminator load
    * - voff, kcm
      - resting offset and output common mode
-     - 0.39 mV, 0.482
+     - 1.58 mV, 0.477
      - DC, outputs at zero current
    * - vhigh, vlow, vsoft, kquad
      - output swing
-     - 0.978 V, -0.970 V, 67 mV, -0.0008 /V
+     - 0.953 V, -1.025 V, 69 mV, +0.00009 /V
      - DC, outp - outn for currents of up to 12 uA into ``sum``
 
 Note that ``cs`` alone is not the drawn Cs. The product rs cs plus tint and zint gives the
-integrator's low-frequency time constant (36.7 ns at tt), and the amplifier's own response takes
+integrator's low-frequency time constant (40.3 ns at tt), and the amplifier's own response takes
 the rest.
 
 Model bench
@@ -122,8 +131,9 @@ netlists that the sign-off command supplies, and runs ngspice on them one after 
 
 1. ``blocks/blocks_dc.sp``: the channel testbench (``benches/fixture.spice``) with DC sweeps of a
    current into ``in`` (0 to 300 nA and 0 to -150 nA) and into ``sum`` (plus and minus 12 uA).
-2. ``blocks/blocks_ac.sp``: the same testbench with an AC current into ``in`` and then into
-   ``sum``, from 10 kHz to 200 MHz.
+2. ``blocks/blocks_ac.sp``: the same testbench with an AC current into ``in`` (recording ``pre``,
+   the follower's output ``pref``, the integrator's output and outp - outn) and then into ``sum``,
+   from 10 kHz to 200 MHz.
 3. The fit, which writes ``addqfe_channel.model`` (a model card) and ``addqfe_channel.json``.
 4. ``model_10fc/model_pulse.sp``: the model with the 10 pF detector, the 2 ns triangular current
    pulse and the discriminator load of ``benches/pulse.sp``, 10 fC of holes and then of electrons.
@@ -171,8 +181,64 @@ injector are schematic netlists. The model's figures come from the model, the tr
 the same bench's transistor run. The wall time is that of the bench's command, single-threaded,
 with up to seven other simulations of the project on the machine's eight cores. These runs predate
 the fast preamplifier and the buffer's input pull-ups. In the CI run of commit d9151dc the model's
-feedback-law fit fails at ss_cold (0.598 against 0.05), and the figures at the other corners are
-those of the README and ``signoff/pending``.
+feedback-law fit fails at ss_cold (0.598 against 0.05).
+
+With the follower's lag in the model (commit 9ad0fd8), one ``signoff sim signoff/addqfe.toml model
+--corner tt,ss_hot,ff_cold,ff_hot -j 4`` on the circuit of commit c16e70b, core extracted, gave the
+figures of the second table. ss_cold was not run; its fit stops at the feedback law, which the
+follower does not touch. The last column is the largest weighted error of the preamplifier's fit
+of Cf against its limit of 0.08, recomputed with ``addqfe.model``'s fit from the run's own AC and DC
+records; the model of commit c16e70b, on the same circuit, gave 0.0799 at ss_hot in another such
+run, and peak errors of 0.50, 0.38 and 0.95% (1.87, 2.25 and 5.61% at 63 fC) at tt, ff_cold and
+ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, holes / electrons, model (mV/fC)
+     - Gain, transistors (mV/fC)
+     - Peaking, model (ns)
+     - Peaking, transistors (ns)
+     - peak_error_pct
+     - peak_error_63fc_pct
+     - Preamplifier fit
+   * - tt
+     - 9.843 / 9.823
+     - 9.804 / 9.826
+     - 74.39 / 74.38
+     - 73.38 / 73.10
+     - 0.40
+     - 1.77
+     - 0.0076
+   * - ss_hot
+     - 8.680 / 8.665
+     - 8.667 / 8.677
+     - 92.54 / 92.53
+     - 90.89 / 90.58
+     - 0.15
+     - 0.99
+     - 0.0066
+   * - ff_cold
+     - 11.173 / 11.146
+     - 11.141 / 11.172
+     - 58.75 / 58.75
+     - 58.42 / 58.11
+     - 0.29
+     - 2.15
+     - 0.0088
+   * - ff_hot
+     - 10.789 / 10.758
+     - 10.700 / 10.780
+     - 61.02 / 61.01
+     - 59.57 / 59.16
+     - 0.83
+     - 5.49
+     - 0.0109
+
+The model's peaking time is 0.3 to 2.0 ns longer than the transistors' (the first table's 0.67 ns
+predates the fast preamplifier), and the follower's own fit misses pref over pre by at most 0.023
+(weighted) in its band.
 
 .. list-table::
    :header-rows: 1

@@ -66,8 +66,8 @@ corners of the specification and, where a row asks for it, in 8 fixed-seed misma
 | preamplifier rise of `pre`, 10 to 90%, holes / electrons | at most 5 ns | 3.96 / 4.01 | 4.96 ns (ff_hot) |
 | gain change from 10 to 30 pF (project row at tt) | at most 3% | 3.10, unmet | 4.95% (ff_hot, signoff sim of the noise bench at the corners) |
 | peaking change from 10 to 30 pF (project row at tt) | at most 3 ns | 2.62 | 4.62 ns (ff_hot, the same sim) |
-| model against transistors, peak at 10 fC | at most 3% | 0.50 | 0.95% (ff_hot), no value at ss_cold |
-| model against transistors, peak at 63 fC (project row) | at most 3% | 1.86 | 5.60% (ff_hot), unmet |
+| model against transistors, peak at 10 fC (signoff sim of the model bench on commit 9ad0fd8) | at most 3% | 0.40 | 0.83% (ff_hot), no value at ss_cold |
+| model against transistors, peak at 63 fC (project row; the same runs) | at most 3% | 1.77 | 5.49% (ff_hot), unmet |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
 
 The start-up row judges a start from a discharged supply, each signal within 5 mV, so it passes
@@ -250,7 +250,7 @@ each must turn a passing row or check into a failing one.
 | fault | patch | slip | caught by |
 |---|---|---|---|
 | shaper_reference_wrong_net | shaper_reference_wrong_net.patch | the shaper's reference taken from vg_fb, the core port beside vin_ref | gain_positive (pulse bench); not caught in the CI run of ac23a1f, listed in signoff/pending |
-| buffer_feedback_one_unit | buffer_feedback_one_unit.patch | the buffer's feedback resistor on the sh side drawn from one rppd unit instead of two | model_gain_positive (model bench); listed in signoff/pending while that row has no value at ss_cold and ss_hot |
+| buffer_feedback_one_unit | buffer_feedback_one_unit.patch | the buffer's feedback resistor on the sh side drawn from one rppd unit instead of two | model_gain_positive (model bench); listed in signoff/pending while that row has no value at ss_cold |
 | tpseq_precharge_short | tpseq_precharge_short.patch | the precharge counter loaded one cycle short | logic_bench (sequencer testbench) |
 | mode_25_on_wrong_bit | mode_25_on_wrong_bit.patch | the switch of the 25 ns integrator branch driven by tp1_b instead of the decoded m25, so that it is also on in the 50 ns mode | mode_gain_pos_50 (modes bench) |
 | layout fault of addqfe_core | layout_cpz_open.patch | no Cpz unit reaches its driven net in the drawn core | LVS of signoff/addqfe_core.toml |
