@@ -11,14 +11,14 @@ ibuf vdd ib_buf {ibuf}
 ical vdd ib_cal {ical}
 .ends addqfe_bias
 
-* the same currents, each in proportion to the start-up bench's supply: up from 0 in 1 us, down
-* in 1 us from t_off, back in 1 us from t_on
+* the same currents, each in proportion to the supply and full at the bench's vdd, as a bias
+* generator's currents follow a supply that ramps or falls
 .subckt addqfe_bias_ramp ib_pre ib_fb ib_sh ib_buf ib_cal vdd vss
-ipre vdd ib_pre pwl(0 0 1u {ipre} {t_off} {ipre} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ipre})
-ifb vdd ib_fb pwl(0 0 1u {ifb} {t_off} {ifb} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ifb})
-ish vdd ib_sh pwl(0 0 1u {ish} {t_off} {ish} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ish})
-ibuf vdd ib_buf pwl(0 0 1u {ibuf} {t_off} {ibuf} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ibuf})
-ical vdd ib_cal pwl(0 0 1u {ical} {t_off} {ical} {t_off+1u} 0 {t_on} 0 {t_on+1u} {ical})
+bpre vdd ib_pre i={ipre}*v(vdd,vss)/{vdd}
+bfb vdd ib_fb i={ifb}*v(vdd,vss)/{vdd}
+bsh vdd ib_sh i={ish}*v(vdd,vss)/{vdd}
+bbuf vdd ib_buf i={ibuf}*v(vdd,vss)/{vdd}
+bcal vdd ib_cal i={ical}*v(vdd,vss)/{vdd}
 .ends addqfe_bias_ramp
 
 * discriminator input: 1 pF on each side, 40 kOhm across

@@ -3,10 +3,9 @@ addqfe startup: settling after the supply ramps from 0 in 1 us, and again after 
 .include ../spice/addqfe_channel.spice
 .include fixture.spice
 
-* up from a discharged supply at 0 to 1 us; down from t_off to t_off + 1 us, off for 5 us, back
-* from t_on to t_on + 1 us; the bias currents follow
-.param t_off=40u t_on=46u
-vdd vdd 0 pwl(0 0 1u {vdd} {t_off} {vdd} {t_off+1u} 0 {t_on} 0 {t_on+1u} {vdd})
+* up from a discharged supply at 0 to 1 us; down from 40 to 41 us, off for 5 us, back from 46 to
+* 47 us; the bias currents follow the supply (fixture.spice)
+vdd vdd 0 pwl(0 0 1u {vdd} 40u {vdd} 41u 0 46u 0 47u {vdd})
 xch in outp outn code5 code4 code3 code2 code1 code0 pol pre fire sel tp1 tp0 ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_channel
 xmode tp1 tp0 vdd 0 addqfe_mode75
 xbias ib_pre ib_fb ib_sh ib_buf ib_cal vdd 0 addqfe_bias_ramp
